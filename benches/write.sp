@@ -1,0 +1,61 @@
+cup_detff13_1 write test
+
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vvpw vpw 0 0
+vvnw vnw 0 {vdd}
+
+* clock
+vck ck 0 pulse(0 {vdd} {period/2-50p} 100p 100p {period/2-100p} {period})
+
+* data, one bit for each clock edge
+vd d 0 pwl(0 0
++ {3*period/4-50p} 0 {3*period/4+50p} {vdd}
++ {7*period/4-50p} {vdd} {7*period/4+50p} 0
++ {9*period/4-50p} 0 {9*period/4+50p} {vdd}
++ {11*period/4-50p} {vdd} {11*period/4+50p} 0
++ {13*period/4-50p} 0 {13*period/4+50p} {vdd}
++ {17*period/4-50p} {vdd} {17*period/4+50p} 0
++ {21*period/4-50p} 0 {21*period/4+50p} {vdd}
++ {23*period/4-50p} {vdd} {23*period/4+50p} 0
++ {27*period/4-50p} 0 {27*period/4+50p} {vdd}
++ {29*period/4-50p} {vdd} {29*period/4+50p} 0
++ {33*period/4-50p} 0 {33*period/4+50p} {vdd}
++ {37*period/4-50p} {vdd} {37*period/4+50p} 0
++ {39*period/4-50p} 0 {39*period/4+50p} {vdd})
+
+* device under test
+xdut ck d q vdd vnw vpw vss cup_detff13_1
+cload q 0 10f
+
+.csparam half={period/2}
+.csparam supply={vdd}
+
+.tran 10p {11*period} 0 10p
+
+.control
+run
+
+* data bits, as written in vd
+compose bits values 0 1 1 0 1 0 1 1 0 0 1 0 0 1 0 0 1 1 0 1
+
+* count wrong reads
+* Read Q 60 ps before the midpoint of the following edge, just ahead of its ramp.
+* A read that finds nothing keeps the preset -1 and counts as an error.
+* Each read goes to /dev/null so that the count is the only figure printed.
+let errors = 0
+let edge = 4
+while edge < length(bits)
+  let when = (edge + 2) * half - 60p
+  let qread = -1
+  meas tran qread find v(q) at=$&when > /dev/null
+  if abs(qread - bits[edge] * supply) > supply / 2
+    let errors = errors + 1
+  end
+  let edge = edge + 1
+end
+echo "errors = $&errors"
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Cupwell cell library tools."""

@@ -1,0 +1,251 @@
+"""Row cell placer and channel router."""
+
+from dataclasses import dataclass
+
+from cupwell.layout import CONTACT, VIA, Cell, LayoutError, snap
+
+# Device rows, as y of the contact row and the direction away from the rail
+NMOS_CONTACT_Y = 1.62
+PMOS_CONTACT_Y = 4.32
+
+# Channel tracks, bottom to top
+TRACKS = [2.38, 2.75, 3.12, 3.49, 3.86]
+
+GATE_TO_CONTACT = 0.34
+CONTACT_TO_GATE_EDGE = 0.19
+ACTIVE_END = 0.15
+CONTACT_ACTIVE = 0.30
+POLY_ENDCAP = 0.18
+POLY_PAD = 0.30
+PAD_TO_ACTIVE = 0.22
+CONTACT_PAD_END = 0.13
+VIA_PAD_HALF_WIDTH = 0.145
+VIA_PAD_HALF_HEIGHT = 0.105
+LANDING_HEIGHT = 0.32
+METAL1_SPACE = 0.18
+SUPPLIES = {"VSS", "VDD"}
+
+
+@dataclass
+class Column:
+    nmos: tuple = None
+    pmos: tuple = None
+    extra: float = 0.0
+
+
+def contact(net):
+    return ("contact", net)
+
+
+def gate(device):
+    return ("gate", device)
+
+
+class ChannelCell:
+    """Place a row of NMOS and PMOS columns and route their nets on channel tracks."""
+
+    def __init__(self, name, sites, ports, devices, columns, tracks, pins, template=None):
+        self.cell = Cell(name, sites, ports, template)
+        self.devices = devices
+        self.columns = columns
+        self.tracks = tracks
+        self.pins = pins
+        self.wires = {}
+        self.x = []
+
+    # Place columns
+
+    def gate_length(self, column):
+        lengths = [self.devices[item[1]].length for item in (column.nmos, column.pmos)
+                   if item and item[0] == "gate"]
+        return max(lengths) if lengths else None
+
+    def place(self, first_x):
+        x = first_x
+        previous = None
+        for index, column in enumerate(self.columns):
+            length = self.gate_length(column)
+            if index:
+                neighbour = length if length is not None else previous
+                if (length is None) == (self.gate_length(self.columns[index - 1]) is None):
+                    raise LayoutError(f"{self.cell.name}: columns {index - 1} and {index} "
+                                      "are both gate columns or both contact columns")
+                x += max(GATE_TO_CONTACT, CONTACT_TO_GATE_EDGE + neighbour / 2) + column.extra
+            self.x.append(snap(x))
+            previous = length
+        return self.x[-1]
+
+    # Draw one device row
+
+    def row(self, kind):
+        is_nmos = kind == "nmos"
+        contact_y = NMOS_CONTACT_Y if is_nmos else PMOS_CONTACT_Y
+        rail_edge = self.cell.template.band(kind)[0 if is_nmos else 1]
+        sign = 1 if is_nmos else -1
+        diffusion = "ndiff" if is_nmos else "pdiff"
+        contact_layer = "ndc" if is_nmos else "pdc"
+
+        def span(height):
+            low, high = sorted((rail_edge, rail_edge + sign * height))
+            return snap(low), snap(high)
+
+        items = [getattr(column, kind) for column in self.columns]
+        for index, item in enumerate(items):
+            if item is None:
+                continue
+            x = self.x[index]
+            if item[0] == "gate":
+                left, right = items[index - 1] if index else None, (
+                    items[index + 1] if index + 1 < len(items) else None)
+                if not (left and right and left[0] == "contact" and right[0] == "contact"):
+                    raise LayoutError(f"{self.cell.name}: gate {item[1]} lacks a contact on a side")
+                device = self.devices[item[1]]
+                self.cell.add(diffusion, (self.x[index - 1], *span(device.width)[:1],
+                                          self.x[index + 1], span(device.width)[1]))
+            else:
+                low, high = span(CONTACT_ACTIVE)
+                self.cell.add(diffusion, (x - ACTIVE_END, low, x + ACTIVE_END, high))
+                self.cell.add(contact_layer, (x - CONTACT / 2, contact_y - CONTACT / 2,
+                                              x + CONTACT / 2, contact_y + CONTACT / 2))
+
+    def active_edge(self, kind, index):
+        """Return the channel-side edge of the device rows beside a gate column."""
+        item = getattr(self.columns[index], kind)
+        width = CONTACT_ACTIVE
+        if item and item[0] == "gate":
+            width = max(width, self.devices[item[1]].width)
+        if kind == "nmos":
+            return self.cell.template.band("nmos")[0] + width
+        return self.cell.template.band("pmos")[1] - width
+
+    # Route nets
+
+    def connect_contacts(self):
+        """Strap supplies to the rails and take every other contact up to its track."""
+        band = self.cell.template.band
+        for index, column in enumerate(self.columns):
+            x = self.x[index]
+            nets = {kind: item[1] for kind in ("nmos", "pmos")
+                    for item in [getattr(column, kind)] if item and item[0] == "contact"}
+            if nets.get("nmos") == "VSS":
+                self.cell.add("m1", (x - CONTACT / 2, band("vss_rail")[0],
+                                     x + CONTACT / 2, NMOS_CONTACT_Y + CONTACT / 2 + 0.05))
+            if nets.get("pmos") == "VDD":
+                self.cell.add("m1", (x - CONTACT / 2, PMOS_CONTACT_Y - CONTACT / 2 - 0.05,
+                                     x + CONTACT / 2, band("vdd_rail")[1]))
+            signal = {kind: net for kind, net in nets.items() if net not in SUPPLIES}
+            if not signal:
+                continue
+            if len(set(signal.values())) > 1:
+                raise LayoutError(f"{self.cell.name}: column {index} joins two signal nets")
+            net = next(iter(signal.values()))
+            ys = [NMOS_CONTACT_Y if kind == "nmos" else PMOS_CONTACT_Y for kind in signal]
+            track = self.tracks.get(net)
+            if track is not None:
+                ys.append(TRACKS[track])
+                self.via(x, TRACKS[track])
+                self.wires.setdefault(net, []).append((x - VIA_PAD_HALF_WIDTH,
+                                                       x + VIA_PAD_HALF_WIDTH))
+            for kind in signal:
+                self.landing(x, NMOS_CONTACT_Y if kind == "nmos" else PMOS_CONTACT_Y, len(ys) > 1)
+            if len(ys) > 1:
+                self.cell.add("m2", (x - VIA / 2, min(ys) - VIA / 2 - 0.045,
+                                     x + VIA / 2, max(ys) + VIA / 2 + 0.045))
+
+    def landing(self, x, y, stacked):
+        """Give a diffusion contact a Metal1 pad of legal area, and stack a via on it."""
+        self.cell.add("m1", (x - VIA_PAD_HALF_WIDTH, y - LANDING_HEIGHT / 2,
+                             x + VIA_PAD_HALF_WIDTH, y + LANDING_HEIGHT / 2))
+        if stacked:
+            self.cell.add("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+
+    def via(self, x, y):
+        self.cell.add("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+        self.cell.add("m1", (x - VIA_PAD_HALF_WIDTH, y - VIA_PAD_HALF_HEIGHT,
+                             x + VIA_PAD_HALF_WIDTH, y + VIA_PAD_HALF_HEIGHT))
+
+    def connect_gates(self):
+        """Run each gate's poly to its net's track and contact it there."""
+        nmos_bottom = self.cell.template.band("nmos")[0]
+        pmos_top = self.cell.template.band("pmos")[1]
+        for index, column in enumerate(self.columns):
+            gates = [(kind, item[1]) for kind in ("nmos", "pmos")
+                     for item in [getattr(column, kind)] if item and item[0] == "gate"]
+            if not gates:
+                continue
+            x = self.x[index]
+            nets = {self.devices[name].gate for _, name in gates}
+            kinds = {kind for kind, _ in gates}
+            if len(nets) > 1:
+                raise LayoutError(f"{self.cell.name}: column {index} has gates of {sorted(nets)}")
+            net = nets.pop()
+            if net not in self.tracks:
+                raise LayoutError(f"{self.cell.name}: gate net {net} has no track")
+            y = TRACKS[self.tracks[net]]
+
+            # Keep the poly contact clear of the diffusion on both sides (Cnt.e, Gat.d)
+            low_edge = self.active_edge("nmos", index) + PAD_TO_ACTIVE
+            high_edge = self.active_edge("pmos", index) - PAD_TO_ACTIVE
+            if y < low_edge - 1e-6 or y > high_edge + 1e-6:
+                raise LayoutError(f"{self.cell.name}: the {net} contact at y {y} on column "
+                                  f"{index} is outside {low_edge:.3f} to {high_edge:.3f}")
+            length = self.gate_length(column)
+            low = nmos_bottom - POLY_ENDCAP if "nmos" in kinds else y - POLY_PAD / 2
+            high = pmos_top + POLY_ENDCAP if "pmos" in kinds else y + POLY_PAD / 2
+            self.cell.add("poly", (x - length / 2, low, x + length / 2, high))
+            self.cell.add("poly", (x - POLY_PAD / 2, y - POLY_PAD / 2,
+                                   x + POLY_PAD / 2, y + POLY_PAD / 2))
+            self.cell.add("pc", (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
+            self.wires.setdefault(net, []).append((x - CONTACT_PAD_END, x + CONTACT_PAD_END))
+
+    def draw_wires(self):
+        """Draw each net's track wire and check it against its neighbours on the track."""
+        spans = {}
+        for net, pieces in self.wires.items():
+            left = min(piece[0] for piece in pieces)
+            right = max(piece[1] for piece in pieces)
+            spans[net] = (left, right)
+            y = TRACKS[self.tracks[net]]
+            self.cell.add("m1", (left, y - CONTACT / 2, right, y + CONTACT / 2))
+        for track in range(len(TRACKS)):
+            row = sorted((span, net) for net, span in spans.items() if self.tracks[net] == track)
+            for (first, first_net), (second, second_net) in zip(row, row[1:]):
+                if second[0] - first[1] < METAL1_SPACE - 1e-6:
+                    raise LayoutError(f"{self.cell.name}: {first_net} and {second_net} are "
+                                      f"{second[0] - first[1]:.3f} um apart on track {track}")
+        return spans
+
+    def draw_pins(self, spans):
+        for net, direction in self.pins.items():
+            if net in spans:
+                y = TRACKS[self.tracks[net]]
+                left, right = spans[net]
+                self.cell.pin(net, (left, y - CONTACT / 2, right, y + CONTACT / 2), direction)
+                continue
+
+            # Give a net without a track a pad on its one diffusion contact
+            index = next(i for i, column in enumerate(self.columns)
+                         if column.nmos == contact(net) or column.pmos == contact(net))
+            x = self.x[index]
+            y = NMOS_CONTACT_Y if self.columns[index].nmos == contact(net) else PMOS_CONTACT_Y
+            pitch = self.cell.template.site_width
+            line = pitch / 2 + round((x - pitch / 2) / pitch) * pitch
+            left = snap(min(x - VIA_PAD_HALF_WIDTH, line - CONTACT / 2))
+            right = snap(max(x + VIA_PAD_HALF_WIDTH, line + CONTACT / 2))
+            low, high = (y - 0.13, y + 0.23) if y == NMOS_CONTACT_Y else (y - 0.23, y + 0.13)
+            self.cell.pin(net, (left, low, right, high), direction)
+
+    def build(self, first_x, strip_x):
+        self.cell.rails_and_wells()
+        self.cell.guard_strips()
+        self.cell.strip_contact("pwell", strip_x)
+        self.cell.strip_contact("nwell", strip_x)
+        last = self.place(first_x)
+        if last + ACTIVE_END > self.cell.width - self.cell.template.edge_inset + 1e-6:
+            raise LayoutError(f"{self.cell.name}: columns end at {last:.3f}, past the cell")
+        self.row("nmos")
+        self.row("pmos")
+        self.connect_contacts()
+        self.connect_gates()
+        self.draw_pins(self.draw_wires())
+        return self.cell

@@ -1,0 +1,273 @@
+"""Cell layout and Magic Tcl writer."""
+
+import math
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cupwell import template as template_module
+
+EPSILON = 1e-6
+GRID = 0.005
+
+# Magic layers and the guard band that each kind of shape keeps to
+GUARDED = {
+    "ndiff": "nmos", "ndc": "nmos",
+    "pdiff": "pmos", "pdc": "pmos",
+    "poly": "poly", "pc": "poly",
+    "m1": "metal1",
+    "m2": "metal2", "via1": "metal2",
+}
+
+# Paint wells and diffusion first, and contacts last, so that no contact is painted over
+PAINT_ORDER = ["dnwell", "nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "m1", "m2",
+               "ndc", "pdc", "psc", "nsc", "pc", "via1"]
+
+CONTACT = 0.16
+VIA = 0.20
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    box: tuple
+    direction: str
+    use: str
+
+
+@dataclass
+class Strip:
+    name: str
+    start: float
+    end: float
+    contacts: list = field(default_factory=list)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Cell:
+    def __init__(self, name, sites, port_order, template=None, lef_class="CORE"):
+        self.template = template or template_module.load()
+        self.name = name
+        self.sites = sites
+        self.width = snap(sites * self.template.site_width)
+        self.height = self.template.height
+        self.lef_class = lef_class
+        self.port_order = list(port_order)
+        self.shapes = []
+        self.ports = []
+        self.strips = {}
+
+    # Record shapes
+
+    def band(self, layer, box):
+        """Add a continuous band shape, which may run to the cell edges."""
+        self.shapes.append((layer, tuple(snap(v) for v in box)))
+
+    def add(self, layer, box):
+        """Add a shape that must keep to its band and to the edge inset."""
+        x1, y1, x2, y2 = box
+        if not (x1 < x2 and y1 < y2):
+            raise LayoutError(f"{self.name}: {layer} box {box} is empty or inverted")
+        band = GUARDED.get(layer)
+        if band is None:
+            raise LayoutError(f"{self.name}: {layer} is not a guarded layer")
+        low, high = self.template.band(band)
+        if y1 < low - EPSILON or y2 > high + EPSILON:
+            raise LayoutError(
+                f"{self.name}: {layer} box {box} leaves the {band} band {low} to {high}")
+        inset = self.template.edge_inset
+        if x1 < inset - EPSILON or x2 > self.width - inset + EPSILON:
+            raise LayoutError(
+                f"{self.name}: {layer} box {box} is closer than {inset} um to a cell edge")
+        self.shapes.append((layer, tuple(snap(v) for v in box)))
+
+    def port(self, name, layer, box, direction="INOUT", use="SIGNAL"):
+        self.ports.append(Port(name, layer, tuple(snap(v) for v in box), direction, use))
+
+    def pin(self, name, box, direction):
+        """Add a signal pin on Metal1, which must cross a routing grid line inside the pin band."""
+        x1, y1, x2, y2 = box
+        low, high = self.template.band("pins")
+        if y1 < low - EPSILON or y2 > high + EPSILON:
+            raise LayoutError(f"{self.name}: pin {name} leaves the pin band {low} to {high}")
+        pitch = self.template.site_width
+        k = math.ceil((x1 + CONTACT / 2 - pitch / 2) / pitch - EPSILON)
+        if pitch / 2 + k * pitch > x2 - CONTACT / 2 + EPSILON:
+            raise LayoutError(f"{self.name}: pin {name} at x {x1} to {x2} covers no grid line")
+        self.add("m1", box)
+        self.port(name, "m1", box, direction)
+
+    # Template bands
+
+    def rails_and_wells(self, left=0.0, right=None, nwell_left=None):
+        """Draw the rails, ring, PMOS well, nBuLay and bias tracks across the cell."""
+        right = self.width if right is None else right
+        band = self.template.band
+        width = self.width
+        nwell_left = left if nwell_left is None else nwell_left
+        self.band("dnwell", (left, band("nbulay")[0], right, band("nbulay")[1]))
+        self.band("nwell", (nwell_left, band("ring")[0], right, band("ring")[1]))
+        self.band("nwell", (nwell_left, band("nwell")[0], right, band("nwell")[1]))
+        self.band("m1", (0.0, band("vss_rail")[0], width, band("vss_rail")[1]))
+        self.band("m1", (0.0, band("vdd_rail")[0], width, band("vdd_rail")[1]))
+        self.band("m2", (0.0, band("vpw_track")[0], width, band("vpw_track")[1]))
+        self.band("m2", (0.0, band("vnw_track")[0], width, band("vnw_track")[1]))
+        self.port("VSS", "m1", (0.0, band("vss_rail")[0], width, band("vss_rail")[1]),
+                  use="GROUND")
+        self.port("VDD", "m1", (0.0, band("vdd_rail")[0], width, band("vdd_rail")[1]),
+                  use="POWER")
+        self.port("VPW", "m2", (0.0, band("vpw_track")[0], width, band("vpw_track")[1]),
+                  use="GROUND")
+        self.port("VNW", "m2", (0.0, band("vnw_track")[0], width, band("vnw_track")[1]),
+                  use="POWER")
+
+    def guard_strips(self, pwell_start=0.0, nwell_start=0.0, end=None):
+        """Draw the p+ and n+ guard strips, which run to the cell edge at the right."""
+        end = self.width if end is None else end
+        band = self.template.band
+        self.band("psd", (pwell_start, band("pwell_strip")[0], end, band("pwell_strip")[1]))
+        self.band("nsd", (nwell_start, band("nwell_strip")[0], end, band("nwell_strip")[1]))
+        self.strips["pwell"] = Strip("pwell", pwell_start, end)
+        self.strips["nwell"] = Strip("nwell", nwell_start, end)
+
+    def strip_contact(self, strip_name, x):
+        """Contact a guard strip at x and take it up to its Metal2 bias track."""
+        strip = self.strips[strip_name]
+        low, high = self.template.band(f"{strip_name}_strip")
+        contact = "psc" if strip_name == "pwell" else "nsc"
+        contact_left = snap(x - 0.21)
+        via_left = snap(x)
+        pad = (snap(x - 0.26), low, snap(x + 0.245), high)
+        inset = self.template.edge_inset
+        if pad[0] < inset - EPSILON or pad[2] > self.width - inset + EPSILON:
+            raise LayoutError(f"{self.name}: {strip_name} strip contact at {x} is too near an edge")
+        self.shapes.append(("m1", pad))
+        middle = (low + high) / 2
+        self.shapes.append((contact, (contact_left, snap(middle - CONTACT / 2),
+                                      snap(contact_left + CONTACT), snap(middle + CONTACT / 2))))
+        self.shapes.append(("via1", (via_left, snap(middle - VIA / 2),
+                                     snap(via_left + VIA), snap(middle + VIA / 2))))
+        strip.contacts.append((contact_left, snap(contact_left + CONTACT)))
+
+    def check_strip_reach(self):
+        """Refuse a cell where a guard strip point lies too far from that strip's contacts."""
+        reach = self.template.contact_reach
+        for name in ("pwell", "nwell"):
+            strip = self.strips.get(name)
+            if strip is None:
+                raise LayoutError(f"{self.name}: the {name} guard strip is missing")
+            farthest = strip_reach(strip)
+            if farthest > reach + EPSILON:
+                raise LayoutError(
+                    f"{self.name}: a {name} strip point lies {farthest:.3f} um from its nearest "
+                    f"contact, more than {reach} um")
+
+    # Magic output
+
+    def tcl(self, out_dir):
+        """Return the Magic Tcl that draws the cell and writes its .mag, GDS and LEF."""
+        self.check_strip_reach()
+        out_dir = Path(out_dir)
+        lines = ["drc off", "snap internal", f"load {self.name} -silent", "box 0 0 0 0"]
+        for layer in PAINT_ORDER:
+            for shape_layer, box in self.shapes:
+                if shape_layer == layer:
+                    lines.append("box " + " ".join(f"{v:.3f}um" for v in box))
+                    lines.append(f"paint {layer}")
+        unknown = {layer for layer, _ in self.shapes} - set(PAINT_ORDER)
+        if unknown:
+            raise LayoutError(f"{self.name}: no paint order for {sorted(unknown)}")
+
+        # Label ports in the order of the schematic
+        names = [port.name for port in self.ports]
+        if sorted(names) != sorted(self.port_order):
+            raise LayoutError(f"{self.name}: ports {names} differ from {self.port_order}")
+        ports = sorted(self.ports, key=lambda port: self.port_order.index(port.name))
+        for index, port in enumerate(ports, start=1):
+            lines.append("box " + " ".join(f"{v:.3f}um" for v in port.box))
+            lines.append(f"label {port.name} c {port.layer}")
+            lines.append(f"port {port.name} make {index}")
+            lines.append(f"port {port.name} class {port.direction.lower()}")
+            lines.append(f"port {port.name} use {port.use.lower()}")
+
+        # Fix the abutment box and the LEF header
+        lines += [
+            f"box 0um 0um {self.width:.3f}um {self.height:.3f}um",
+            "property FIXED_BBOX [box values]",
+            f"property LEFclass {{{self.lef_class}}}",
+            f"property LEFsite {self.template.site_name}",
+            "property LEFsymmetry {X Y}",
+            f"save {self.name}",
+            f"gds write ../gds/{self.name}.gds",
+            f"lef write ../lef/{self.name}.lef",
+            "quit -noprompt",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def write(self, out_dir):
+        """Run Magic in batch on the cell's Tcl and return the GDS path."""
+        out_dir = Path(out_dir)
+        for folder in ("mag", "gds", "lef", "tcl"):
+            (out_dir / folder).mkdir(parents=True, exist_ok=True)
+        script = out_dir / "tcl" / f"{self.name}.tcl"
+        script.write_text(self.tcl(out_dir))
+        run_magic(script, out_dir / "tcl" / f"{self.name}.log", out_dir / "mag")
+        gds = out_dir / "gds" / f"{self.name}.gds"
+        if not gds.is_file():
+            raise LayoutError(f"{self.name}: Magic wrote no GDS, see {script}.log")
+        return gds
+
+
+def strip_reach(strip):
+    """Return the largest distance from a strip point to the edge of its nearest contact."""
+    if not strip.contacts:
+        return float("inf")
+    contacts = sorted(strip.contacts)
+    farthest = max(contacts[0][0] - strip.start, strip.end - contacts[-1][1], 0.0)
+    for (_, right), (left, _) in zip(contacts, contacts[1:]):
+        farthest = max(farthest, (left - right) / 2)
+    return round(farthest, 6)
+
+
+def magic_rc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    rc = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        raise LayoutError(f"the kit's Magic start-up file {rc} is missing")
+    return rc
+
+
+def run_magic(script, log, folder):
+    """Run Magic in batch in folder and fail on an error in its output."""
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(Path(script).resolve())]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600, cwd=folder)
+    Path(log).write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
+           if line.startswith("Error") or "not a valid" in line or "Unknown" in line]
+    if result.returncode != 0 or bad:
+        raise LayoutError(f"Magic failed on {script}: {bad[:5] or result.returncode}")
+
+
+def site_lef(template=None):
+    template = template or template_module.load()
+    return (
+        "# Generated by cupwell/layout.py from cupwell/template.toml, do not edit\n"
+        "VERSION 5.7 ;\n"
+        f"SITE {template.site_name}\n"
+        "  CLASS CORE ;\n"
+        "  SYMMETRY X Y ;\n"
+        f"  SIZE {template.site_width:.2f} BY {template.height:.2f} ;\n"
+        f"END {template.site_name}\n"
+        "END LIBRARY\n"
+    )

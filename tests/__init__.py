@@ -1,0 +1,1 @@
+"""Cupwell unit tests."""
