@@ -173,10 +173,9 @@ class Cell:
 
     # Magic output
 
-    def tcl(self, out_dir):
+    def tcl(self):
         """Return the Magic Tcl that draws the cell and writes its .mag, GDS and LEF."""
         self.check_strip_reach()
-        out_dir = Path(out_dir)
         lines = ["drc off", "snap internal", f"load {self.name} -silent", "box 0 0 0 0"]
         for layer in PAINT_ORDER:
             for shape_layer, box in self.shapes:
@@ -218,8 +217,12 @@ class Cell:
         out_dir = Path(out_dir)
         for folder in ("mag", "gds", "lef", "tcl"):
             (out_dir / folder).mkdir(parents=True, exist_ok=True)
+        # Start from an empty cell, because Magic would load and add to an old one
+        for old in (out_dir / "mag" / f"{self.name}.mag", out_dir / "gds" / f"{self.name}.gds"):
+            old.unlink(missing_ok=True)
+
         script = out_dir / "tcl" / f"{self.name}.tcl"
-        script.write_text(self.tcl(out_dir))
+        script.write_text(self.tcl())
         run_magic(script, out_dir / "tcl" / f"{self.name}.log", out_dir / "mag")
         gds = out_dir / "gds" / f"{self.name}.gds"
         if not gds.is_file():

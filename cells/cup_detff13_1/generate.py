@@ -6,7 +6,7 @@ from cupwell.channel import ChannelCell, Column, contact, gate
 from cupwell.netlist import read_subcircuit
 
 NAME = "cup_detff13_1"
-SITES = 17
+SITES = 18
 SCHEMATIC = Path(__file__).with_name(f"{NAME}.cdl")
 
 # Columns, left to right, as NMOS and PMOS items
@@ -46,4 +46,4 @@ PINS = {"CK": "INPUT", "D": "INPUT", "Q": "OUTPUT"}
 def build(template=None):
     ports, devices = read_subcircuit(SCHEMATIC, NAME)
     cell = ChannelCell(NAME, SITES, ports, devices, COLUMNS, TRACKS, PINS, template)
-    return cell.build(first_x=0.27, strip_x=4.24)
+    return cell.build(first_x=0.485, strip_x=4.46)
