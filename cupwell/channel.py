@@ -1,5 +1,6 @@
 """Row cell placer and channel router."""
 
+import math
 from dataclasses import dataclass
 
 from cupwell.layout import CONTACT, VIA, Cell, LayoutError, snap
@@ -9,7 +10,7 @@ NMOS_CONTACT_Y = 1.62
 PMOS_CONTACT_Y = 4.32
 
 # Channel tracks, bottom to top
-TRACKS = [2.38, 2.75, 3.12, 3.49, 3.86]
+TRACKS = [2.39, 2.76, 3.13, 3.50, 3.87]
 
 GATE_TO_CONTACT = 0.34
 CONTACT_TO_GATE_EDGE = 0.19
@@ -44,8 +45,11 @@ def gate(device):
 class ChannelCell:
     """Place a row of NMOS and PMOS columns and route their nets on channel tracks."""
 
-    def __init__(self, name, sites, ports, devices, columns, tracks, pins, template=None):
-        self.cell = Cell(name, sites, ports, template)
+    def __init__(self, name, ports, devices, columns, tracks, pins, template=None):
+        self.name = name
+        self.ports = ports
+        self.template = template
+        self.cell = None
         self.devices = devices
         self.columns = columns
         self.tracks = tracks
@@ -68,7 +72,7 @@ class ChannelCell:
             if index:
                 neighbour = length if length is not None else previous
                 if (length is None) == (self.gate_length(self.columns[index - 1]) is None):
-                    raise LayoutError(f"{self.cell.name}: columns {index - 1} and {index} "
+                    raise LayoutError(f"{self.name}: columns {index - 1} and {index} "
                                       "are both gate columns or both contact columns")
                 x += max(GATE_TO_CONTACT, CONTACT_TO_GATE_EDGE + neighbour / 2) + column.extra
             self.x.append(snap(x))
@@ -235,14 +239,19 @@ class ChannelCell:
             low, high = (y - 0.13, y + 0.23) if y == NMOS_CONTACT_Y else (y - 0.23, y + 0.13)
             self.cell.pin(net, (left, low, right, high), direction)
 
-    def build(self, first_x, strip_x):
+    def build(self, margin):
+        """Place the columns margin from each side edge, in as few sites as fit, and route."""
+        last = self.place(margin)
+        probe = Cell(self.name, 1, self.ports, self.template)
+        sites = math.ceil((last + margin) / probe.template.site_width - 1e-6)
+        self.cell = Cell(self.name, sites, self.ports, self.template)
         self.cell.rails_and_wells()
         self.cell.guard_strips()
-        self.cell.strip_contact("pwell", strip_x)
-        self.cell.strip_contact("nwell", strip_x)
-        last = self.place(first_x)
-        if last + ACTIVE_END > self.cell.width - self.cell.template.edge_inset + 1e-6:
-            raise LayoutError(f"{self.cell.name}: columns end at {last:.3f}, past the cell")
+
+        # Contact the strips at the middle site line
+        middle = probe.template.site_width * (sites // 2)
+        self.cell.strip_contact("pwell", middle)
+        self.cell.strip_contact("nwell", middle)
         self.row("nmos")
         self.row("pmos")
         self.connect_contacts()

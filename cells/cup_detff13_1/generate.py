@@ -6,7 +6,6 @@ from cupwell.channel import ChannelCell, Column, contact, gate
 from cupwell.netlist import read_subcircuit
 
 NAME = "cup_detff13_1"
-SITES = 18
 SCHEMATIC = Path(__file__).with_name(f"{NAME}.cdl")
 
 # Columns, left to right, as NMOS and PMOS items
@@ -45,5 +44,7 @@ PINS = {"CK": "INPUT", "D": "INPUT", "Q": "OUTPUT"}
 
 def build(template=None):
     ports, devices = read_subcircuit(SCHEMATIC, NAME)
-    cell = ChannelCell(NAME, SITES, ports, devices, COLUMNS, TRACKS, PINS, template)
-    return cell.build(first_x=0.485, strip_x=4.46)
+    cell = ChannelCell(NAME, ports, devices, COLUMNS, TRACKS, PINS, template)
+
+    # Keep the PMOS pSD 0.155 um inside each side edge (pSD.b between abutted cells)
+    return cell.build(margin=0.485)

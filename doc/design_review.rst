@@ -1,0 +1,172 @@
+Design review findings
+======================
+
+This table follows every finding of the first design review of the cupwell plan, and the
+cases of its second reading. Each row gives the failing case in short, its severity, the fix,
+and the run or test that covers it now. A row whose part is not built yet says so, and its
+part stands in ``signoff/pending``. "signoff run" means ``signoff run signoff/cupwell.toml``
+as CI runs it.
+
+Review rows
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first template put pSD 0.18 um from an NFET gate and enclosed PFET gates by 0.18 um.
+     - Blocker
+     - Bands moved (``cupwell/template.toml``), and generators refuse shapes outside them.
+     - signoff run, drc and abutment pass on cup_tap and cup_detff13_1. Guard tests in
+       ``tests/test_layout.py``. The template probe cell just past pSD.i, pSD.j and nmosi.c
+       is not built yet.
+   * - R2
+     - The kit's deck checks nmosi, and a tap whose strips ran to the row end failed it.
+     - Blocker
+     - cup_tap has its own x geometry and is declared as the endcap.
+     - signoff run, drc (each cell between cup_tap end cells) and abutment pass. The own
+       KLayout LVS of a closed row is not built yet.
+   * - R3
+     - A DETFF modelled without clocked_on_also fails the logic check on a clean cell.
+     - Blocker
+     - Liberty with clocked_on_also "!CK". Until a Liberty exists, logic runs from the
+       Verilog model, in which Q takes D at both edges.
+     - signoff run, logic passes at all five corners. Liberty not built yet.
+   * - R4
+     - Searched constraints needed about 17 times the planned runs.
+     - Blocker
+     - Table decks, confirmed constraints and a counted CI share.
+     - Not built yet (characteriser).
+   * - R5
+     - VDD and VSS were never joined between rows.
+     - Serious
+     - Metal4 straps for all four nets.
+     - Not built yet (routed block).
+   * - R6
+     - One p-well contact near a cell edge broke LU.d1 between flipped neighbours.
+     - Serious
+     - One centred contact on each strip, and a generator guard on the 6 um reach.
+     - ``tests/test_layout.py`` refuses a strip point 6.005 um from its contact and accepts
+       6.000 um. signoff run, abutment passes in every flip.
+   * - R7
+     - Leakage read from VDD alone can be negative with reverse bias at 125 C.
+     - Serious
+     - Leakage per pg_pin, total as the sum of voltage times current.
+     - Not built yet (Liberty, standby bench).
+   * - R8
+     - A 1 s hold transient does not finish with ngspice's default step.
+     - Serious
+     - 1 ms maximum step.
+     - Not built yet (hold bench).
+   * - R9
+     - The bias point was chosen without the worst leakage corner.
+     - Serious
+     - leak_1p32V_125C is a standby corner.
+     - Not built yet (bias sweep).
+   * - P1
+     - Yosys maps a posedge register onto a DETFF.
+     - Serious
+     - dont_use on every DETFF, and flip-flops instantiated by name.
+     - Not built yet (Liberty).
+   * - P2
+     - No timing view covered ss, -40 C, 1.08 V, where writing a 1 is slowest.
+     - Serious
+     - slow_1p08V_m40C is a corner of the configuration now and a Liberty corner from the
+       first Liberty.
+     - signoff run, logic and the write bench run there on the extracted netlist at 100 MHz.
+       Liberty not built yet.
+   * - P3
+     - Slow NMOS with fast PMOS was never simulated.
+     - Serious
+     - sf_1p08V_m40C and fs_1p08V_m40C are corners of the configuration.
+     - signoff run, logic and the write bench run there on the extracted netlist.
+   * - P4
+     - Release 2 characterisation exceeded the CI limit.
+     - Blocker
+     - As R4.
+     - Not built yet.
+   * - D1
+     - cup_detff13_1 loses a stored 0 held by charge alone in standby.
+     - Blocker
+     - cup_detff13_1 stays as drawn in the thesis, and cup_detff17_1 adds clock-gated keepers.
+     - Not built yet (hold bench, cup_detff17_1).
+   * - D2
+     - First-cut sizes could not write a 1 at ss, -40 C, 1.08 V.
+     - Serious
+     - Sizes chosen with the write bench at the cold slow and mixed corners.
+     - ``benches/write.sp`` in signoff run at every corner of the configuration.
+   * - D3
+     - A DC operating point can land in the other state.
+     - Serious
+     - Standby figures only from runs that write the state with clock edges.
+     - Not built yet (standby and hold benches).
+   * - D4
+     - An abutment row might start without a tap and leave its tub open.
+     - To be measured
+     - None needed.
+     - Measured in signoff run: the abutment array (abutment/placed.gds) is 39.36 um wide,
+       its NWell runs from 0.40 um to 38.96 um, so every row begins and ends with cup_tap.
+   * - D5
+     - The 13-transistor cell is slow to write at the cold corners.
+     - Serious
+     - The cold corners run at 100 MHz, and cup_detff13_1 has step_ns = 5 in signoff.
+     - signoff run, logic and the write bench at the cold corners.
+   * - S1
+     - A declared tap hides a dropped p-well contact.
+     - Blocker
+     - cup_tap is library.endcap only.
+     - signoff run, fault pwell_contact_dropped is caught by lvs.
+   * - S2
+     - cup_tap's outer edge cannot face another cell.
+     - Blocker
+     - cup_tap stands only at row ends.
+     - signoff run, drc and abutment pass.
+   * - S3
+     - The budgets did not add up.
+     - Serious
+     - Budgets redone from measured run costs.
+     - Not built yet (counted run list).
+   * - S4
+     - The work order broke the landing order.
+     - Serious
+     - Central cell, its Liberty and the routed block first.
+     - The first work item built cup_tap and cup_detff13_1 only.
+   * - S5
+     - A per-state total beside per-pin leakage counts twice.
+     - Serious
+     - Per-pin groups only.
+     - Not built yet (Liberty).
+
+Cases of the second reading
+---------------------------
+
+Each case was checked with the shortest run that can show it, where its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Summary
+     - Status
+   * - 1
+     - A posedge counter is mapped onto a DETFF whose ff group lacks clocked_on_also.
+     - Not built yet. The rule (clocked_on_also and dont_use on every DETFF) is in the plan,
+       and the Yosys test is listed in ``signoff/pending``.
+   * - 2
+     - No timing view covers the cold slow corner.
+     - The corner is in the configuration, and logic and the write bench run there at
+       100 MHz after extraction. Its Liberty is not built yet and is listed.
+   * - 3
+     - The mixed corners are never simulated.
+     - Handled. sf and fs at 1.08 V and -40 C are corners of the configuration, and the
+       sizes were chosen to pass the write bench there.
+   * - 4
+     - Release 2 characterisation cannot fit the CI limit.
+     - Not built yet, as R4, and listed.

@@ -1,0 +1,60 @@
+# Cupwell
+
+Cupwell is a flip-flop library for IHP SG13G2 built around a low-power double-edge-triggered
+D flip-flop (DETFF) for a detector read-out chip. The data path samples on both clock edges
+and idles between beam spills, so the library is optimised for standby leakage. Every NMOS
+sits in an isolated p-well biased through its own pin, VPW, and every NWell is biased through
+VNW, so that both wells can be reverse-biased in standby.
+
+The anchor cell, `cup_detff13_1`, is the 13-transistor DETFF of the thesis "Low-Power
+Double-Edge-Triggered D Flip-Flop" (in translation, section 3.2), re-sized for sg13_lv
+devices at 1.2 V, with a local clock inverter that makes CKB from the single CK pin.
+
+## Cells
+
+| Cell | Function | Transistors | Size (um) |
+|---|---|---|---|
+| cup_tap | well ties and tub closure at each row end | 0 | 2.40 x 5.88 |
+| cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.64 x 5.88 |
+
+Every cell has the supply pins VDD, VSS, VPW and VNW. The row template is described in
+[doc/template.rst](doc/template.rst), and the findings of the design review with their status
+in [doc/design_review.rst](doc/design_review.rst).
+
+### cup_detff13_1 pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CK | input | clock, both edges |
+| D | input | data |
+| Q | output | data taken at the last edge of CK |
+| VDD, VSS | supply | 1.20 V and 0 V |
+| VPW | supply | p-well bias, 0 V in operation |
+| VNW | supply | NWell and nBuLay bias, VDD in operation |
+
+## Building and testing
+
+You need the tools of this machine kind on PATH (Python 3.11, Magic 8.3, netgen, KLayout,
+ngspice) and the IHP SG13G2 kit under `$PDK_ROOT`. You also need the sign-off command
+`signoff`, which judges every cell. Only a run whose last line is `SIGNOFF PASS` is signed
+off, and open items are listed in `signoff/pending`.
+
+```
+make        # draws every cell in Magic into build/
+make test   # unit tests and signoff run signoff/cupwell.toml
+```
+
+After a layout change, run `make lef` and commit the LEF files in `lef/`, because signoff
+compares them with the rebuilt ones.
+
+## Results
+
+| Figure | cupwell | Reference | Run |
+|---|---|---|---|
+| cup_detff13_1 area | 50.80 um2 | sg13g2_dfrbpq_1, 48.99 um2 (single-edge, with reset) | signoff lvs, figure cup_detff13_1.area_um2 |
+| cup_detff13_1 transistors | 13 + 2 (clock inverter) | 13 in the thesis, which drives CKB from outside | count of the schematic, matched by signoff lvs |
+| cup_detff13_1 wiring capacitance | 12.5 fF | | signoff pex, figure cup_detff13_1.wiring_fF |
+
+The cell is taller than the kit's cells (5.88 um against 3.78 um) because of the isolation
+ring, the guard strips and the two bias tracks, and its pass switches, latch inverters and
+keepers take one row of devices.
