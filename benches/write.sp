@@ -1,15 +1,15 @@
 cup_detff13_1 write test
 
-* supplies
+* feed the supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvpw vpw 0 0
 vvnw vnw 0 {vdd}
 
-* clock
+* drive the clock
 vck ck 0 pulse(0 {vdd} {period/2-50p} 100p 100p {period/2-100p} {period})
 
-* data, one bit for each clock edge
+* drive one data bit per clock edge
 vd d 0 pwl(0 0
 + {3*period/4-50p} 0 {3*period/4+50p} {vdd}
 + {7*period/4-50p} {vdd} {7*period/4+50p} 0
@@ -25,25 +25,27 @@ vd d 0 pwl(0 0
 + {37*period/4-50p} {vdd} {37*period/4+50p} 0
 + {39*period/4-50p} 0 {39*period/4+50p} {vdd})
 
-* device under test
+* load the flip-flop
 xdut ck d q vdd vnw vpw vss cup_detff13_1
 cload q 0 10f
 
+* hand timing to the control block
 .csparam half={period/2}
 .csparam supply={vdd}
 
+* run past the last read
 .tran 10p {11*period} 0 10p
 
 .control
 run
 
-* data bits, as written in vd
+* list the bits of vd
 compose bits values 0 1 1 0 1 0 1 1 0 0 1 0 0 1 0 0 1 1 0 1
 
-* count wrong reads
-* Read Q 60 ps before the midpoint of the following edge, just ahead of its ramp.
-* A read that finds nothing keeps the preset -1 and counts as an error.
-* Each read goes to /dev/null so that the count is the only figure printed.
+* count wrong reads after four settling edges
+* Read Q 60 ps before the middle of the next edge, just ahead of its ramp.
+* A read that finds nothing keeps the preset -1 and so counts as an error.
+* Send each read to /dev/null so that the count is the only figure printed.
 let errors = 0
 let edge = 4
 while edge < length(bits)

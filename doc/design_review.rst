@@ -24,8 +24,9 @@ Review rows
      - Blocker
      - Bands moved (``cupwell/template.toml``), and generators refuse shapes outside them.
      - signoff run, drc and abutment pass on cup_tap and cup_detff13_1. Guard tests in
-       ``tests/test_layout.py``. The template probe cell just past pSD.i, pSD.j and nmosi.c
-       is not built yet.
+       ``tests/test_layout.py``. ``tests/test_template_rules.py`` closes four probe rows with
+       cup_tap and runs the kit's deck: the row at the limits breaks none of pSD.i, pSD.j and
+       nmosi.c, and each row 0.005 um past one limit breaks exactly that rule.
    * - R2
      - The kit's deck checks nmosi, and a tap whose strips ran to the row end failed it.
      - Blocker

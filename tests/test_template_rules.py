@@ -1,0 +1,129 @@
+"""Template limits against the kit's deck."""
+
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from cupwell.build import generator
+from cupwell.layout import Cell, run_magic
+
+STEP = 0.005
+RULES = ("pSD.i", "pSD.j", "nmosi.c")
+PITCH = 20.0
+
+# Probe name, and the NMOS and PMOS Activ of its one transistor pair
+PROBES = [
+    ("at_limits", (1.47, 2.30), (3.00, 4.47)),
+    ("past_psd_j", (1.47 - STEP, 2.30), (3.00, 4.47)),
+    ("past_nmosi_c", (1.47, 2.30 + STEP), (3.00, 4.47)),
+    ("past_psd_i", (1.47, 2.30), (3.00, 4.47 + STEP)),
+]
+EXPECTED = {"at_limits": set(), "past_psd_j": {"pSD.j"}, "past_nmosi_c": {"nmosi.c"},
+            "past_psd_i": {"pSD.i"}}
+
+
+def probe_cell(name, nmos, pmos):
+    """Draw one transistor pair in the template bands, bypassing the band guards."""
+    cell = Cell(name, 10, ["VDD", "VNW", "VPW", "VSS"])
+    cell.rails_and_wells()
+    cell.guard_strips()
+    cell.strip_contact("pwell", 2.4)
+    cell.strip_contact("nwell", 2.4)
+    cell.band("ndiff", (1.5, nmos[0], 2.5, nmos[1]))
+    cell.band("pdiff", (1.5, pmos[0], 2.5, pmos[1]))
+    cell.band("poly", (1.935, nmos[0] - 0.18, 2.065, nmos[1] + 0.18))
+    cell.band("poly", (1.935, pmos[0] - 0.18, 2.065, pmos[1] + 0.18))
+    return cell
+
+
+def deck():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
+    if not path.is_file():
+        raise FileNotFoundError(f"the kit's DRC deck {path} is missing")
+    return path
+
+
+def violations(report):
+    """Return (rule, x) for every item of a KLayout report database."""
+    text = Path(report).read_text()
+    items = re.findall(r"<item>.*?<category>'?([^<']+)'?</category>.*?<values>(.*?)</values>",
+                       text, re.S)
+    found = []
+    for rule, values in items:
+        numbers = re.findall(r"(-?[0-9.]+),(-?[0-9.]+)", values)
+        if not numbers:
+            raise ValueError(f"{report}: an item of {rule} has no position")
+        found.append((rule, float(numbers[0][0])))
+    return found
+
+
+class TemplateRulesTest(unittest.TestCase):
+    def test_probes_against_the_kit_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            for sub in ("mag", "gds", "lef", "tcl"):
+                (folder / sub).mkdir()
+
+            # Draw every probe in Magic and close its tub with cup_tap at both ends
+            tap = generator("cup_tap").build()
+            tap.write(folder)
+            widths = {}
+            for name, nmos, pmos in PROBES:
+                print(f"template rules: drawing {name}", flush=True)
+                cell = probe_cell(name, nmos, pmos)
+                cell.write(folder)
+                widths[name] = cell.width
+            script = folder / "tcl" / "probes.tcl"
+            placements = ["drc off", "snap internal", "load probes -silent"]
+            for index, (name, _, _) in enumerate(PROBES):
+                left = index * PITCH
+                middle = left + tap.width
+                right = middle + widths[name]
+                placements += [f"box {left:.3f}um 0um {left:.3f}um 0um", "getcell cup_tap",
+                               f"box {middle:.3f}um 0um {middle:.3f}um 0um", f"getcell {name}",
+                               f"box {right:.3f}um 0um {right:.3f}um 0um", "getcell cup_tap h"]
+            placements += ["save probes", "gds write ../gds/probes.gds", "quit -noprompt"]
+            script.write_text("\n".join(placements) + "\n")
+            run_magic(script, folder / "tcl" / "probes.log", folder / "mag")
+
+            # Run the kit's full deck once over all probes
+            print("template rules: running the kit's deck", flush=True)
+            report = folder / "probes.lyrdb"
+            command = ["klayout", "-b", "-r", str(deck()),
+                       "-rd", f"input={folder / 'gds' / 'probes.gds'}", "-rd", f"report={report}",
+                       "-rd", "topcell=probes", "-rd", "top_cell=probes", "-rd", "thr=1",
+                       "-rd", "threads=1", "-rd", "run_mode=flat", "-rd", "log=/dev/null",
+                       "-rd", "no_recommended=false"]
+            result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+            self.assertEqual(result.returncode, 0, result.stderr[-2000:])
+            self.assertTrue(report.is_file(), "the deck wrote no report")
+
+            # Attribute each violation of the three rules to its probe
+            found = {name: set() for name, _, _ in PROBES}
+            for rule, x in violations(report):
+                if rule in RULES:
+                    found[PROBES[int(x // PITCH)][0]].add(rule)
+            for name, _, _ in PROBES:
+                print(f"template rules: {name} breaks {sorted(found[name]) or 'none of them'}")
+            self.assertEqual(found, EXPECTED)
+
+
+class ReportReaderTest(unittest.TestCase):
+    def test_garbled_report_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".lyrdb", delete=False) as report:
+            report.write("<item><category>'pSD.j'</category><values>none</values></item>")
+        with self.assertRaisesRegex(ValueError, "no position"):
+            violations(report.name)
+        os.unlink(report.name)
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(FileNotFoundError):
+            violations("tests/cases/no_such_report.lyrdb")
+
+
+if __name__ == "__main__":
+    unittest.main()
