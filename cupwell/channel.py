@@ -14,6 +14,7 @@ TRACKS = [2.39, 2.76, 3.13, 3.50, 3.87]
 
 GATE_TO_CONTACT = 0.34
 CONTACT_TO_GATE_EDGE = 0.19
+DOGBONE_TO_GATE_EDGE = 0.22
 ACTIVE_END = 0.15
 CONTACT_ACTIVE = 0.30
 POLY_ENDCAP = 0.18
@@ -24,6 +25,7 @@ VIA_PAD_HALF_WIDTH = 0.145
 VIA_PAD_HALF_HEIGHT = 0.105
 LANDING_HEIGHT = 0.32
 METAL1_SPACE = 0.18
+METAL2_SPACE = 0.21
 SUPPLIES = {"VSS", "VDD"}
 
 
@@ -64,19 +66,30 @@ class ChannelCell:
                    if item and item[0] == "gate"]
         return max(lengths) if lengths else None
 
+    def gate_reach(self, column):
+        """Return the least distance from this gate column to a contact column beside it."""
+        reach = GATE_TO_CONTACT
+        for item in (column.nmos, column.pmos):
+            if item and item[0] == "gate":
+                device = self.devices[item[1]]
+
+                # A narrow device has wider diffusion under its contacts, which must clear the
+                # gate poly (Gat.d), where a wide one needs only Cnt.f
+                edge = DOGBONE_TO_GATE_EDGE if device.width < CONTACT_ACTIVE else CONTACT_TO_GATE_EDGE
+                reach = max(reach, edge + device.length / 2)
+        return reach
+
     def place(self, first_x):
         x = first_x
-        previous = None
         for index, column in enumerate(self.columns):
-            length = self.gate_length(column)
             if index:
-                neighbour = length if length is not None else previous
-                if (length is None) == (self.gate_length(self.columns[index - 1]) is None):
+                previous = self.columns[index - 1]
+                if (self.gate_length(column) is None) == (self.gate_length(previous) is None):
                     raise LayoutError(f"{self.name}: columns {index - 1} and {index} "
                                       "are both gate columns or both contact columns")
-                x += max(GATE_TO_CONTACT, CONTACT_TO_GATE_EDGE + neighbour / 2) + column.extra
+                gate_column = column if self.gate_length(column) is not None else previous
+                x += self.gate_reach(gate_column) + column.extra
             self.x.append(snap(x))
-            previous = length
         return self.x[-1]
 
     # Draw one device row
@@ -102,7 +115,7 @@ class ChannelCell:
                 left, right = items[index - 1] if index else None, (
                     items[index + 1] if index + 1 < len(items) else None)
                 if not (left and right and left[0] == "contact" and right[0] == "contact"):
-                    raise LayoutError(f"{self.cell.name}: gate {item[1]} lacks a contact on a side")
+                    raise LayoutError(f"{self.name}: gate {item[1]} lacks a contact on a side")
                 device = self.devices[item[1]]
                 self.cell.add(diffusion, (self.x[index - 1], *span(device.width)[:1],
                                           self.x[index + 1], span(device.width)[1]))
@@ -138,23 +151,35 @@ class ChannelCell:
                 self.cell.add("m1", (x - CONTACT / 2, PMOS_CONTACT_Y - CONTACT / 2 - 0.05,
                                      x + CONTACT / 2, band("vdd_rail")[1]))
             signal = {kind: net for kind, net in nets.items() if net not in SUPPLIES}
-            if not signal:
-                continue
-            if len(set(signal.values())) > 1:
-                raise LayoutError(f"{self.cell.name}: column {index} joins two signal nets")
-            net = next(iter(signal.values()))
-            ys = [NMOS_CONTACT_Y if kind == "nmos" else PMOS_CONTACT_Y for kind in signal]
-            track = self.tracks.get(net)
-            if track is not None:
-                ys.append(TRACKS[track])
-                self.via(x, TRACKS[track])
-                self.wires.setdefault(net, []).append((x - VIA_PAD_HALF_WIDTH,
-                                                       x + VIA_PAD_HALF_WIDTH))
-            for kind in signal:
-                self.landing(x, NMOS_CONTACT_Y if kind == "nmos" else PMOS_CONTACT_Y, len(ys) > 1)
-            if len(ys) > 1:
-                self.cell.add("m2", (x - VIA / 2, min(ys) - VIA / 2 - 0.045,
-                                     x + VIA / 2, max(ys) + VIA / 2 + 0.045))
+            groups = {}
+            for kind, net in signal.items():
+                groups.setdefault(net, []).append(NMOS_CONTACT_Y if kind == "nmos"
+                                                  else PMOS_CONTACT_Y)
+            spans = [self.contact_net(x, net, ys) for net, ys in groups.items()]
+
+            # Keep two Metal2 runs of one column apart (M2.b)
+            spans.sort()
+            for (_, first_top), (second_bottom, _) in zip(spans, spans[1:]):
+                if second_bottom - first_top < METAL2_SPACE - 1e-6:
+                    raise LayoutError(f"{self.name}: the Metal2 runs of column {index} are "
+                                      f"{second_bottom - first_top:.3f} um apart")
+
+    def contact_net(self, x, net, ys):
+        """Join one net's contacts of a column to each other and to its track on Metal2."""
+        ys = list(ys)
+        if net in self.tracks:
+            y = TRACKS[self.tracks[net]]
+            ys.append(y)
+            self.via(x, y)
+            self.wires.setdefault(net, []).append((x - VIA_PAD_HALF_WIDTH, x + VIA_PAD_HALF_WIDTH))
+        stacked = len(ys) > 1
+        for y in ys[:len(ys) - (net in self.tracks)]:
+            self.landing(x, y, stacked)
+        if not stacked:
+            return (0.0, 0.0)
+        bottom, top = min(ys) - VIA / 2 - 0.045, max(ys) + VIA / 2 + 0.045
+        self.cell.add("m2", (x - VIA / 2, bottom, x + VIA / 2, top))
+        return (bottom, top)
 
     def landing(self, x, y, stacked):
         """Give a diffusion contact a Metal1 pad of legal area, and stack a via on it."""
@@ -170,37 +195,49 @@ class ChannelCell:
 
     def connect_gates(self):
         """Run each gate's poly to its net's track and contact it there."""
-        nmos_bottom = self.cell.template.band("nmos")[0]
-        pmos_top = self.cell.template.band("pmos")[1]
         for index, column in enumerate(self.columns):
-            gates = [(kind, item[1]) for kind in ("nmos", "pmos")
-                     for item in [getattr(column, kind)] if item and item[0] == "gate"]
+            gates = {kind: self.devices[item[1]] for kind in ("nmos", "pmos")
+                     for item in [getattr(column, kind)] if item and item[0] == "gate"}
             if not gates:
                 continue
-            x = self.x[index]
-            nets = {self.devices[name].gate for _, name in gates}
-            kinds = {kind for kind, _ in gates}
-            if len(nets) > 1:
-                raise LayoutError(f"{self.cell.name}: column {index} has gates of {sorted(nets)}")
-            net = nets.pop()
-            if net not in self.tracks:
-                raise LayoutError(f"{self.cell.name}: gate net {net} has no track")
-            y = TRACKS[self.tracks[net]]
+            nets = {device.gate for device in gates.values()}
+            if len(nets) == 1:
+                self.gate_poly(index, nets.pop(), set(gates))
+                continue
 
-            # Keep the poly contact clear of the diffusion on both sides (Cnt.e, Gat.d)
-            low_edge = self.active_edge("nmos", index) + PAD_TO_ACTIVE
-            high_edge = self.active_edge("pmos", index) - PAD_TO_ACTIVE
-            if y < low_edge - 1e-6 or y > high_edge + 1e-6:
-                raise LayoutError(f"{self.cell.name}: the {net} contact at y {y} on column "
-                                  f"{index} is outside {low_edge:.3f} to {high_edge:.3f}")
-            length = self.gate_length(column)
-            low = nmos_bottom - POLY_ENDCAP if "nmos" in kinds else y - POLY_PAD / 2
-            high = pmos_top + POLY_ENDCAP if "pmos" in kinds else y + POLY_PAD / 2
-            self.cell.add("poly", (x - length / 2, low, x + length / 2, high))
-            self.cell.add("poly", (x - POLY_PAD / 2, y - POLY_PAD / 2,
-                                   x + POLY_PAD / 2, y + POLY_PAD / 2))
-            self.cell.add("pc", (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
-            self.wires.setdefault(net, []).append((x - CONTACT_PAD_END, x + CONTACT_PAD_END))
+            # Stack an NMOS gate and a PMOS gate of two nets, with their pads two tracks apart
+            low, high = gates["nmos"].gate, gates["pmos"].gate
+            if self.track(high) - self.track(low) < 2:
+                raise LayoutError(f"{self.name}: on column {index}, the {low} track must lie two "
+                                  f"tracks below the {high} track")
+            self.gate_poly(index, low, {"nmos"}, gates["nmos"].length)
+            self.gate_poly(index, high, {"pmos"}, gates["pmos"].length)
+
+    def track(self, net):
+        if net not in self.tracks:
+            raise LayoutError(f"{self.name}: net {net} has no track")
+        return self.tracks[net]
+
+    def gate_poly(self, index, net, kinds, length=None):
+        """Draw one gate's poly from its diffusion to a pad and contact on its net's track."""
+        x = self.x[index]
+        y = TRACKS[self.track(net)]
+        length = length or self.gate_length(self.columns[index])
+
+        # Keep the poly contact clear of the diffusion on both sides (Cnt.e, Gat.d)
+        low_edge = self.active_edge("nmos", index) + PAD_TO_ACTIVE
+        high_edge = self.active_edge("pmos", index) - PAD_TO_ACTIVE
+        if y < low_edge - 1e-6 or y > high_edge + 1e-6:
+            raise LayoutError(f"{self.name}: the {net} contact at y {y} on column "
+                              f"{index} is outside {low_edge:.3f} to {high_edge:.3f}")
+        band = self.cell.template.band
+        low = band("nmos")[0] - POLY_ENDCAP if "nmos" in kinds else y - POLY_PAD / 2
+        high = band("pmos")[1] + POLY_ENDCAP if "pmos" in kinds else y + POLY_PAD / 2
+        self.cell.add("poly", (x - length / 2, low, x + length / 2, high))
+        self.cell.add("poly", (x - POLY_PAD / 2, y - POLY_PAD / 2,
+                               x + POLY_PAD / 2, y + POLY_PAD / 2))
+        self.cell.add("pc", (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
+        self.wires.setdefault(net, []).append((x - CONTACT_PAD_END, x + CONTACT_PAD_END))
 
     def draw_wires(self):
         """Draw each net's track wire and check it against its neighbours on the track."""
@@ -215,7 +252,7 @@ class ChannelCell:
             row = sorted((span, net) for net, span in spans.items() if self.tracks[net] == track)
             for (first, first_net), (second, second_net) in zip(row, row[1:]):
                 if second[0] - first[1] < METAL1_SPACE - 1e-6:
-                    raise LayoutError(f"{self.cell.name}: {first_net} and {second_net} are "
+                    raise LayoutError(f"{self.name}: {first_net} and {second_net} are "
                                       f"{second[0] - first[1]:.3f} um apart on track {track}")
         return spans
 

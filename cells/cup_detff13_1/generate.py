@@ -18,12 +18,9 @@ COLUMNS = [
     Column(gate("MN2"), None),
     Column(contact("N5"), contact("N5")),
     Column(None, gate("MP3")),
-    Column(None, contact("VDD")),
-    Column(None, gate("MP1")),
-    Column(contact("N1"), contact("N1")),
-    # Widen this step so that N1 and CKB clear each other on their shared track
-    Column(gate("MN1"), None, extra=0.12),
-    Column(contact("D"), None),
+    Column(contact("N1"), contact("VDD")),
+    Column(gate("MN1"), gate("MP1")),
+    Column(contact("D"), contact("N1")),
     Column(gate("MN3"), None),
     Column(contact("N3"), contact("N3")),
     Column(None, gate("MP2")),
@@ -37,7 +34,7 @@ COLUMNS = [
 ]
 
 # Channel track of each net, counted from the NMOS side
-TRACKS = {"CK": 0, "N1": 1, "CKB": 1, "N5": 2, "N2": 3, "N3": 3, "Q": 4, "N4": 4}
+TRACKS = {"CK": 0, "CKB": 1, "Q": 1, "N5": 2, "N2": 3, "N3": 3, "N1": 4, "N4": 4}
 
 PINS = {"CK": "INPUT", "D": "INPUT", "Q": "OUTPUT"}
 
