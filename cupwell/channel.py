@@ -239,8 +239,24 @@ class ChannelCell:
         self.cell.add("pc", (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
         self.wires.setdefault(net, []).append((x - CONTACT_PAD_END, x + CONTACT_PAD_END))
 
+    def reach_grid(self):
+        """Stretch the track wire of each pin to the nearest routing grid line."""
+        pitch = self.cell.template.site_width
+        for net in self.pins:
+            if net not in self.tracks:
+                continue
+            pieces = self.wires.get(net)
+            if not pieces:
+                raise LayoutError(f"{self.name}: pin {net} has no wire")
+            left = min(piece[0] for piece in pieces)
+            right = max(piece[1] for piece in pieces)
+            middle = (left + right) / 2
+            line = pitch / 2 + round((middle - pitch / 2) / pitch) * pitch
+            pieces.append((snap(line - CONTACT / 2), snap(line + CONTACT / 2)))
+
     def draw_wires(self):
         """Draw each net's track wire and check it against its neighbours on the track."""
+        self.reach_grid()
         spans = {}
         for net, pieces in self.wires.items():
             left = min(piece[0] for piece in pieces)

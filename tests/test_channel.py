@@ -1,0 +1,97 @@
+"""Channel placer and CDL reader tests."""
+
+import unittest
+from pathlib import Path
+
+from cupwell.channel import ChannelCell, Column, contact, gate
+from cupwell.layout import LayoutError
+from cupwell.netlist import NetlistError, read_subcircuit
+
+CASES = Path(__file__).with_name("cases")
+PORTS = ["A", "Y", "VDD", "VNW", "VPW", "VSS"]
+
+
+def devices():
+    return read_subcircuit(CASES / "probe_inverter.cdl", "probe_inverter")[1]
+
+
+def inverter(columns=None, tracks=None):
+    columns = columns or [
+        Column(contact("VSS"), contact("VDD")),
+        Column(gate("MN"), gate("MP")),
+        Column(contact("Y"), contact("Y")),
+    ]
+    return ChannelCell("probe_inverter", PORTS, devices(), columns,
+                       tracks or {"A": 1, "Y": 2}, {"A": "INPUT", "Y": "OUTPUT"})
+
+
+class NetlistTest(unittest.TestCase):
+    def test_reads_sizes_in_microns(self):
+        ports, found = read_subcircuit(CASES / "probe_inverter.cdl", "probe_inverter")
+        self.assertEqual(ports, PORTS)
+        self.assertEqual((found["MK"].width, found["MK"].length), (0.15, 0.35))
+        self.assertEqual(found["MP"].gate, "A")
+
+    def test_garbled_size_fails(self):
+        with self.assertRaisesRegex(NetlistError, "not readable"):
+            read_subcircuit(CASES / "garbled.cdl", "garbled")
+
+    def test_multiplier_fails(self):
+        with self.assertRaisesRegex(NetlistError, "m= is not used"):
+            read_subcircuit(CASES / "garbled.cdl", "multiplied")
+
+    def test_short_device_line_fails(self):
+        with self.assertRaisesRegex(NetlistError, "device line"):
+            read_subcircuit(CASES / "garbled.cdl", "short_line")
+
+    def test_missing_subcircuit_and_file_fail(self):
+        with self.assertRaisesRegex(NetlistError, "no subcircuit"):
+            read_subcircuit(CASES / "garbled.cdl", "nokit_cell")
+        with self.assertRaisesRegex(NetlistError, "missing"):
+            read_subcircuit(CASES / "no_such.cdl", "garbled")
+
+
+class ChannelTest(unittest.TestCase):
+    def test_inverter_builds_in_whole_sites(self):
+        cell = inverter().build(margin=0.485)
+        self.assertEqual(cell.sites, 4)
+        self.assertIn("A", [port.name for port in cell.ports])
+
+    def test_contact_beside_the_nmos_row_fails(self):
+        # A gate contact on the lowest track sits too near a 0.83 um NMOS (Cnt.e)
+        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MW"), gate("MP")),
+                   Column(contact("Y"), contact("Y"))]
+        with self.assertRaisesRegex(LayoutError, "outside"):
+            inverter(columns, {"A": 0, "Y": 2}).build(margin=0.485)
+
+    def test_stacked_gates_need_two_tracks(self):
+        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MN"), gate("MK")),
+                   Column(contact("Y"), contact("Y"))]
+        with self.assertRaisesRegex(LayoutError, "two tracks below"):
+            inverter(columns, {"A": 1, "B": 2, "Y": 3}).build(margin=0.485)
+        inverter(columns, {"A": 1, "B": 3, "Y": 4}).build(margin=0.485)
+
+    def test_nets_too_close_on_a_track_fail(self):
+        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MN"), gate("MP")),
+                   Column(contact("Y"), contact("Y"))]
+        with self.assertRaisesRegex(LayoutError, "apart on track"):
+            inverter(columns, {"A": 2, "Y": 2}).build(margin=0.485)
+
+    def test_two_gate_columns_in_a_row_fail(self):
+        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MN"), gate("MP")),
+                   Column(gate("MW"), None), Column(contact("Y"), contact("Y"))]
+        with self.assertRaisesRegex(LayoutError, "both gate columns"):
+            inverter(columns).build(margin=0.485)
+
+    def test_long_gate_widens_its_columns(self):
+        columns = [Column(contact("VSS"), contact("VDD")), Column(None, gate("MK")),
+                   Column(contact("Y"), contact("Y"))]
+        placed = inverter(columns, {"B": 1, "Y": 2})
+        placed.place(0.485)
+
+        # A narrow 0.35 um gate needs 0.22 + 0.175 um to each contact column
+        self.assertAlmostEqual(placed.x[1] - placed.x[0], 0.395)
+
+
+if __name__ == "__main__":
+    unittest.main()
