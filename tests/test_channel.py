@@ -15,12 +15,15 @@ def devices():
     return read_subcircuit(CASES / "probe_inverter.cdl", "probe_inverter")[1]
 
 
+def pair(nmos="MN", pmos="MP"):
+    """Return the columns of one gate column between supply and output contacts."""
+    return [Column(contact("VSS"), contact("VDD")),
+            Column(nmos and gate(nmos), pmos and gate(pmos)),
+            Column(contact("Y"), contact("Y"))]
+
+
 def inverter(columns=None, tracks=None):
-    columns = columns or [
-        Column(contact("VSS"), contact("VDD")),
-        Column(gate("MN"), gate("MP")),
-        Column(contact("Y"), contact("Y")),
-    ]
+    columns = columns or pair()
     return ChannelCell("probe_inverter", PORTS, devices(), columns,
                        tracks or {"A": 1, "Y": 2}, {"A": "INPUT", "Y": "OUTPUT"})
 
@@ -59,23 +62,17 @@ class ChannelTest(unittest.TestCase):
 
     def test_contact_beside_the_nmos_row_fails(self):
         # A gate contact on the lowest track sits too near a 0.83 um NMOS (Cnt.e)
-        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MW"), gate("MP")),
-                   Column(contact("Y"), contact("Y"))]
         with self.assertRaisesRegex(LayoutError, "outside"):
-            inverter(columns, {"A": 0, "Y": 2}).build(margin=0.485)
+            inverter(pair("MW"), {"A": 0, "Y": 2}).build(margin=0.485)
 
     def test_stacked_gates_need_two_tracks(self):
-        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MN"), gate("MK")),
-                   Column(contact("Y"), contact("Y"))]
         with self.assertRaisesRegex(LayoutError, "two tracks below"):
-            inverter(columns, {"A": 1, "B": 2, "Y": 3}).build(margin=0.485)
-        inverter(columns, {"A": 1, "B": 3, "Y": 4}).build(margin=0.485)
+            inverter(pair("MN", "MK"), {"A": 1, "B": 2, "Y": 3}).build(margin=0.485)
+        inverter(pair("MN", "MK"), {"A": 1, "B": 3, "Y": 4}).build(margin=0.485)
 
     def test_nets_too_close_on_a_track_fail(self):
-        columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MN"), gate("MP")),
-                   Column(contact("Y"), contact("Y"))]
         with self.assertRaisesRegex(LayoutError, "apart on track"):
-            inverter(columns, {"A": 2, "Y": 2}).build(margin=0.485)
+            inverter(tracks={"A": 2, "Y": 2}).build(margin=0.485)
 
     def test_two_gate_columns_in_a_row_fail(self):
         columns = [Column(contact("VSS"), contact("VDD")), Column(gate("MN"), gate("MP")),
@@ -84,9 +81,7 @@ class ChannelTest(unittest.TestCase):
             inverter(columns).build(margin=0.485)
 
     def test_long_gate_widens_its_columns(self):
-        columns = [Column(contact("VSS"), contact("VDD")), Column(None, gate("MK")),
-                   Column(contact("Y"), contact("Y"))]
-        placed = inverter(columns, {"B": 1, "Y": 2})
+        placed = inverter(pair(None, "MK"), {"B": 1, "Y": 2})
         placed.place(0.485)
 
         # A narrow 0.35 um gate needs 0.22 + 0.175 um to each contact column
