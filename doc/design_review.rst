@@ -31,8 +31,11 @@ Review rows
      - The kit's deck checks nmosi, and a tap whose strips ran to the row end failed it.
      - Blocker
      - cup_tap has its own x geometry and is declared as the endcap.
-     - signoff run, drc (each cell between cup_tap end cells) and abutment pass. The own
-       KLayout LVS of a closed row is not built yet.
+     - signoff run, drc (each cell between cup_tap end cells) and abutment pass.
+       ``tests/test_row_lvs.py`` runs the kit's KLayout LVS on the row cup_tap,
+       cup_detff13_1, mirrored cup_tap with a substrate tie beside it: the closed row
+       matches with the NMOS bodies on VPW, and the row without its right tap reports
+       VPW and the substrate tie as one net.
    * - R3
      - A DETFF modelled without clocked_on_also fails the logic check on a clean cell.
      - Blocker

@@ -7,8 +7,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from cupwell.build import generator
-from cupwell.layout import Cell, run_magic
+from cupwell import row
+from cupwell.layout import Cell
 
 STEP = 0.005
 RULES = ("pSD.i", "pSD.j", "nmosi.c")
@@ -65,36 +65,17 @@ class TemplateRulesTest(unittest.TestCase):
     def test_probes_against_the_kit_deck(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
-            for sub in ("mag", "gds", "lef", "tcl"):
-                (folder / sub).mkdir()
 
             # Draw every probe in Magic and close its tub with cup_tap at both ends
-            tap = generator("cup_tap").build()
-            tap.write(folder)
-            widths = {}
-            for name, nmos, pmos in PROBES:
-                print(f"template rules: drawing {name}", flush=True)
-                cell = probe_cell(name, nmos, pmos)
-                cell.write(folder)
-                widths[name] = cell.width
-            script = folder / "tcl" / "probes.tcl"
-            placements = ["drc off", "snap internal", "load probes -silent"]
-            for index, (name, _, _) in enumerate(PROBES):
-                left = index * PITCH
-                middle = left + tap.width
-                right = middle + widths[name]
-                placements += [f"box {left:.3f}um 0um {left:.3f}um 0um", "getcell cup_tap",
-                               f"box {middle:.3f}um 0um {middle:.3f}um 0um", f"getcell {name}",
-                               f"box {right:.3f}um 0um {right:.3f}um 0um", "getcell cup_tap h"]
-            placements += ["save probes", "gds write ../gds/probes.gds", "quit -noprompt"]
-            script.write_text("\n".join(placements) + "\n")
-            run_magic(script, folder / "tcl" / "probes.log", folder / "mag")
+            print(f"template rules: drawing {len(PROBES)} probe rows", flush=True)
+            rows = [[probe_cell(name, nmos, pmos)] for name, nmos, pmos in PROBES]
+            gds = row.draw_rows(folder, "probes", rows, pitch=PITCH, tie=False)
 
             # Run the kit's full deck once over all probes
             print("template rules: running the kit's deck", flush=True)
             report = folder / "probes.lyrdb"
             command = ["klayout", "-b", "-r", str(deck()),
-                       "-rd", f"input={folder / 'gds' / 'probes.gds'}", "-rd", f"report={report}",
+                       "-rd", f"input={gds}", "-rd", f"report={report}",
                        "-rd", "topcell=probes", "-rd", "top_cell=probes", "-rd", "thr=1",
                        "-rd", "threads=1", "-rd", "run_mode=flat", "-rd", "log=/dev/null",
                        "-rd", "no_recommended=false"]
