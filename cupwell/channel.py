@@ -3,9 +3,10 @@
 import math
 from dataclasses import dataclass
 
-from cupwell.layout import CONTACT, VIA, Cell, LayoutError, snap
+from cupwell import template as template_module
+from cupwell.layout import CONTACT, VIA, Cell, LayoutError, grid_line, snap
 
-# Device rows, as y of the contact row and the direction away from the rail
+# Contact rows of the two device rows
 NMOS_CONTACT_Y = 1.62
 PMOS_CONTACT_Y = 4.32
 
@@ -27,6 +28,9 @@ LANDING_HEIGHT = 0.32
 METAL1_SPACE = 0.18
 METAL2_SPACE = 0.21
 SUPPLIES = {"VSS", "VDD"}
+
+# Least distance from a supply strap to a strip contact, whose pad spans 0.26 um to one side
+STRIP_CLEARANCE = 0.26 + METAL1_SPACE + CONTACT / 2
 
 
 @dataclass
@@ -50,7 +54,7 @@ class ChannelCell:
     def __init__(self, name, ports, devices, columns, tracks, pins, template=None):
         self.name = name
         self.ports = ports
-        self.template = template
+        self.template = template or template_module.load()
         self.cell = None
         self.devices = devices
         self.columns = columns
@@ -112,9 +116,8 @@ class ChannelCell:
                 continue
             x = self.x[index]
             if item[0] == "gate":
-                left, right = items[index - 1] if index else None, (
-                    items[index + 1] if index + 1 < len(items) else None)
-                if not (left and right and left[0] == "contact" and right[0] == "contact"):
+                sides = [items[i] if 0 <= i < len(items) else None for i in (index - 1, index + 1)]
+                if not all(side and side[0] == "contact" for side in sides):
                     raise LayoutError(f"{self.name}: gate {item[1]} lacks a contact on a side")
                 device = self.devices[item[1]]
                 self.cell.add(diffusion, (self.x[index - 1], *span(device.width)[:1],
@@ -241,7 +244,6 @@ class ChannelCell:
 
     def reach_grid(self):
         """Stretch the track wire of each pin to the nearest routing grid line."""
-        pitch = self.cell.template.site_width
         for net in self.pins:
             if net not in self.tracks:
                 continue
@@ -250,8 +252,7 @@ class ChannelCell:
                 raise LayoutError(f"{self.name}: pin {net} has no wire")
             left = min(piece[0] for piece in pieces)
             right = max(piece[1] for piece in pieces)
-            middle = (left + right) / 2
-            line = pitch / 2 + round((middle - pitch / 2) / pitch) * pitch
+            line = grid_line(self.template, (left + right) / 2)
             pieces.append((snap(line - CONTACT / 2), snap(line + CONTACT / 2)))
 
     def draw_wires(self):
@@ -285,26 +286,34 @@ class ChannelCell:
                          if column.nmos == contact(net) or column.pmos == contact(net))
             x = self.x[index]
             y = NMOS_CONTACT_Y if self.columns[index].nmos == contact(net) else PMOS_CONTACT_Y
-            pitch = self.cell.template.site_width
-            line = pitch / 2 + round((x - pitch / 2) / pitch) * pitch
+            line = grid_line(self.template, x)
             left = snap(min(x - VIA_PAD_HALF_WIDTH, line - CONTACT / 2))
             right = snap(max(x + VIA_PAD_HALF_WIDTH, line + CONTACT / 2))
             low, high = (y - 0.13, y + 0.23) if y == NMOS_CONTACT_Y else (y - 0.23, y + 0.13)
             self.cell.pin(net, (left, low, right, high), direction)
 
+    def strip_x(self, net, sites):
+        """Return the site line nearest the middle whose strip contact clears every strap of net."""
+        pitch = self.template.site_width
+        straps = [self.x[index] for index, column in enumerate(self.columns)
+                  if contact(net) in (column.nmos, column.pmos)]
+        middle = sites // 2
+        for step in range(sites):
+            for line in (middle - step, middle + step):
+                x = line * pitch
+                if 0 < line < sites and all(abs(strap - x) >= STRIP_CLEARANCE for strap in straps):
+                    return x
+        raise LayoutError(f"{self.name}: no site line leaves room for a strip contact beside {net}")
+
     def build(self, margin):
         """Place the columns margin from each side edge, in as few sites as fit, and route."""
         last = self.place(margin)
-        probe = Cell(self.name, 1, self.ports, self.template)
-        sites = math.ceil((last + margin) / probe.template.site_width - 1e-6)
+        sites = math.ceil((last + margin) / self.template.site_width - 1e-6)
         self.cell = Cell(self.name, sites, self.ports, self.template)
         self.cell.rails_and_wells()
         self.cell.guard_strips()
-
-        # Contact the strips at the middle site line
-        middle = probe.template.site_width * (sites // 2)
-        self.cell.strip_contact("pwell", middle)
-        self.cell.strip_contact("nwell", middle)
+        self.cell.strip_contact("pwell", self.strip_x("VSS", sites))
+        self.cell.strip_contact("nwell", self.strip_x("VDD", sites))
         self.row("nmos")
         self.row("pmos")
         self.connect_contacts()

@@ -235,6 +235,12 @@ class Cell:
         return gds
 
 
+def grid_line(template, x):
+    """Return the vertical routing grid line nearest x."""
+    pitch = template.site_width
+    return round(pitch / 2 + round((x - pitch / 2) / pitch) * pitch, 6)
+
+
 def strip_reach(strip):
     """Return the largest distance from a strip point to the edge of its nearest contact."""
     if not strip.contacts:
