@@ -4,7 +4,8 @@ import math
 from dataclasses import dataclass
 
 from cupwell import template as template_module
-from cupwell.layout import CONTACT, VIA, Cell, LayoutError, grid_line, snap
+from cupwell.layout import (CONTACT, STRIP_PAD_LEFT, STRIP_PAD_RIGHT, VIA, Cell, LayoutError,
+                            grid_line, snap)
 
 # Contact rows of the two device rows
 NMOS_CONTACT_Y = 1.62
@@ -29,8 +30,9 @@ METAL1_SPACE = 0.18
 METAL2_SPACE = 0.21
 SUPPLIES = {"VSS", "VDD"}
 
-# Least distance from a supply strap to a strip contact, whose pad spans 0.26 um to one side
-STRIP_CLEARANCE = 0.26 + METAL1_SPACE + CONTACT / 2
+# Least distance from a supply strap to a strip contact
+STRIP_CLEARANCE = STRIP_PAD_LEFT + METAL1_SPACE + CONTACT / 2
+GRID_STEP = 0.005
 
 
 @dataclass
@@ -63,6 +65,21 @@ class ChannelCell:
         self.wires = {}
         self.x = []
 
+        # Count the fingers of each device, one for each gate column that names it
+        self.fingers = {}
+        for column in columns:
+            for item in (column.nmos, column.pmos):
+                if item and item[0] == "gate":
+                    if item[1] not in devices:
+                        raise LayoutError(f"{name}: device {item[1]} is not in the schematic")
+                    self.fingers[item[1]] = self.fingers.get(item[1], 0) + 1
+        missing = sorted(set(devices) - set(self.fingers))
+        if missing:
+            raise LayoutError(f"{name}: devices {missing} have no gate column")
+
+    def finger_width(self, name):
+        return snap(self.devices[name].width / self.fingers[name])
+
     # Place columns
 
     def gate_length(self, column):
@@ -75,12 +92,11 @@ class ChannelCell:
         reach = GATE_TO_CONTACT
         for item in (column.nmos, column.pmos):
             if item and item[0] == "gate":
-                device = self.devices[item[1]]
-
                 # A narrow device has wider diffusion under its contacts, which must clear the
                 # gate poly (Gat.d), where a wide one needs only Cnt.f
-                edge = DOGBONE_TO_GATE_EDGE if device.width < CONTACT_ACTIVE else CONTACT_TO_GATE_EDGE
-                reach = max(reach, edge + device.length / 2)
+                width = self.finger_width(item[1])
+                edge = DOGBONE_TO_GATE_EDGE if width < CONTACT_ACTIVE else CONTACT_TO_GATE_EDGE
+                reach = max(reach, edge + self.devices[item[1]].length / 2)
         return reach
 
     def place(self, first_x):
@@ -119,9 +135,8 @@ class ChannelCell:
                 sides = [items[i] if 0 <= i < len(items) else None for i in (index - 1, index + 1)]
                 if not all(side and side[0] == "contact" for side in sides):
                     raise LayoutError(f"{self.name}: gate {item[1]} lacks a contact on a side")
-                device = self.devices[item[1]]
-                self.cell.add(diffusion, (self.x[index - 1], *span(device.width)[:1],
-                                          self.x[index + 1], span(device.width)[1]))
+                low, high = span(self.finger_width(item[1]))
+                self.cell.add(diffusion, (self.x[index - 1], low, self.x[index + 1], high))
             else:
                 low, high = span(CONTACT_ACTIVE)
                 self.cell.add(diffusion, (x - ACTIVE_END, low, x + ACTIVE_END, high))
@@ -133,7 +148,7 @@ class ChannelCell:
         item = getattr(self.columns[index], kind)
         width = CONTACT_ACTIVE
         if item and item[0] == "gate":
-            width = max(width, self.devices[item[1]].width)
+            width = max(width, self.finger_width(item[1]))
         if kind == "nmos":
             return self.cell.template.band("nmos")[0] + width
         return self.cell.template.band("pmos")[1] - width
@@ -292,18 +307,18 @@ class ChannelCell:
             low, high = (y - 0.13, y + 0.23) if y == NMOS_CONTACT_Y else (y - 0.23, y + 0.13)
             self.cell.pin(net, (left, low, right, high), direction)
 
-    def strip_x(self, net, sites):
-        """Return the site line nearest the middle whose strip contact clears every strap of net."""
-        pitch = self.template.site_width
+    def strip_x(self, net, width):
+        """Return the x nearest the middle where a strip contact clears every strap of net."""
         straps = [self.x[index] for index, column in enumerate(self.columns)
                   if contact(net) in (column.nmos, column.pmos)]
-        middle = sites // 2
-        for step in range(sites):
-            for line in (middle - step, middle + step):
-                x = line * pitch
-                if 0 < line < sites and all(abs(strap - x) >= STRIP_CLEARANCE for strap in straps):
-                    return x
-        raise LayoutError(f"{self.name}: no site line leaves room for a strip contact beside {net}")
+        inset = self.template.edge_inset
+        steps = round(width / 2 / GRID_STEP)
+        for step in range(steps):
+            for x in (width / 2 - step * GRID_STEP, width / 2 + step * GRID_STEP):
+                inside = inset + STRIP_PAD_LEFT <= x <= width - inset - STRIP_PAD_RIGHT
+                if inside and all(abs(strap - x) >= STRIP_CLEARANCE for strap in straps):
+                    return snap(x)
+        raise LayoutError(f"{self.name}: no place leaves room for a strip contact beside {net}")
 
     def build(self, margin):
         """Place the columns margin from each side edge, in as few sites as fit, and route."""
@@ -312,8 +327,8 @@ class ChannelCell:
         self.cell = Cell(self.name, sites, self.ports, self.template)
         self.cell.rails_and_wells()
         self.cell.guard_strips()
-        self.cell.strip_contact("pwell", self.strip_x("VSS", sites))
-        self.cell.strip_contact("nwell", self.strip_x("VDD", sites))
+        self.cell.strip_contact("pwell", self.strip_x("VSS", self.cell.width))
+        self.cell.strip_contact("nwell", self.strip_x("VDD", self.cell.width))
         self.row("nmos")
         self.row("pmos")
         self.connect_contacts()

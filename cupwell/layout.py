@@ -27,6 +27,10 @@ PAINT_ORDER = ["dnwell", "nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "m1", 
 CONTACT = 0.16
 VIA = 0.20
 
+# Metal1 pad of a strip contact, either side of its x
+STRIP_PAD_LEFT = 0.26
+STRIP_PAD_RIGHT = 0.245
+
 
 class LayoutError(ValueError):
     pass
@@ -144,9 +148,9 @@ class Cell:
         strip = self.strips[strip_name]
         low, high = self.template.band(f"{strip_name}_strip")
         contact = "psc" if strip_name == "pwell" else "nsc"
-        contact_left = snap(x - 0.21)
+        contact_left = snap(x - STRIP_PAD_LEFT + 0.05)
         via_left = snap(x)
-        pad = (snap(x - 0.26), low, snap(x + 0.245), high)
+        pad = (snap(x - STRIP_PAD_LEFT), low, snap(x + STRIP_PAD_RIGHT), high)
         inset = self.template.edge_inset
         if pad[0] < inset - EPSILON or pad[2] > self.width - inset + EPSILON:
             raise LayoutError(f"{self.name}: {strip_name} strip contact at {x} is too near an edge")

@@ -22,9 +22,13 @@ def pair(nmos="MN", pmos="MP"):
             Column(contact("Y"), contact("Y"))]
 
 
-def inverter(columns=None, tracks=None):
+def inverter(columns=None, tracks=None, extra=()):
+    """Return a probe cell of the given columns, with the schematic devices that they name."""
     columns = columns or pair()
-    return ChannelCell("probe_inverter", PORTS, devices(), columns,
+    named = {item[1] for column in columns for item in (column.nmos, column.pmos) if item
+             and item[0] == "gate"}
+    used = {name: device for name, device in devices().items() if name in named or name in extra}
+    return ChannelCell("probe_inverter", PORTS, used, columns,
                        tracks or {"A": 1, "Y": 2}, {"A": "INPUT", "Y": "OUTPUT"})
 
 
@@ -79,6 +83,18 @@ class ChannelTest(unittest.TestCase):
                    Column(gate("MW"), None), Column(contact("Y"), contact("Y"))]
         with self.assertRaisesRegex(LayoutError, "both gate columns"):
             inverter(columns).build(margin=0.485)
+
+    def test_device_in_two_columns_is_folded(self):
+        columns = pair("MW", "MP") + [Column(gate("MW"), gate("MP")),
+                                      Column(contact("VSS"), contact("VDD"))]
+        placed = inverter(columns, {"A": 2, "Y": 3})
+        placed.build(margin=0.485)
+        self.assertEqual(placed.finger_width("MW"), 0.415)
+        self.assertEqual(placed.finger_width("MP"), 0.40)
+
+    def test_device_without_a_column_fails(self):
+        with self.assertRaisesRegex(LayoutError, "no gate column"):
+            inverter(pair("MN", "MP"), extra=["MK"])
 
     def test_long_gate_widens_its_columns(self):
         placed = inverter(pair(None, "MK"), {"B": 1, "Y": 2})
