@@ -45,8 +45,9 @@ compose bits values 0 1 1 0 1 0 1 1 0 0 1 0 0 1 0 0 1 1 0 1
 * count wrong reads after four settling edges
 * Read Q 60 ps before the middle of the next edge, just ahead of its ramp.
 * A read that finds nothing keeps the preset -1 and so counts as an error.
-* Send each read to /dev/null so that the count is the only figure printed.
+* Send each read to /dev/null so that only the two figures are printed.
 let errors = 0
+let delay = 0
 let edge = 4
 while edge < length(bits)
   let when = (edge + 2) * half - 60p
@@ -55,9 +56,22 @@ while edge < length(bits)
   if abs(qread - bits[edge] * supply) > supply / 2
     let errors = errors + 1
   end
+
+  * time Q from the middle of each edge that changes it
+  * A change that never comes keeps the preset of a whole half period.
+  if abs(bits[edge] - bits[edge - 1]) > 0.5
+    let start = (edge + 1) * half
+    let level = supply / 2
+    let crossing = start + half
+    meas tran crossing when v(q)=$&level td=$&start cross=1 > /dev/null
+    if crossing - start > delay
+      let delay = crossing - start
+    end
+  end
   let edge = edge + 1
 end
 echo "errors = $&errors"
+echo "delay = $&delay"
 .endc
 
 .end

@@ -49,12 +49,32 @@ compares them with the rebuilt ones.
 
 ## Results
 
+Each figure below comes from `signoff run signoff/cupwell.toml` as CI runs it, on the
+netlist that signoff extracts from the layout, unless the Run column says otherwise.
+
 | Figure | cupwell | Reference | Run |
 |---|---|---|---|
-| cup_detff13_1 area | 50.80 um2 | sg13g2_dfrbpq_1, 48.99 um2 (single-edge, with reset) | signoff lvs, figure cup_detff13_1.area_um2 |
-| cup_detff13_1 transistors | 13 + 2 (clock inverter) | 13 in the thesis, which drives CKB from outside | count of the schematic, matched by signoff lvs |
-| cup_detff13_1 wiring capacitance | 12.5 fF | | signoff pex, figure cup_detff13_1.wiring_fF |
+| cup_detff13_1 area | 47.98 um2 (8.16 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2, single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
+| cup_detff13_1 transistors | 13 + 2 (clock inverter) | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
+| cup_detff13_1 wiring capacitance | 12.6 fF | | pex, figure cup_detff13_1.wiring_fF |
+| Write errors, five corners | 0 at every corner | | spec, row write_errors |
+| Write errors with mismatch, 24 samples | 16 samples fail at slow_1p08V_m40C, 1 at sf_1p08V_m40C | | spec, row write_errors_mismatch (a listed miss) |
 
 The cell is taller than the kit's cells (5.88 um against 3.78 um) because of the isolation
-ring, the guard strips and the two bias tracks, and its pass switches, latch inverters and
-keepers take one row of devices.
+ring, the guard strips and the two bias tracks, but its one row of devices and the channel
+between them keep its area below that of the kit's flip-flop.
+
+The write bench (`benches/write.sp`) clocks the cell through 16 counted edges that write both
+levels at both edges, with a 10 fF load on Q, and counts the edges after which Q is wrong.
+CK runs at 500 MHz at typ_1p20V_25C and slow_1p08V_125C, and at 100 MHz at the three cold
+corners, where the cell cannot run faster. The cell passes at these rates with little margin.
+A sweep with `signoff sim` at 0.9 times the period failed at slow_1p08V_125C and
+slow_1p08V_m40C.
+
+| Corner | Process | VDD | Temperature | CK |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C | 500 MHz |
+| slow_1p08V_125C | ss | 1.08 V | 125 C | 500 MHz |
+| slow_1p08V_m40C | ss | 1.08 V | -40 C | 100 MHz |
+| sf_1p08V_m40C | sf | 1.08 V | -40 C | 100 MHz |
+| fs_1p08V_m40C | fs | 1.08 V | -40 C | 100 MHz |
