@@ -83,8 +83,8 @@ Review rows
      - Serious
      - slow_1p08V_m40C is a corner of the configuration now and a Liberty corner from the
        first Liberty.
-     - signoff run, logic and the write bench run there on the extracted netlist at 100 MHz.
-       Liberty not built yet.
+     - signoff run, logic and the write bench run there on the extracted netlist at 100 MHz,
+       the bench with 24 mismatch samples. Liberty not built yet.
    * - P3
      - Slow NMOS with fast PMOS was never simulated.
      - Serious
@@ -103,8 +103,10 @@ Review rows
    * - D2
      - First-cut sizes could not write a 1 at ss, -40 C, 1.08 V.
      - Serious
-     - Sizes chosen with the write bench at the cold slow and mixed corners.
-     - ``benches/write.sp`` in signoff run at every corner of the configuration.
+     - Sizes chosen with the write bench on the extracted layout at every corner, with 24
+       mismatch samples at the cold slow and mixed corners.
+     - signoff run, rows write_errors (0 at all five corners) and write_errors_mismatch (no
+       failing sample of 24 at slow_1p08V_m40C or sf_1p08V_m40C).
    * - D3
      - A DC operating point can land in the other state.
      - Serious
@@ -165,12 +167,15 @@ Each case was checked with the shortest run that can show it, where its part exi
        and the Yosys test is listed in ``signoff/pending``.
    * - 2
      - No timing view covers the cold slow corner.
-     - The corner is in the configuration, and logic and the write bench run there at
-       100 MHz after extraction. Its Liberty is not built yet and is listed.
+     - The case held for the first sizes: after extraction they passed the nominal run but
+       16 of 24 mismatch samples wrote a wrong bit at slow_1p08V_m40C. The sizes were changed
+       (longer pass switches, stronger latch keepers), and no sample of 24 fails now. The
+       corner's Liberty is not built yet and is listed.
    * - 3
      - The mixed corners are never simulated.
-     - Handled. sf and fs at 1.08 V and -40 C are corners of the configuration, and the
-       sizes were chosen to pass the write bench there.
+     - Handled. sf and fs at 1.08 V and -40 C are corners of the configuration. The first
+       sizes failed 1 of 24 mismatch samples at sf_1p08V_m40C after extraction, and the
+       present sizes fail none.
    * - 4
      - Release 2 characterisation cannot fit the CI limit.
      - Not built yet, as R4, and listed.

@@ -56,20 +56,18 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 |---|---|---|---|
 | cup_detff13_1 area | 47.98 um2 (8.16 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2, single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
 | cup_detff13_1 transistors | 13 + 2 (clock inverter) | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
-| cup_detff13_1 wiring capacitance | 12.6 fF | | pex, figure cup_detff13_1.wiring_fF |
-| Write errors, five corners | 0 at every corner | | spec, row write_errors |
-| Write errors with mismatch, 24 samples | 16 samples fail at slow_1p08V_m40C, 1 at sf_1p08V_m40C | | spec, row write_errors_mismatch (a listed miss) |
+| cup_detff13_1 wiring capacitance | 12.5 fF | | pex, figure cup_detff13_1.wiring_fF |
+| Write errors at the five corners | 0 | | spec, row write_errors |
+| Write errors over 24 mismatch samples at each cold slow and mixed corner | 0 | | spec, row write_errors_mismatch |
+| Write errors at 0.9 times the period, with 24 mismatch samples | 0 at slow_1p08V_125C (1.8 ns) and slow_1p08V_m40C (9 ns) | | `signoff sim signoff/cupwell.toml write --corner C --at period=P` |
 
 The cell is taller than the kit's cells (5.88 um against 3.78 um) because of the isolation
-ring, the guard strips and the two bias tracks, but its one row of devices and the channel
-between them keep its area below that of the kit's flip-flop.
+ring, the guard strips and the two bias tracks. Its devices sit in one row at each rail with
+a routing channel between them, which keeps its area below that of the kit's flip-flop.
 
 The write bench (`benches/write.sp`) clocks the cell through 16 counted edges that write both
-levels at both edges, with a 10 fF load on Q, and counts the edges after which Q is wrong.
-CK runs at 500 MHz at typ_1p20V_25C and slow_1p08V_125C, and at 100 MHz at the three cold
-corners, where the cell cannot run faster. The cell passes at these rates with little margin.
-A sweep with `signoff sim` at 0.9 times the period failed at slow_1p08V_125C and
-slow_1p08V_m40C.
+levels at both edges, with a 10 fF load on Q. It counts the edges after which Q is wrong, and
+prints the slowest Q change beside the count so that mismatch shows in an analog figure.
 
 | Corner | Process | VDD | Temperature | CK |
 |---|---|---|---|---|
@@ -78,3 +76,8 @@ slow_1p08V_m40C.
 | slow_1p08V_m40C | ss | 1.08 V | -40 C | 100 MHz |
 | sf_1p08V_m40C | sf | 1.08 V | -40 C | 100 MHz |
 | fs_1p08V_m40C | fs | 1.08 V | -40 C | 100 MHz |
+
+The sizes were chosen on the extracted layout, because the schematic lacks the diffusion and
+wiring capacitance and passed with sizes that failed after extraction. The NMOS pass switches
+MN1 to MN4 use L = 0.18 um and 0.20 um, because the kit's models give a longer device a lower
+threshold, so the switch passes a higher level where writing a 1 is hardest.
