@@ -54,6 +54,29 @@ Magic draws pSD from the diffusion it covers. The p+ strip gets pSD from 0.81 to
 diffusion 0.335 um from its side edges, so that the pSD of two abutted cells stays 0.31 um
 apart (pSD.b) whatever devices face each other.
 
+Device rows and the channel
+---------------------------
+
+``cupwell.channel`` places the transistors of a row cell in columns at a pitch of 0.34 um,
+alternating between contact columns and gate columns. NMOS diffusion starts at the bottom of
+its band and PMOS diffusion ends at the top of its band, so that the routing channel lies
+between them. A device wider than one finger is drawn in as many gate columns as name it.
+
+====================  ====================  ==============================================
+Item                  y (um)                Use
+====================  ====================  ==============================================
+NMOS contact row      1.62                  sources strap down to VSS on Metal1
+PMOS contact row      4.32                  sources strap up to VDD on Metal1
+Channel tracks        2.39, 2.76, 3.13,     one Metal1 track for each net, in the cell's
+                      3.50, 3.87            table of tracks
+====================  ====================  ==============================================
+
+A drain is joined to its track, and to a drain of the same net in the other row, by a Via1
+stacked on its contact and a vertical Metal2 run. A gate's poly runs to its net's track and is
+contacted there. An NMOS gate and a PMOS gate of two nets may share a column when the NMOS
+net's track lies two tracks below the PMOS net's track. A signal pin is its net's track wire,
+stretched to the nearest line x = 0.24 + 0.48 n, or a pad on its one diffusion contact.
+
 Guard strips and contacts
 -------------------------
 
