@@ -112,27 +112,20 @@ class Cell:
 
     # Template bands
 
-    def rails_and_wells(self, left=0.0, right=None, nwell_left=None):
-        """Draw the rails, ring, PMOS well, nBuLay and bias tracks across the cell."""
-        right = self.width if right is None else right
+    def rails_and_wells(self, nwell_left=0.0):
+        """Draw the rails, ring, PMOS well, nBuLay and bias tracks, and make them ports."""
         band = self.template.band
         width = self.width
-        nwell_left = left if nwell_left is None else nwell_left
-        self.band("dnwell", (left, band("nbulay")[0], right, band("nbulay")[1]))
-        self.band("nwell", (nwell_left, band("ring")[0], right, band("ring")[1]))
-        self.band("nwell", (nwell_left, band("nwell")[0], right, band("nwell")[1]))
-        self.band("m1", (0.0, band("vss_rail")[0], width, band("vss_rail")[1]))
-        self.band("m1", (0.0, band("vdd_rail")[0], width, band("vdd_rail")[1]))
-        self.band("m2", (0.0, band("vpw_track")[0], width, band("vpw_track")[1]))
-        self.band("m2", (0.0, band("vnw_track")[0], width, band("vnw_track")[1]))
-        self.port("VSS", "m1", (0.0, band("vss_rail")[0], width, band("vss_rail")[1]),
-                  use="GROUND")
-        self.port("VDD", "m1", (0.0, band("vdd_rail")[0], width, band("vdd_rail")[1]),
-                  use="POWER")
-        self.port("VPW", "m2", (0.0, band("vpw_track")[0], width, band("vpw_track")[1]),
-                  use="GROUND")
-        self.port("VNW", "m2", (0.0, band("vnw_track")[0], width, band("vnw_track")[1]),
-                  use="POWER")
+        self.band("dnwell", (0.0, band("nbulay")[0], width, band("nbulay")[1]))
+        self.band("nwell", (nwell_left, band("ring")[0], width, band("ring")[1]))
+        self.band("nwell", (nwell_left, band("nwell")[0], width, band("nwell")[1]))
+        for net, name, layer, use in (("VSS", "vss_rail", "m1", "GROUND"),
+                                      ("VDD", "vdd_rail", "m1", "POWER"),
+                                      ("VPW", "vpw_track", "m2", "GROUND"),
+                                      ("VNW", "vnw_track", "m2", "POWER")):
+            box = (0.0, band(name)[0], width, band(name)[1])
+            self.band(layer, box)
+            self.port(net, layer, box, use=use)
 
     def guard_strips(self, pwell_start=0.0, nwell_start=0.0, end=None):
         """Draw the p+ and n+ guard strips, which run to the cell edge at the right."""
