@@ -32,6 +32,23 @@ in [doc/design_review.rst](doc/design_review.rst).
 | VPW | supply | p-well bias, 0 V in operation |
 | VNW | supply | NWell and nBuLay bias, VDD in operation |
 
+### cup_detff13_1 devices
+
+The device names follow section 3.2 of the thesis, and the schematic is
+`cells/cup_detff13_1/cup_detff13_1.cdl`.
+
+| Device | Kind | W / L (um) | Function |
+|---|---|---|---|
+| MN1, MN3 | sg13_lv_nmos | 0.60 / 0.18 | pass switches from D into the two latches |
+| MI1N, MI2N | sg13_lv_nmos | 0.83 / 0.13 | latch inverters I1 and I2, low switching threshold |
+| MI1P, MI2P | sg13_lv_pmos | 0.15 / 0.13 | |
+| MP1, MP2 | sg13_lv_pmos | 0.15 / 0.13 | latch pull-ups |
+| MN2, MN4 | sg13_lv_nmos | 0.70 / 0.20 | output switches onto N5 |
+| MI3N | sg13_lv_nmos | 0.83 / 0.13 | output inverter I3 |
+| MI3P | sg13_lv_pmos | 0.15 / 0.13 | |
+| MP3 | sg13_lv_pmos | 0.15 / 0.18 | keeper of N5 |
+| MICN, MICP | sg13_lv_nmos, sg13_lv_pmos | 0.15 / 0.13, 0.30 / 0.13 | clock inverter IC |
+
 ## Building and testing
 
 You need the tools of this machine kind on PATH (Python 3.11, Magic 8.3, netgen, KLayout,
