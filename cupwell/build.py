@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from cupwell.layout import LayoutError, site_lef
+from cupwell.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["cup_tap", "cup_detff13_1"]
@@ -39,6 +40,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except LayoutError as error:
+    except (LayoutError, NetlistError) as error:
         print(f"build: {error}", file=sys.stderr)
         sys.exit(1)

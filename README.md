@@ -15,7 +15,7 @@ devices at 1.2 V, with a local clock inverter that makes CKB from the single CK 
 | Cell | Function | Transistors | Size (um) |
 |---|---|---|---|
 | cup_tap | well ties and tub closure at each row end | 0 | 2.40 x 5.88 |
-| cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.64 x 5.88 |
+| cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.16 x 5.88 |
 
 Every cell has the supply pins VDD, VSS, VPW and VNW. The row template is described in
 [doc/template.rst](doc/template.rst), and the findings of the design review with their status
