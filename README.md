@@ -71,7 +71,7 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 
 | Figure | cupwell | Reference | Run |
 |---|---|---|---|
-| cup_detff13_1 area | 47.98 um2 (8.16 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2, single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
+| cup_detff13_1 area | 47.98 um2 (8.16 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2 (12.96 x 3.78 um in the kit's LEF), single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
 | cup_detff13_1 transistors | 13 + 2 (clock inverter) | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
 | cup_detff13_1 wiring capacitance | 12.5 fF | | pex, figure cup_detff13_1.wiring_fF |
 | Write errors at the five corners | 0 | | spec, row write_errors |
