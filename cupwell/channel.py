@@ -39,7 +39,6 @@ GRID_STEP = 0.005
 class Column:
     nmos: tuple = None
     pmos: tuple = None
-    extra: float = 0.0
 
 
 def contact(net):
@@ -108,7 +107,7 @@ class ChannelCell:
                     raise LayoutError(f"{self.name}: columns {index - 1} and {index} "
                                       "are both gate columns or both contact columns")
                 gate_column = column if self.gate_length(column) is not None else previous
-                x += self.gate_reach(gate_column) + column.extra
+                x += self.gate_reach(gate_column)
             self.x.append(snap(x))
         return self.x[-1]
 
@@ -182,20 +181,20 @@ class ChannelCell:
                     raise LayoutError(f"{self.name}: the Metal2 runs of column {index} are "
                                       f"{second_bottom - first_top:.3f} um apart")
 
-    def contact_net(self, x, net, ys):
+    def contact_net(self, x, net, contacts):
         """Join one net's contacts of a column to each other and to its track on Metal2."""
-        ys = list(ys)
+        ends = list(contacts)
         if net in self.tracks:
             y = TRACKS[self.tracks[net]]
-            ys.append(y)
+            ends.append(y)
             self.via(x, y)
             self.wires.setdefault(net, []).append((x - VIA_PAD_HALF_WIDTH, x + VIA_PAD_HALF_WIDTH))
-        stacked = len(ys) > 1
-        for y in ys[:len(ys) - (net in self.tracks)]:
+        stacked = len(ends) > 1
+        for y in contacts:
             self.landing(x, y, stacked)
         if not stacked:
             return (0.0, 0.0)
-        bottom, top = min(ys) - VIA / 2 - 0.045, max(ys) + VIA / 2 + 0.045
+        bottom, top = min(ends) - VIA / 2 - 0.045, max(ends) + VIA / 2 + 0.045
         self.cell.add("m2", (x - VIA / 2, bottom, x + VIA / 2, top))
         return (bottom, top)
 
