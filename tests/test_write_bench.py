@@ -1,41 +1,27 @@
 """Write bench measurement tests."""
 
-import os
 import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+from tests import stand_ins
+from tests.stand_ins import PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "write.sp"
 STAND_INS = Path(__file__).with_name("cases") / "write_stand_ins.sp"
 SETTLING = 4
-VDD = 1.2
-PERIOD = 2e-9
 
 
 def bench_bits():
-    match = re.search(r"^compose bits values ([01 ]+)$", BENCH.read_text(), re.M)
-    if match is None:
-        raise ValueError(f"{BENCH} has no list of bits")
-    return [int(bit) for bit in match.group(1).split()]
+    return stand_ins.bench_bits(BENCH)
 
 
 def run_bench(cell):
     """Run the write bench on a stand-in cell and return its printed figures."""
-    deck = BENCH.read_text().replace("cup_detff13_1", cell)
-    title, body = deck.split("\n", 1)
-    deck = "\n".join([title, f".param vdd={VDD} period={PERIOD}",
-                      f".include {STAND_INS}", body])
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "write.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    figures, output = stand_ins.run_bench(BENCH, STAND_INS, cell)
     if "errors" not in figures or "delay" not in figures:
-        raise ValueError(f"the bench printed no figures for {cell}: {result.stdout[-500:]}")
+        raise ValueError(f"the bench printed no figures for {cell}: {output[-500:]}")
     return int(float(figures["errors"])), float(figures["delay"])
 
 
@@ -46,6 +32,12 @@ class WriteBenchTest(unittest.TestCase):
         counted = bench_bits()[SETTLING:]
         self.assertEqual(errors, sum(counted))
         self.assertAlmostEqual(delay, PERIOD / 2, delta=1e-12)
+
+    def test_levels_just_past_half_supply(self):
+        print("write bench: stand-ins 1 mV either side of half the supply", flush=True)
+        counted = bench_bits()[SETTLING:]
+        self.assertEqual(run_bench("below_half")[0], sum(counted))
+        self.assertEqual(run_bench("above_half")[0], len(counted) - sum(counted))
 
     def test_transparent_output_reads_the_next_bit(self):
         # D changes half way between edges, so a read just ahead of the next edge finds the

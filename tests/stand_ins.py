@@ -1,0 +1,31 @@
+"""Bench runs on stand-in cells."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+VDD = 1.2
+PERIOD = 2e-9
+
+
+def bench_bits(bench):
+    match = re.search(r"^compose bits values ([01 ]+)$", Path(bench).read_text(), re.M)
+    if match is None:
+        raise ValueError(f"{bench} has no list of bits")
+    return [int(bit) for bit in match.group(1).split()]
+
+
+def run_bench(bench, stand_ins, cell):
+    """Run a bench on a stand-in cell and return the figures that it printed."""
+    deck = Path(bench).read_text().replace("cup_detff13_1", cell)
+    title, body = deck.split("\n", 1)
+    deck = "\n".join([title, f".param vdd={VDD} period={PERIOD}", f".include {stand_ins}", body])
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / Path(bench).name
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1",
+                                                  "OMP_WAIT_POLICY": "passive"})
+    return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)), result.stdout
