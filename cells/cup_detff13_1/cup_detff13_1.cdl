@@ -4,20 +4,20 @@
 *.PININFO CK:I D:I Q:O VDD:B VNW:B VPW:B VSS:B
 
 * clock inverter
-MICN CKB CK VSS VPW sg13_lv_nmos w=0.15u l=0.13u
-MICP CKB CK VDD VNW sg13_lv_pmos w=0.30u l=0.13u
+MICN CKB CK VSS VPW sg13_lv_nmos w=0.70u l=0.13u
+MICP CKB CK VDD VNW sg13_lv_pmos w=0.60u l=0.13u
 
 * first latch, transparent while CK is low
 MN1 N1 CKB D VPW sg13_lv_nmos w=0.60u l=0.18u
 MI1N N2 N1 VSS VPW sg13_lv_nmos w=0.83u l=0.13u
 MI1P N2 N1 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
-MP1 N1 N2 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
+MP1 N1 N2 VDD VNW sg13_lv_pmos w=0.15u l=0.25u
 
 * second latch, transparent while CK is high
 MN3 N3 CK D VPW sg13_lv_nmos w=0.60u l=0.18u
 MI2N N4 N3 VSS VPW sg13_lv_nmos w=0.83u l=0.13u
 MI2P N4 N3 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
-MP2 N3 N4 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
+MP2 N3 N4 VDD VNW sg13_lv_pmos w=0.15u l=0.25u
 
 * output multiplexer
 MN2 N5 CK N2 VPW sg13_lv_nmos w=0.70u l=0.20u
