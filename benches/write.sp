@@ -44,7 +44,8 @@ compose bits values 0 1 1 0 1 0 1 1 0 0 1 0 0 1 0 0 1 1 0 1
 
 * count wrong reads after four settling edges
 * Read Q 60 ps before the middle of the next edge, just ahead of its ramp.
-* A read that finds nothing keeps the preset -1 and so counts as an error.
+* A read that finds nothing keeps the preset -1, and a read at half the supply fits neither
+* level, so both count as errors.
 * Send each read to /dev/null so that only the two figures are printed.
 let errors = 0
 let delay = 0
@@ -53,7 +54,7 @@ while edge < length(bits)
   let when = (edge + 2) * half - 60p
   let qread = -1
   meas tran qread find v(q) at=$&when > /dev/null
-  if abs(qread - bits[edge] * supply) > supply / 2
+  if abs(qread - bits[edge] * supply) >= supply / 2
     let errors = errors + 1
   end
 
