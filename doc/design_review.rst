@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-This table follows every finding of the first design review of the cupwell plan, and the
-cases of its second reading. Each row gives the failing case in short, its severity, the fix,
+This table follows every finding of the first design review of the cupwell plan, the
+cases of its second reading, and the findings of the review of the second plan. Each row gives the failing case in short, its severity, the fix,
 and the run or test that covers it now. A row whose part is not built yet says so, and its
 part stands in ``signoff/pending``. "signoff run" means ``signoff run signoff/cupwell.toml``
 as CI runs it.
@@ -41,7 +41,7 @@ Review rows
      - Blocker
      - Liberty with clocked_on_also "!CK". Until a Liberty exists, logic runs from the
        Verilog model, in which Q takes D at both edges.
-     - signoff run, logic passes at all five corners. Liberty not built yet.
+     - signoff run, logic passes at all six corners. Liberty not built yet.
    * - R4
      - Searched constraints needed about 17 times the planned runs.
      - Blocker
@@ -105,7 +105,7 @@ Review rows
      - Serious
      - Sizes chosen with the write bench on the extracted layout at every corner, with 24
        mismatch samples at the cold slow and mixed corners.
-     - signoff run, rows write_errors (0 at all five corners) and write_errors_mismatch (no
+     - signoff run, rows write_errors (0 at all six corners) and write_errors_mismatch (no
        failing sample of 24 at slow_1p08V_m40C or sf_1p08V_m40C).
    * - D3
      - A DC operating point can land in the other state.
@@ -148,6 +148,38 @@ Review rows
      - Serious
      - Per-pin groups only.
      - Not built yet (Liberty).
+   * - T1
+     - Two extracted cup_detff13_1 in a chain lost data at the rising edges where one Q rose
+       as the next fell, at every function corner but sf_1p08V_m40C and at ff, 1.32 V,
+       -40 C. The clock inverter (0.15/0.30 um) let CKB fall about 85 ps after CK rose, so
+       both pairs of switches conducted together.
+     - Blocker
+     - Clock inverter widened to 0.70/0.60 um. The latch pull-ups MP1 and MP2 were made
+       longer (L 0.25 um), because with the wider inverter alone the chain still lost 3 bits
+       at slow_1p08V_125C, where the next cell's first latch was still being written a 0
+       against MP1 when it closed.
+     - signoff run, row chain_errors (0 at all six corners), from ``benches/chain.sp``.
+       ``tests/test_chain_bench.py`` runs the bench on stand-in cells.
+   * - T2
+     - Setup judged by the stored value alone let CK-to-Q grow without bound (3.52 ns
+       against 0.20 ns at tt with 0 ps of setup).
+     - Serious
+     - Setup and hold by a 10% push-out of CK-to-Q, confirmed at the value and one grid step
+       tighter.
+     - Not built yet (characteriser).
+   * - T3
+     - A reverse bias of 0.6 V put 1.80 V to 1.92 V across devices rated at 1.6 V.
+     - Blocker
+     - VNW at most 1.60 V and VPW at least -0.28 V at every standby corner, and every bias
+       run reports its largest VGB, VDB and VSB.
+     - Not built yet (standby bench, bias sweep).
+   * - T4
+     - The extracted netlist has no tub junction, so standby figures left out up to 222 pW
+       of the VNW current at 125 C.
+     - Serious
+     - The kit's isolbox diodes, sized from each cell's drawn areas, in every standby,
+       sweep and leakage run and in signoff's re-simulation.
+     - Not built yet (standby bench).
 
 Cases of the second reading
 ---------------------------
