@@ -17,6 +17,19 @@ def bench_bits(bench):
     return [int(bit) for bit in match.group(1).split()]
 
 
+def source_bits(bench, count):
+    """Rebuild the bit taken at each edge from the breakpoints of the data source."""
+    text = Path(bench).read_text()
+    start = text.index("vd d 0 pwl(")
+    source = text[start:text.index(")", start)]
+    first = re.match(r"vd d 0 pwl\(0 (\{vdd\}|0)", source).group(1)
+    bits = [1 if first == "{vdd}" else 0] * count
+    for quarter, level in re.findall(r"\{(\d+)\*period/4\+50p\} (\{vdd\}|0)", source):
+        for edge in range((int(quarter) - 1) // 2, count):
+            bits[edge] = 1 if level == "{vdd}" else 0
+    return bits
+
+
 def run_bench(bench, stand_ins, cell):
     """Run a bench on a stand-in cell and return the figures that it printed."""
     deck = Path(bench).read_text().replace("cup_detff13_1", cell)

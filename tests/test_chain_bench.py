@@ -106,19 +106,9 @@ class ChainBenchTest(unittest.TestCase):
 
     def test_bits_agree_with_the_data_source(self):
         print("chain bench: bit list against the data source", flush=True)
-        text = BENCH.read_text()
-        start = text.index("vd d 0 pwl(")
-        source = text[start:text.index(")", start)]
-        count = int(re.search(r"^\.param edges=(\d+)$", text, re.M).group(1))
+        count = int(re.search(r"^\.param edges=(\d+)$", BENCH.read_text(), re.M).group(1))
         self.assertEqual(count, len(bench_bits()))
-
-        # rebuild the bits from the breakpoints
-        first = re.match(r"vd d 0 pwl\(0 (\{vdd\}|0)", source).group(1)
-        bits = [1 if first == "{vdd}" else 0] * count
-        for quarter, level in re.findall(r"\{(\d+)\*period/4\+50p\} (\{vdd\}|0)", source):
-            for edge in range((int(quarter) - 1) // 2, count):
-                bits[edge] = 1 if level == "{vdd}" else 0
-        self.assertEqual(bits, bench_bits())
+        self.assertEqual(stand_ins.source_bits(BENCH, count), bench_bits())
 
     def test_bits_move_neighbours_apart_at_both_clock_edges(self):
         # At these edges the next cell must take the old level of a D that moves against its

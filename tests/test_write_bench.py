@@ -1,6 +1,5 @@
 """Write bench measurement tests."""
 
-import re
 import unittest
 from pathlib import Path
 
@@ -50,14 +49,8 @@ class WriteBenchTest(unittest.TestCase):
 
     def test_bits_agree_with_the_data_source(self):
         # Rebuild the data waveform from its breakpoints and compare it with the bit list
-        text = BENCH.read_text()
-        source = text[text.index("vd d 0 pwl("):text.index(")", text.index("vd d 0 pwl("))]
-        levels = re.findall(r"\{(\d+)\*period/4\+50p\} (\{vdd\}|0)", source)
-        bits = [0] * len(bench_bits())
-        for quarter, level in levels:
-            for edge in range((int(quarter) - 1) // 2, len(bits)):
-                bits[edge] = 1 if level == "{vdd}" else 0
-        self.assertEqual(bits, bench_bits())
+        bits = bench_bits()
+        self.assertEqual(stand_ins.source_bits(BENCH, len(bits)), bits)
 
     def test_unknown_cell_fails(self):
         with self.assertRaisesRegex(ValueError, "no figures"):
