@@ -4,6 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
+# Flip-flops that are extracted, characterised and modelled
+DETFFS = cup_detff13_1
+
 .PHONY: all layout lef extract lib search verilog block test unit signoff clean
 
 all: layout lib verilog block
@@ -15,19 +18,27 @@ lef: layout
 	cp build/lef/*.lef lef/
 
 extract: layout
-	$(SIGNOFF) extract signoff/cupwell.toml cup_detff13_1
+	for cell in $(DETFFS); do \
+	  $(SIGNOFF) extract signoff/cupwell.toml $$cell || exit 1; \
+	done
 
 # Confirm the committed setup and hold, and characterise the rest
 lib: extract
-	$(PYTHON) -m cupwell.characterise -j $(JOBS)
+	for cell in $(DETFFS); do \
+	  $(PYTHON) -m cupwell.characterise --cell $$cell -j $(JOBS) || exit 1; \
+	done
 
 # Search setup and hold again, only when asked, and commit what it writes
 search: extract
-	$(PYTHON) -m cupwell.characterise --search -j $(JOBS)
+	for cell in $(DETFFS); do \
+	  $(PYTHON) -m cupwell.characterise --cell $$cell --search -j $(JOBS) || exit 1; \
+	done
 	cp build/lib/*.lib lib/
 
 verilog:
-	$(PYTHON) -m cupwell.verilog
+	for cell in $(DETFFS); do \
+	  $(PYTHON) -m cupwell.verilog --cell $$cell || exit 1; \
+	done
 
 # Route the 32-bit shift register, check its rows and nets, and time it at every corner
 block: layout

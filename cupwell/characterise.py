@@ -6,10 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cupwell import isolation, liberty, spice, waveform
+from cupwell.netlist import NetlistError, flip_flop
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "cup_detff13_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 COMMITTED = ROOT / "lib"
 BUILT = ROOT / "build" / "lib"
 RUNS = ROOT / "build" / "characterise"
@@ -145,16 +144,16 @@ def steps(start_level, changes, slew, vdd):
     return pwl(points)
 
 
-def instance(index, clock, data, load, own_supplies=False):
+def instance(index, cell, clock, data, load, own_supplies=False):
     """Return the lines of one cell with its own clock, data and supply sources."""
     i = index
     lines = [f"vck{i} ck{i} 0 {clock}", f"vd{i} d{i} 0 {data}",
              f"vdd{i} vdd{i} 0 {{vdd}}", f"vnw{i} vnw{i} 0 {{vdd}}"]
     if own_supplies:
         lines += [f"vss{i} vss{i} 0 0", f"vpw{i} vpw{i} 0 0",
-                  f"x{i} ck{i} d{i} q{i} vdd{i} vnw{i} vpw{i} vss{i} {CELL}"]
+                  f"x{i} ck{i} d{i} q{i} vdd{i} vnw{i} vpw{i} vss{i} {cell}"]
     else:
-        lines.append(f"x{i} ck{i} d{i} q{i} vdd{i} vnw{i} vpw vss {CELL}")
+        lines.append(f"x{i} ck{i} d{i} q{i} vdd{i} vnw{i} vpw vss {cell}")
     if load:
         lines.append(f"cl{i} q{i} 0 {load:g}p")
     return lines
@@ -174,7 +173,7 @@ def deck(title, corner, netlist, body, stop, max_step, options="", first_step=No
 
 def timing_of(corner):
     if corner.name not in TIMING:
-        raise CharacteriseError(f"{corner.name} is not a Liberty corner of {CELL}")
+        raise CharacteriseError(f"{corner.name} is not a Liberty corner")
     return TIMING[corner.name]
 
 
@@ -192,11 +191,11 @@ def delay_points():
     return [(slew, load) for slew in SLEWS for load in LOADS]
 
 
-def one_cell(corner, netlist, title, sources, load, initial):
+def one_cell(corner, netlist, cell, title, sources, load, initial):
     """Return the lines of a deck of one cell, up to its control block."""
     return [f"* {title}", spice.header(corner), f".include {netlist}",
             "vss vss 0 0", "vpw vpw 0 0", "vdd vdd 0 {vdd}", "vnw vnw 0 {vdd}"] + sources + [
-            f"x1 ck d q vdd vnw vpw vss {CELL}", f"cl q 0 {load}", f".ic {initial}",
+            f"x1 ck d q vdd vnw vpw vss {cell}", f"cl q 0 {load}", f".ic {initial}",
             ".control", "set filetype=binary"]
 
 
@@ -207,7 +206,7 @@ def loop_step(parameters, max_step, stop, output, saves):
                     f"write {output} {saves}", "rusage traniter", "destroy all"]
 
 
-def delay_deck(corner, netlist):
+def delay_deck(corner, netlist, cell):
     """Return a deck of one cell that runs once for each point of the delay tables."""
     vdd = corner.vdd
     timing = timing_of(corner)
@@ -228,7 +227,7 @@ def delay_deck(corner, netlist):
                f"vd d 0 {steps(EDGES[0][1], data_changes, DATA_SLEW, vdd)}"]
 
     # Start with Q low, which the second latch gives with N3 low while CK is low
-    lines = one_cell(corner, netlist, f"{CELL} delays at {corner.name}", sources, "{load}",
+    lines = one_cell(corner, netlist, cell, f"{cell} delays at {corner.name}", sources, "{load}",
                      "v(x1.n3)=0")
     stop = times[-1] + (1 - DATA_LEAD) * spacing
     for index, (slew, load) in enumerate(delay_points()):
@@ -239,9 +238,10 @@ def delay_deck(corner, netlist):
     return "\n".join(lines) + "\n"
 
 
-def delay_run(folder, corner, netlist):
+def delay_run(folder, corner, netlist, cell):
     count = len(delay_points())
-    return spice.Run(folder, delay_deck(corner, netlist), f"{corner.name}, delays, {count} runs",
+    return spice.Run(folder, delay_deck(corner, netlist, cell),
+                     f"{corner.name}, delays, {count} runs",
                      outputs=[output_name(k) for k in range(count)])
 
 
@@ -395,18 +395,18 @@ def tub_diodes(tub, index):
     return isolation.fixture_lines(tub, vpw=f"vpw{index}", vnw=f"vnw{index}", suffix=str(index))
 
 
-def leakage_deck(corner, netlist, tub):
+def leakage_deck(corner, netlist, cell, tub):
     """Write each state with clock edges, then park the clock for the whole window."""
     spacing = spacing_of(corner)
     body = []
     for index, (clock_level, stored) in enumerate(STATES):
         changes = [(spacing, 1)] + ([] if clock_level else [(2 * spacing, 0)])
-        body += instance(index, steps(0, changes, SLEWS[1], vdd=corner.vdd),
+        body += instance(index, cell, steps(0, changes, SLEWS[1], vdd=corner.vdd),
                          steps(stored, [], DATA_SLEW, corner.vdd), 0, own_supplies=True)
         body += tub_diodes(tub, index)
 
     # Gear integration, because trapezoidal steps ring on the slow currents of parked nodes
-    return deck(f"{CELL} leakage at {corner.name}", corner, netlist, body, LEAKAGE_WINDOW,
+    return deck(f"{cell} leakage at {corner.name}", corner, netlist, body, LEAKAGE_WINDOW,
                 LEAKAGE_STEP, options="abstol=1e-15 reltol=1e-5 gmin=1e-15 method=gear",
                 first_step=timing_of(corner).max_step / 2)
 
@@ -423,13 +423,13 @@ def instance_levels(vectors, index, time_index=-1):
     return levels
 
 
-def leakage_op_deck(corner, netlist, levels, tub):
+def leakage_op_deck(corner, netlist, cell, levels, tub):
     """Start an operating point of each state from the voltages at the end of its window."""
     vdd = corner.vdd
-    lines = [f"* {CELL} leakage operating point at {corner.name}", spice.header(corner),
+    lines = [f"* {cell} leakage operating point at {corner.name}", spice.header(corner),
              f".include {netlist}", ".option abstol=1e-12 vntol=1e-6 itl1=1000 gmin=1e-15"]
     for index, (clock_level, stored) in enumerate(STATES):
-        lines += instance(index, f"{clock_level * vdd:g}", f"{stored * vdd:g}", 0,
+        lines += instance(index, cell, f"{clock_level * vdd:g}", f"{stored * vdd:g}", 0,
                           own_supplies=True)
         lines += tub_diodes(tub, index)
         lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(levels[index].items())]
@@ -437,18 +437,61 @@ def leakage_op_deck(corner, netlist, levels, tub):
     return "\n".join(lines) + "\n"
 
 
-def point_currents(vectors, index):
-    """Return the supply currents of one instance at an operating point."""
-    try:
-        return {supply: waveform.vector(vectors, f"i({supply.lower()}{index})")[-1]
-                for supply in SUPPLIES}
-    except waveform.WaveformError as error:
-        raise CharacteriseError(f"leakage operating point: {error}") from error
-
-
 def operating_point_failed(log):
     """Return whether ngspice gave up the operating point and ramped the supplies instead."""
     return "Transient op started" in log or "source stepping failed" in log
+
+
+@dataclass
+class Reading:
+    """Source currents of one instance of a leakage run, A, where they were taken, and its Q at
+    the end of the window and at the operating point, V."""
+    currents: dict
+    source: str
+    window_q: float
+    point_q: float
+
+
+def vector_of(vectors, name, where):
+    try:
+        return waveform.vector(vectors, name)
+    except waveform.WaveformError as error:
+        raise CharacteriseError(f"{where}: {error}") from error
+
+
+def last_value(vectors, name, where):
+    values = vector_of(vectors, name, where)
+    if not values:
+        raise CharacteriseError(f"{where}: {name} has no points")
+    return values[-1]
+
+
+def read_instances(window, point, converged, stored_levels, sources, vdd, where):
+    """Return a reading of each instance, given its stored level, of the sources named by pin.
+    The currents come from the operating point where it keeps the stored level, else from the
+    mean of the window's last tenth."""
+    time = vector_of(window, "time", f"{where}, window")
+    if len(time) < 2:
+        raise CharacteriseError(f"{where}: the window has {len(time)} points")
+    end = time[-1]
+    start = end * (1 - LEAKAGE_AVERAGE)
+    readings = []
+    for index, stored in enumerate(stored_levels):
+        window_q = last_value(window, f"v(q{index})", f"{where}, window")
+        point_q = last_value(point, f"v(q{index})", f"{where}, operating point")
+        names = {pin: f"i({source}{index})" for pin, source in sources.items()}
+        if converged and (point_q > vdd / 2) == bool(stored):
+            currents = {pin: last_value(point, name, f"{where}, operating point")
+                        for pin, name in names.items()}
+            readings.append(Reading(currents, "operating point", window_q, point_q))
+            continue
+
+        # Average the window's last tenth where the operating point loses the state
+        currents = {pin: waveform.average(time, vector_of(window, name, f"{where}, window"),
+                                          start, end)
+                    for pin, name in names.items()}
+        readings.append(Reading(currents, "end of the window", window_q, point_q))
+    return readings
 
 
 def read_leakage(window, operating_point, corner, result, converged=True):
@@ -458,31 +501,22 @@ def read_leakage(window, operating_point, corner, result, converged=True):
     end of its window, or the window's last tenth where that operating point loses the state.
     """
     volts = {"VDD": corner.vdd, "VSS": 0.0, "VPW": 0.0, "VNW": corner.vdd}
-    waves = Waves(window, f"leakage at {corner.name}")
-    end = waves.time[-1]
-    for index, state in enumerate(STATES):
-        stored = bool(state[1])
-        q = waves.value(f"v(q{index})", end)
-        if (q > corner.vdd / 2) != stored:
-            raise CharacteriseError(f"{waves.title}: state {index} read back Q = {q:.3f} V at the "
-                                    f"end of the window, not {state[1]}")
-        point = point_currents(operating_point, index)
-        held = operating_point.get(f"v(q{index})")
-        if not held:
-            raise CharacteriseError(f"leakage operating point: no output q{index}")
-        if converged and (held[-1] > corner.vdd / 2) == stored:
-            currents = point
-            result.leakage_source[state] = "operating point"
-        else:
-            currents = {supply: waves.average(f"i({supply.lower()}{index})",
-                                              end * (1 - LEAKAGE_AVERAGE), end)
-                        for supply in SUPPLIES}
-            result.leakage_source[state] = "end of the window"
+    where = f"leakage at {corner.name}"
+    readings = read_instances(window, operating_point, converged,
+                              [stored for _, stored in STATES],
+                              {supply: supply.lower() for supply in SUPPLIES}, corner.vdd, where)
+    for index, (state, reading) in enumerate(zip(STATES, readings)):
+        if (reading.window_q > corner.vdd / 2) != bool(state[1]):
+            raise CharacteriseError(f"{where}: state {index} read back Q = "
+                                    f"{reading.window_q:.3f} V at the end of the window, not "
+                                    f"{state[1]}")
+        result.leakage_source[state] = reading.source
+        if reading.source != "operating point":
             reason = "lost by" if converged else "not found by"
             print(f"characterise: {corner.name} state CK={state[0]} Q={state[1]} is {reason} the "
                   "operating point, so its leakage is the end of its window", flush=True)
         for supply in SUPPLIES:
-            result.leakage[(state, supply)] = -volts[supply] * currents[supply] * 1e12
+            result.leakage[(state, supply)] = -volts[supply] * reading.currents[supply] * 1e12
     return mean([sum(result.leakage[(state, supply)] for supply in SUPPLIES)
                  for state in STATES]) * 1e-12
 
@@ -500,7 +534,7 @@ def expected_level(table):
     return new if kind == "setup" else 1 - new
 
 
-def constraint_deck(corner, netlist, table, candidates):
+def constraint_deck(corner, netlist, cell, table, candidates):
     """Return a deck of one cell that runs once for each (point, offset in grid steps)."""
     kind, sense, edge = table
     vdd = corner.vdd
@@ -519,8 +553,9 @@ def constraint_deck(corner, netlist, table, candidates):
 
     # Start with Q at the other level, held by the latch that drives Q before the edge
     node = "n3" if clock_start == 0 else "n1"
-    lines = one_cell(corner, netlist, f"{CELL} {kind} of D {sense} at CK {edge}, {corner.name}",
-                     sources, f"{CONSTRAINT_LOAD:g}p", f"v(x1.{node})={stored * vdd:g}")
+    lines = one_cell(corner, netlist, cell, f"{cell} {kind} of D {sense} at CK {edge}, "
+                     f"{corner.name}", sources, f"{CONSTRAINT_LOAD:g}p",
+                     f"v(x1.{node})={stored * vdd:g}")
 
     # Run each candidate on its own time steps, so that no other candidate moves its result
     for index, (point, offset) in enumerate(candidates):
@@ -545,8 +580,8 @@ def output_name(index):
     return f"candidate{index}.raw"
 
 
-def constraint_run(folder, corner, netlist, table, candidates, label):
-    return spice.Run(folder, constraint_deck(corner, netlist, table, candidates), label,
+def constraint_run(folder, corner, netlist, cell, table, candidates, label):
+    return spice.Run(folder, constraint_deck(corner, netlist, cell, table, candidates), label,
                      cells=1, outputs=[output_name(k) for k in range(len(candidates))])
 
 
@@ -591,7 +626,7 @@ def offset_range(corner):
     return -high, high
 
 
-def search(corner, netlist, result, jobs, counter):
+def search(corner, netlist, cell, result, jobs, counter):
     """Search every constraint on the grid, from the long end down, and return it in ns."""
     low, high = offset_range(corner)
     known = {table: {point: {} for point in range(9)} for table in TABLES}
@@ -608,8 +643,8 @@ def search(corner, netlist, result, jobs, counter):
                 candidates += [(point, offset) for offset in offsets]
             plans[table] = candidates
             name = "_".join(table)
-            runs.append(constraint_run(RUNS / corner.name / f"search{level}_{name}", corner,
-                                       netlist, table, candidates,
+            runs.append(constraint_run(RUNS / cell / corner.name / f"search{level}_{name}",
+                                       corner, netlist, cell, table, candidates,
                                        f"{corner.name}, search {level + 1} of "
                                        f"{len(SEARCH_STEPS)}, {name}, {len(candidates)} runs"))
         spice.run_all(runs, jobs, "characterise")
@@ -638,7 +673,7 @@ def boundary(verdicts, corner, table, point):
                             "so the search range does not reach the failing side")
 
 
-def confirm(corner, netlist, result, constraints, jobs, counter, label="confirm"):
+def confirm(corner, netlist, cell, result, constraints, jobs, counter, label="confirm"):
     """Check each constraint passes at its value and fails one grid step tighter."""
     runs = []
     plans = []
@@ -649,8 +684,8 @@ def confirm(corner, netlist, result, constraints, jobs, counter, label="confirm"
             offset = round(value / GRID)
             candidates += [(point, offset), (point, offset - 1)]
         plans.append(candidates)
-        runs.append(constraint_run(RUNS / corner.name / f"{label}_{name}", corner, netlist, table,
-                                   candidates, f"{corner.name}, {label} {name}"))
+        runs.append(constraint_run(RUNS / cell / corner.name / f"{label}_{name}", corner, netlist,
+                                   cell, table, candidates, f"{corner.name}, {label} {name}"))
     spice.run_all(runs, jobs, "characterise")
     counter.add(runs)
     misses = []
@@ -673,10 +708,10 @@ def describe(miss, constraints):
     return f"{'_'.join(table)} point {point}: still passes one step tighter, at {value - GRID:.2f} ns"
 
 
-def settle(corner, netlist, result, constraints, jobs, counter):
+def settle(corner, netlist, cell, result, constraints, jobs, counter):
     """Move searched values a step at a time until the confirmation decks agree."""
     for round_number in range(SETTLE_ROUNDS):
-        misses = confirm(corner, netlist, result, constraints, jobs, counter,
+        misses = confirm(corner, netlist, cell, result, constraints, jobs, counter,
                          label=f"settle{round_number + 1}")
         if not misses:
             return constraints
@@ -695,22 +730,22 @@ def over_share(counter):
     return counter.core_seconds() > CORNER_SHARE
 
 
-def characterise(corner, netlist, jobs, search_again):
+def characterise(corner, netlist, cell, jobs, search_again):
     counter = Counter()
     result = Result(corner)
-    folder = RUNS / corner.name
+    folder = RUNS / cell / corner.name
 
     # Run the leakage window and the delay deck side by side
-    tub = isolation.cell_tub(CELL)
-    runs = [spice.Run(folder / "leakage", leakage_deck(corner, netlist, tub),
+    tub = isolation.cell_tub(cell)
+    runs = [spice.Run(folder / "leakage", leakage_deck(corner, netlist, cell, tub),
                       f"{corner.name}, leakage window", cells=len(STATES)),
-            delay_run(folder / "delays", corner, netlist)]
+            delay_run(folder / "delays", corner, netlist, cell)]
     spice.run_all(runs, jobs, "characterise")
     counter.add(runs)
 
     # Start the leakage operating point from the end of each window
     levels = [instance_levels(runs[0].vectors, index) for index in range(len(STATES))]
-    point = spice.Run(folder / "leakage_op", leakage_op_deck(corner, netlist, levels, tub),
+    point = spice.Run(folder / "leakage_op", leakage_op_deck(corner, netlist, cell, levels, tub),
                       f"{corner.name}, leakage operating point", cells=len(STATES), analysis="op")
     spice.run_all([point], jobs, "characterise")
     counter.add([point])
@@ -720,12 +755,12 @@ def characterise(corner, netlist, jobs, search_again):
 
     # Take the committed constraints, or search them again
     if search_again:
-        constraints = settle(corner, netlist, result,
-                             search(corner, netlist, result, jobs, counter), jobs, counter)
+        constraints = settle(corner, netlist, cell, result,
+                             search(corner, netlist, cell, result, jobs, counter), jobs, counter)
     else:
         path = COMMITTED / liberty.file_name(corner.name)
-        constraints = liberty.read_constraints(path, CELL, TABLES)
-    misses = confirm(corner, netlist, result, constraints, jobs, counter)
+        constraints = liberty.read_constraints(path, cell, TABLES)
+    misses = confirm(corner, netlist, cell, result, constraints, jobs, counter)
     result.constraints = constraints
     return result, counter, misses
 
@@ -736,28 +771,33 @@ def main(arguments=None):
     parser.add_argument("-j", "--jobs", type=int, default=spice.default_jobs())
     parser.add_argument("--search", action="store_true",
                         help="search setup and hold again in place of the committed values")
-    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--cell", required=True, help="flip-flop to characterise")
+    parser.add_argument("--netlist", help="netlist that holds the cell, the extracted one by "
+                                          "default")
     parser.add_argument("--out", default=str(BUILT))
     options = parser.parse_args(arguments)
 
-    netlist = Path(options.netlist)
+    # Find the cell in its netlist
+    netlist = Path(options.netlist) if options.netlist else spice.extracted(options.cell)
     if not netlist.is_file():
         raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+    flip_flop(netlist, options.cell)
     known = spice.corners()
     names = options.corners or list(TIMING)
     failed = False
     for name in names:
         if name not in known or name not in TIMING:
-            raise CharacteriseError(f"{name} is not a Liberty corner of {CELL}")
+            raise CharacteriseError(f"{name} is not a Liberty corner")
         corner = known[name]
-        print(f"characterise: {CELL} at {name}", flush=True)
-        result, counter, misses = characterise(corner, netlist, options.jobs, options.search)
+        print(f"characterise: {options.cell} at {name}", flush=True)
+        result, counter, misses = characterise(corner, netlist, options.cell, options.jobs,
+                                               options.search)
 
         # Write the Liberty even when a constraint misses, so that it can be read
         out = Path(options.out)
         out.mkdir(parents=True, exist_ok=True)
         path = out / liberty.file_name(name)
-        path.write_text(liberty.library(result))
+        path.write_text(liberty.library(result, options.cell))
         print(f"characterise: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
 
         # Report the counted runs against the corner's share
@@ -779,6 +819,7 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CharacteriseError, spice.SpiceError, liberty.LibertyError) as error:
+    except (CharacteriseError, spice.SpiceError, liberty.LibertyError, NetlistError,
+            isolation.IsolationError, waveform.WaveformError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,11 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cupwell import spice, stimulus, waveform
+from cupwell.netlist import NetlistError, flip_flop
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "cup_detff13_1"
-MODEL = ROOT / "cells" / CELL / f"{CELL}.v"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 RUNS = ROOT / "build" / "function"
 LOAD = "10f"
 
@@ -37,16 +35,17 @@ class FunctionError(RuntimeError):
 
 @dataclass
 class Setup:
-    """Deck inputs, supply, period and run folder of one corner."""
+    """Deck inputs, supply, period and run folder of one corner, and the cell with its model and
+    the model's module."""
     corner: str
     header: Path
     netlist: Path
     vdd: float
     period: float
     folder: Path
-    cell: str = CELL
-    model: Path = MODEL
-    module: str = CELL
+    cell: str
+    model: Path
+    module: str
 
 
 @dataclass
@@ -56,11 +55,16 @@ class Result:
     differing: list = field(default_factory=list)
 
 
+def model_path(cell):
+    """Return the committed Verilog model of a cell."""
+    return ROOT / "cells" / cell / f"{cell}.v"
+
+
 def report(text):
     print(f"function: {text}", file=sys.stderr, flush=True)
 
 
-def signoff_setup(environment):
+def signoff_setup(environment, cell):
     """Return the setup of the corner that signoff runs, from its variables."""
     missing = [name for name in SIGNOFF if not environment.get(name)]
     if missing:
@@ -72,7 +76,7 @@ def signoff_setup(environment):
         raise FunctionError(f"unreadable supply or period: {error}") from error
     return Setup(environment["SIGNOFF_CORNER"], Path(environment["SIGNOFF_HEADER"]),
                  Path(environment["SIGNOFF_NETLIST"]), vdd, period,
-                 Path(environment["SIGNOFF_DIR"]))
+                 Path(environment["SIGNOFF_DIR"]), cell, model_path(cell), cell)
 
 
 def corner_period(name, path=spice.LIMITS):
@@ -86,20 +90,23 @@ def corner_period(name, path=spice.LIMITS):
     raise FunctionError(f"no corner {name} in {path}")
 
 
-def standalone_setup(name, folder=None, netlist=NETLIST, cell=CELL, model=MODEL):
-    """Return the setup of a corner from the limits file, with the project's own header."""
+def standalone_setup(name, cell, folder=None, netlist=None, model=None, module=None):
+    """Return the setup of a corner from the limits file, with the project's own header. The
+    netlist is the cell's extracted one, and the model its committed one with a module of the
+    cell's name, unless given."""
     corners = spice.corners()
     if name not in corners:
         raise FunctionError(f"no corner {name} in {spice.LIMITS}")
     corner = corners[name]
     period = corner_period(name)
-    folder = Path(folder) if folder else RUNS / name
+    folder = Path(folder) if folder else RUNS / cell / name
     folder.mkdir(parents=True, exist_ok=True)
 
     # Add the period, which signoff's own header carries as a corner parameter
     header = folder / "header.spice"
     header.write_text(f"* {name}\n{spice.header(corner)}\n.param period={period:g}\n")
-    return Setup(name, header, Path(netlist), corner.vdd, period, folder, cell, Path(model))
+    return Setup(name, header, Path(netlist or spice.extracted(cell)), corner.vdd, period, folder,
+                 cell, Path(model or model_path(cell)), module or cell)
 
 
 def sample_times(edges, period):
@@ -265,6 +272,9 @@ def run(setup, bits=None):
     """Run both simulators on the chain stimulus and count the edges where Q differs."""
     bits = stimulus.chain_bits() if bits is None else bits
     setup.folder.mkdir(parents=True, exist_ok=True)
+
+    # Find the cell in the netlist before either simulator runs
+    flip_flop(setup.netlist, setup.cell)
     icarus_values = icarus_samples(setup, bits)
     spice_values = spice_samples(setup, bits)
     differing = compare(spice_values, icarus_values)
@@ -280,8 +290,9 @@ def main(argv=None):
                                      description="Compare the extracted cell with its Verilog "
                                                  "model at every CK edge.")
     parser.add_argument("corner", nargs="?", help="corner to run without signoff")
-    parser.add_argument("--netlist", default=NETLIST, help="netlist without signoff")
-    parser.add_argument("--cell", default=CELL, help="subcircuit without signoff")
+    parser.add_argument("--cell", required=True, help="flip-flop, the subcircuit of the netlist "
+                                                      "and the module of its model")
+    parser.add_argument("--netlist", help="netlist without signoff, the extracted one by default")
     parser.add_argument("--folder", help="run folder without signoff")
     arguments = parser.parse_args(argv)
     try:
@@ -289,15 +300,16 @@ def main(argv=None):
             if arguments.corner and arguments.corner != os.environ["SIGNOFF_CORNER"]:
                 raise FunctionError(f"signoff runs {os.environ['SIGNOFF_CORNER']}, "
                                     f"not {arguments.corner}")
-            setup = signoff_setup(os.environ)
+            setup = signoff_setup(os.environ, arguments.cell)
         elif arguments.corner:
-            setup = standalone_setup(arguments.corner, arguments.folder, arguments.netlist,
-                                     arguments.cell)
+            setup = standalone_setup(arguments.corner, arguments.cell, arguments.folder,
+                                     arguments.netlist)
         else:
             raise FunctionError("give a corner, or run under signoff")
         report(f"{setup.cell} at {setup.corner}, period {setup.period * 1e9:g} ns")
         result = run(setup)
-    except (FunctionError, spice.SpiceError, waveform.WaveformError, OSError) as error:
+    except (FunctionError, spice.SpiceError, waveform.WaveformError, NetlistError,
+            OSError) as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
     print(f"mismatches = {result.mismatches}")

@@ -2,8 +2,6 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,10 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cupwell import isolation, spice, waveform
+from cupwell.netlist import NetlistError, flip_flop
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "cup_detff13_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 RUNS = ROOT / "build" / "hold"
 STANDBY_CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "leak_1p32V_125C"]
 
@@ -45,13 +42,7 @@ OPTIONS = WRITE_OPTIONS + " chgtol=1e-20"
 OP_OPTIONS = "abstol=1e-15 vntol=1e-6 itl1=1000"
 
 DEFAULT_JOBS = 2
-TIMESTEP = re.compile(r"imestep too small; time = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
-ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\d+)", re.M)
 OP_FALLBACKS = ["Transient op started", "source stepping failed"]
-
-# ngspice ends a run whose transient stopped on a too small time step with this line and exit
-# code 1, because it counts that run as no simulation
-ABORT_EPILOGUE = "Error: incomplete or empty netlist"
 
 
 class HoldError(RuntimeError):
@@ -155,7 +146,7 @@ def transient_control(step, stop, max_step, output):
             f"write {output}", "rusage traniter", ".endc", ".end"]
 
 
-def write_deck(case, vdd, header, netlist, tub, cell=CELL):
+def write_deck(case, vdd, header, netlist, tub, cell):
     clock, data = write_sources(case, vdd)
     timing = timing_of(case)
     return "\n".join(deck_top(f"{cell} hold, write {case.name}", header, netlist) +
@@ -184,7 +175,7 @@ def level_lines(kind, levels):
 
 # Standby run and operating point
 
-def standby_deck(case, vdd, header, netlist, tub, levels, cell=CELL, max_step=STANDBY_STEP,
+def standby_deck(case, vdd, header, netlist, tub, levels, cell, max_step=STANDBY_STEP,
                  stop=STANDBY):
     """Start from every node voltage at the end of the write run, with CK and D parked."""
     other = 1 - case.stored
@@ -196,7 +187,7 @@ def standby_deck(case, vdd, header, netlist, tub, levels, cell=CELL, max_step=ST
                                        "standby.raw")) + "\n"
 
 
-def op_deck(case, vdd, header, netlist, tub, levels, cell=CELL):
+def op_deck(case, vdd, header, netlist, tub, levels, cell):
     """Start an operating point from the voltages at the end of the write run."""
     other = 1 - case.stored
     return "\n".join(deck_top(f"{cell} hold, operating point {case.name}", header, netlist) +
@@ -204,71 +195,6 @@ def op_deck(case, vdd, header, netlist, tub, levels, cell=CELL):
                                  cell) +
                      level_lines("nodeset", levels) + [f".option {OP_OPTIONS}", ".op",
                                                        ".end"]) + "\n"
-
-
-# ngspice runs
-
-@dataclass
-class Simulation:
-    log: str
-    vectors: dict
-    seconds: float
-    iterations: int = 0
-    reached: float = None
-
-
-def check_log(log, label, transient=True, allow_timestep=False, returncode=0):
-    """Return the time at which ngspice gave up on a too small time step, or None, and fail on
-    any other error. Only a standby run may stop that way, and there it is a lost state."""
-    reached = None
-    errors = []
-    for line in log.splitlines():
-        stripped = line.strip()
-        match = TIMESTEP.search(stripped)
-        if match and reached is None:
-            reached = float(match.group(1))
-            if not allow_timestep:
-                errors.append(stripped)
-        elif "rror" in stripped or "imestep too small" in stripped:
-            errors.append(stripped)
-
-    # Accept the epilogue and exit code that follow an aborted transient in batch mode
-    stopped = reached is not None and allow_timestep
-    if stopped:
-        errors = [line for line in errors if not line.startswith(ABORT_EPILOGUE)]
-    if errors:
-        raise HoldError(f"{label}: ngspice says '{errors[0]}'")
-    if returncode != 0 and not (stopped and returncode == 1):
-        raise HoldError(f"{label}: ngspice exited with {returncode}")
-    if transient:
-        counts = ITERATIONS.findall(log)
-        if len(counts) != 1:
-            raise HoldError(f"{label}: the log gives {len(counts)} transient iteration counts, "
-                            "not 1")
-    return reached
-
-
-def simulate(folder, deck, label, raw, transient=True, allow_timestep=False):
-    """Run one deck with one thread in its own folder and read its log and raw file."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "run.sp").write_text(deck)
-    (folder / raw).unlink(missing_ok=True)
-    command = ["ngspice", "-b", "run.sp"] if transient else ["ngspice", "-b", "-r", raw, "run.sp"]
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    seconds = time.monotonic() - start
-    (folder / "run.log").write_text(result.stdout)
-    try:
-        reached = check_log(result.stdout, label, transient, allow_timestep, result.returncode)
-        vectors = waveform.read_raw(folder / raw)
-    except (HoldError, waveform.WaveformError) as error:
-        raise HoldError(f"{error}, see {folder / 'run.log'}") from error
-    iterations = sum(int(count) for count in ITERATIONS.findall(result.stdout))
-    return Simulation(result.stdout, vectors, seconds, iterations, reached)
 
 
 # Verdicts
@@ -388,7 +314,7 @@ class Setup:
     netlist: Path
     tub: isolation.Tub
     folder: Path
-    cell: str = CELL
+    cell: str
     max_step: float = STANDBY_STEP
 
 
@@ -398,41 +324,46 @@ def run_case(setup, case):
     label = f"{setup.corner} {case.name}"
 
     # Write the state with clock edges and check that Q took it
-    written = simulate(folder / "write", write_deck(case, setup.vdd, setup.header, setup.netlist,
-                                                    setup.tub, setup.cell),
-                       f"{label} write", "write.raw")
-    check_write(case, setup.vdd, written.vectors, f"{label} write")
-    levels = cell_levels(written.vectors)
+    written = spice.run_one(spice.Run(folder / "write",
+                                      write_deck(case, setup.vdd, setup.header, setup.netlist,
+                                                 setup.tub, setup.cell),
+                                      f"{label} write", outputs=["write.raw"]))
+    write_vectors = written.output_vectors[0]
+    check_write(case, setup.vdd, write_vectors, f"{label} write")
+    levels = cell_levels(write_vectors)
     outcome = Outcome(case, False, STANDBY, runs=1, iterations=written.iterations,
                       seconds=written.seconds)
 
     # Run the standby window, where a lost state may stop ngspice early
-    standby = simulate(folder / "standby",
-                       standby_deck(case, setup.vdd, setup.header, setup.netlist, setup.tub,
-                                    levels, setup.cell, setup.max_step),
-                       f"{label} standby", "standby.raw", allow_timestep=True)
+    standby = spice.run_one(spice.Run(folder / "standby",
+                                      standby_deck(case, setup.vdd, setup.header, setup.netlist,
+                                                   setup.tub, levels, setup.cell,
+                                                   setup.max_step),
+                                      f"{label} standby", outputs=["standby.raw"],
+                                      allow_timestep=True))
     add_run(outcome, standby)
-    outcome.lost, outcome.retention = judge(case, setup.vdd, written.vectors, standby.vectors,
-                                            standby.reached, label)
+    outcome.lost, outcome.retention = judge(case, setup.vdd, write_vectors,
+                                            standby.output_vectors[0], standby.reached, label)
     outcome.reached = standby.reached
     outcome.first_retention = outcome.retention
 
     # Time a loss in the standby run again with a finer step
     offset = (timing_of(case).end - timing_of(case).park) * 1e-9
     if outcome.lost and outcome.retention > offset:
-        time_again(setup, case, levels, written, outcome, offset)
+        time_again(setup, case, levels, write_vectors, outcome, offset)
 
     # Start the operating point from the stored state
-    point = simulate(folder / "op", op_deck(case, setup.vdd, setup.header, setup.netlist,
+    point = spice.run_one(spice.Run(folder / "op",
+                                    op_deck(case, setup.vdd, setup.header, setup.netlist,
                                             setup.tub, levels, setup.cell),
-                     f"{label} operating point", "op.raw", transient=False)
+                                    f"{label} operating point", analysis="op"))
     add_run(outcome, point)
     outcome.op_kept, outcome.op_direct = op_verdict(case, setup.vdd, point.vectors, point.log,
                                                     f"{label} operating point")
     return outcome
 
 
-def time_again(setup, case, levels, written, outcome, offset):
+def time_again(setup, case, levels, write_vectors, outcome, offset):
     """Run the standby again over ten times the time of the loss, and over longer windows
     until the state is lost, each with a 2000th of its window as its maximum step."""
     folder = setup.folder / case.name
@@ -440,12 +371,14 @@ def time_again(setup, case, levels, written, outcome, offset):
     stop = min(STANDBY, float(f"{REFINE_REACH * (outcome.retention - offset):.3g}"))
     attempt = 1
     while True:
-        refined = simulate(folder / f"refine{attempt}",
-                           standby_deck(case, setup.vdd, setup.header, setup.netlist, setup.tub,
-                                        levels, setup.cell, stop / REFINE_POINTS, stop),
-                           f"{label} refine {attempt}", "standby.raw", allow_timestep=True)
+        refined = spice.run_one(spice.Run(folder / f"refine{attempt}",
+                                          standby_deck(case, setup.vdd, setup.header,
+                                                       setup.netlist, setup.tub, levels,
+                                                       setup.cell, stop / REFINE_POINTS, stop),
+                                          f"{label} refine {attempt}", outputs=["standby.raw"],
+                                          allow_timestep=True))
         add_run(outcome, refined)
-        lost, retention = judge(case, setup.vdd, written.vectors, refined.vectors,
+        lost, retention = judge(case, setup.vdd, write_vectors, refined.output_vectors[0],
                                 refined.reached, f"{label} refine {attempt}", stop)
         if lost:
             outcome.retention = retention
@@ -461,10 +394,10 @@ def time_again(setup, case, levels, written, outcome, offset):
         attempt += 1
 
 
-def add_run(outcome, simulation):
+def add_run(outcome, run):
     outcome.runs += 1
-    outcome.iterations += simulation.iterations
-    outcome.seconds += simulation.seconds
+    outcome.iterations += run.iterations
+    outcome.seconds += run.seconds
 
 
 def require(path, what):
@@ -477,6 +410,7 @@ def run_corner(setup, jobs=DEFAULT_JOBS, selected=None):
     """Run every case of a corner side by side, one thread for each ngspice run."""
     require(setup.netlist, "netlist")
     require(setup.header, "model header")
+    flip_flop(setup.netlist, setup.cell)
     chosen = selected if selected is not None else cases(vdd=setup.vdd)
     outcomes = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -532,7 +466,7 @@ def report(corner, outcomes, seconds):
           f"{sum(outcome.seconds for outcome in outcomes):.1f} s of ngspice time", flush=True)
 
 
-def signoff_setup():
+def signoff_setup(cell):
     """Return the setup that signoff gives through its environment, less the tub."""
     names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -541,21 +475,21 @@ def signoff_setup():
     return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                  require(os.environ["SIGNOFF_HEADER"], "model header"),
                  require(os.environ["SIGNOFF_NETLIST"], "netlist"), None,
-                 Path(os.environ["SIGNOFF_DIR"]))
+                 Path(os.environ["SIGNOFF_DIR"]), cell)
 
 
-def own_setup(name, netlist, out):
+def own_setup(name, netlist, out, cell):
     """Return the setup of a corner of the specification, less the tub, with its header."""
     require(netlist, "netlist")
     known = spice.corners()
     if name not in known:
         raise HoldError(f"{name} is not a corner of the specification")
     corner = known[name]
-    folder = Path(out) / name
+    folder = Path(out) / cell / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(corner) + "\n")
-    return Setup(name, corner.vdd, header, Path(netlist), None, folder)
+    return Setup(name, corner.vdd, header, Path(netlist), None, folder, cell)
 
 
 def main(arguments=None):
@@ -563,22 +497,28 @@ def main(arguments=None):
     parser.add_argument("corners", nargs="*",
                         help="corners to run outside signoff, the standby corners by default")
     parser.add_argument("-j", "--jobs", type=int, default=DEFAULT_JOBS)
-    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--cell", required=True, help="flip-flop to hold")
+    parser.add_argument("--netlist", help="netlist outside signoff, the extracted one by default")
     parser.add_argument("--out", default=str(RUNS))
     options = parser.parse_args(arguments)
 
     # Take the corner from signoff, or else from the command line
     if os.environ.get("SIGNOFF_CORNER") and not options.corners:
-        setups = [signoff_setup()]
+        setups = [signoff_setup(options.cell)]
     else:
-        setups = [own_setup(name, options.netlist, options.out)
+        netlist = options.netlist or spice.extracted(options.cell)
+        setups = [own_setup(name, netlist, options.out, options.cell)
                   for name in options.corners or STANDBY_CORNERS]
-    tub = isolation.cell_tub(CELL)
+
+    # Find the cell in each netlist before measuring its tub
+    for setup in setups:
+        flip_flop(setup.netlist, setup.cell)
+    tub = isolation.cell_tub(options.cell)
 
     results = {}
     for setup in setups:
-        print(f"hold: {CELL} at {setup.corner}, {len(cases())} cases, {STANDBY:g} s of standby "
-              f"with a {setup.max_step:g} s maximum step", flush=True)
+        print(f"hold: {setup.cell} at {setup.corner}, {len(cases())} cases, {STANDBY:g} s of "
+              f"standby with a {setup.max_step:g} s maximum step", flush=True)
         start = time.monotonic()
         setup.tub = tub
         results[setup.corner] = run_corner(setup, options.jobs)
@@ -592,6 +532,7 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (HoldError, spice.SpiceError, isolation.IsolationError) as error:
+    except (HoldError, spice.SpiceError, isolation.IsolationError, NetlistError,
+            waveform.WaveformError) as error:
         print(f"hold: {error}", file=sys.stderr)
         sys.exit(1)

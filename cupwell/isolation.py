@@ -61,14 +61,21 @@ def fixture_lines(tub, vpw="VPW", vnw="VNW", substrate="0", suffix=""):
     ]
 
 
-def cell_tub(cell="cup_detff13_1"):
+def cell_tub(cell):
     return measure(ROOT / "build" / "gds" / f"{cell}.gds", cell)
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise IsolationError("give one cell, as python3 -m cupwell.isolation CELL")
+    for line in fixture_lines(cell_tub(arguments[0])):
+        print(line)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        for line in fixture_lines(cell_tub(*sys.argv[1:2])):
-            print(line)
+        sys.exit(main(sys.argv[1:]))
     except IsolationError as error:
         print(f"isolation: {error}", file=sys.stderr)
         sys.exit(1)

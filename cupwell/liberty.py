@@ -209,7 +209,7 @@ def when(state):
     return f"{sign[clock]}CK&{sign[stored]}D&{sign[stored]}Q"
 
 
-def library(result, cell="cup_detff13_1"):
+def library(result, cell):
     """Return the Liberty text of one corner."""
     corner = result.corner
     name = file_name(corner.name)[:-4]

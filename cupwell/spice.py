@@ -17,6 +17,11 @@ LIMITS = ROOT / "signoff" / "cupwell.limits.toml"
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\d+)", re.M)
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+TIMESTEP = re.compile(r"imestep too small; time = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+# ngspice ends a run whose transient stopped on a too small time step with this line and exit
+# code 1, because it counts that run as no simulation
+ABORT_EPILOGUE = "Error: incomplete or empty netlist"
 
 
 class SpiceError(RuntimeError):
@@ -33,19 +38,27 @@ class Corner:
 
 @dataclass
 class Run:
-    """One ngspice deck in a folder of its own."""
+    """One ngspice deck in a folder of its own. A run that allows the time-step stop takes a
+    transient that ngspice gives up on a too small time step as ended there, at reached, s."""
     folder: Path
     deck: str
     label: str
     cells: int = 1
     analysis: str = "tran"
     outputs: list = field(default_factory=list)
+    allow_timestep: bool = False
+    reached: float = None
     seconds: float = 0.0
     iterations: int = 0
     measures: dict = field(default_factory=dict)
     vectors: dict = field(default_factory=dict)
     output_vectors: list = field(default_factory=list)
     log: str = ""
+
+
+def extracted(cell):
+    """Return the netlist of a cell that signoff extract writes."""
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
 
 
 def pdk_root():
@@ -115,6 +128,30 @@ def iterations(log, label, expected=1):
     return sum(int(count) for count in found)
 
 
+def check_log(log, label, returncode, allow_timestep=False):
+    """Fail on any ngspice error or a non-zero exit, and return the time at which a transient
+    that may stop on a too small time step stopped, or None."""
+    reached = None
+    errors = []
+    for line in log.splitlines():
+        stripped = line.strip()
+        failed_measure = stripped.startswith("Error: measure") or stripped.endswith("failed!")
+        match = TIMESTEP.search(stripped)
+        if match and allow_timestep and reached is None:
+            reached = float(match.group(1))
+        elif ("rror" in stripped and not failed_measure) or "imestep too small" in stripped:
+            errors.append(stripped)
+
+    # Accept the epilogue and exit code that follow an aborted transient in batch mode
+    if reached is not None:
+        errors = [line for line in errors if not line.startswith(ABORT_EPILOGUE)]
+    if errors:
+        raise SpiceError(f"{label}: ngspice says '{errors[0]}'")
+    if returncode != 0 and not (reached is not None and returncode == 1):
+        raise SpiceError(f"{label}: ngspice exited with {returncode}")
+    return reached
+
+
 def run_one(run):
     """Run one deck in its folder and read its measures."""
     run.folder.mkdir(parents=True, exist_ok=True)
@@ -122,7 +159,7 @@ def run_one(run):
     (run.folder / "run.sp").write_text(run.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     start = time.monotonic()
-    for output in run.outputs:
+    for output in run.outputs or ["run.raw"]:
         (run.folder / output).unlink(missing_ok=True)
     command = ["ngspice", "-b", "run.sp"] if run.outputs else ["ngspice", "-b", "-r", "run.raw",
                                                                "run.sp"]
@@ -131,14 +168,10 @@ def run_one(run):
     run.seconds = time.monotonic() - start
     run.log = result.stdout
     (run.folder / "run.log").write_text(run.log)
-    if result.returncode != 0:
-        raise SpiceError(f"{run.label}: ngspice exited with {result.returncode}, "
-                         f"see {run.folder / 'run.log'}")
-    for line in run.log.splitlines():
-        stripped = line.strip()
-        failed_measure = stripped.startswith("Error: measure") or stripped.endswith("failed!")
-        if ("rror" in stripped and not failed_measure) or "imestep too small" in stripped:
-            raise SpiceError(f"{run.label}: ngspice says '{stripped}', see {run.folder / 'run.log'}")
+    try:
+        run.reached = check_log(run.log, run.label, result.returncode, run.allow_timestep)
+    except SpiceError as error:
+        raise SpiceError(f"{error}, see {run.folder / 'run.log'}") from error
     if run.analysis == "tran":
         run.iterations = iterations(run.log, run.label, max(1, len(run.outputs)))
     run.measures = parse_measures(run.log)

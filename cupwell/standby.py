@@ -8,11 +8,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cupwell import characterise, isolation, liberty, spice, waveform
+from cupwell.netlist import NetlistError, read_subcircuit, subcircuit_text
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "cup_detff13_1"
 KIT_CELL = "sg13g2_dfrbpq_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 KIT_NETLIST = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 RUNS = ROOT / "build" / "standby"
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
@@ -27,10 +26,6 @@ RUN_BIASES = (("cup", "zero"), ("cup", "reverse"), ("kit", "zero"))
 CONDITIONS = ([(clock, stored, stored) for clock, stored in characterise.STATES]
               + [(clock, stored, 1 - stored) for clock, stored in characterise.STATES])
 
-# Conditions that a run judges: D held at the stored level, or at the other level
-DATA = {"stored": lambda state: state.data == state.stored,
-        "other": lambda state: state.data != state.stored}
-
 # Writing edges, ns
 SPACING = 10.0
 SLEW = 0.1
@@ -39,7 +34,6 @@ SLEW = 0.1
 WINDOW = characterise.LEAKAGE_WINDOW
 MAX_STEP = characterise.LEAKAGE_STEP
 FIRST_STEP = 0.005
-AVERAGE = characterise.LEAKAGE_AVERAGE
 WINDOW_OPTIONS = "abstol=1e-15 reltol=1e-5 gmin=1e-15 method=gear"
 POINT_OPTIONS = "abstol=1e-12 vntol=1e-6 itl1=1000 gmin=1e-15"
 
@@ -50,18 +44,14 @@ LIBERTY_TOLERANCE = 0.01
 CUP_NETS = {"CK": "ck", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "vss", "VPW": "vpw", "VNW": "vnw"}
 KIT_NETS = {"CLK": "ck", "D": "d", "Q": "q", "RESET_B": "rb", "VDD": "vdd", "VSS": "vss"}
 
+# Sources of an instance, by pin: its supplies, then the inputs that the bench drives
+SOURCES = {"cup": {"VDD": "vdd", "VSS": "vss", "VPW": "vpw", "VNW": "vnw", "CK": "vck", "D": "vd"},
+           "kit": {"VDD": "vdd", "VSS": "vss", "CLK": "vck", "D": "vd", "RESET_B": "vrb"}}
+PINS = {kind: [pin for pin in sources if pin not in SUPPLIES] for kind, sources in SOURCES.items()}
+
 
 class StandbyError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
 
 
 @dataclass
@@ -76,7 +66,8 @@ class Cell:
 
 @dataclass
 class State:
-    """One condition of one cell at one bias, as measured."""
+    """One condition of one cell at one bias, as measured, with the voltage and current of each
+    source by pin. The kit cell's VPW and VNW have no source, and stand at 0 V and 0 A."""
     cell: str
     bias: str
     clock: int
@@ -95,64 +86,35 @@ class State:
     def key(self):
         return (self.clock, self.stored, self.data)
 
-    def power(self, supply):
-        """Return the power that a supply delivers, pW."""
-        return -self.volts[supply] * self.currents[supply] * 1e12
+    def current(self, pin):
+        if pin not in self.currents:
+            raise StandbyError(f"{self.label()} has no current of {pin}")
+        return self.currents[pin]
+
+    def power(self, pin):
+        """Return the power that the source of a supply or an input delivers, pW."""
+        if pin not in self.volts:
+            raise StandbyError(f"{self.label()} has no voltage of {pin}")
+        return -self.volts[pin] * self.current(pin) * 1e12
+
+    def supply_total(self):
+        return sum(self.power(supply) for supply in SUPPLIES)
+
+    def pin_total(self):
+        return sum(self.power(pin) for pin in PINS[self.cell])
 
     def total(self):
-        return sum(self.power(supply) for supply in SUPPLIES)
+        return self.supply_total() + self.pin_total()
 
 
 # Netlists
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit_text(text, name):
-    """Return the lines of one subcircuit, from .subckt to .ends."""
-    found = []
-    inside = False
-    for line in joined_lines(text):
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            inside = True
-        if inside:
-            found.append(line)
-            if head == ".ends":
-                return found
-    raise StandbyError(f"no complete subcircuit {name}")
-
-
 def read_cell(path, name):
-    """Return the ports and MOS devices (X name d g s b model ...) of a subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise StandbyError(f"no netlist {path}")
-    lines = subcircuit_text(path.read_text(), name)
-    ports = lines[0].split()[2:]
-    devices = []
-    for line in lines[1:-1]:
-        words = line.split()
-        if not words or words[0][0] not in "xXmM":
-            continue
-        fields = [word for word in words if "=" not in word]
-        if len(fields) != 6:
-            raise StandbyError(f"{path}: device line '{line.strip()}' is not "
-                               "'X name d g s b model'")
-        if not re.search(r"mos", fields[5], re.I):
-            raise StandbyError(f"{path}: {fields[0]} is a {fields[5]}, not a MOS device")
-        devices.append(Device(*fields[:5]))
+    """Return the ports and MOS devices of a subcircuit of a SPICE netlist."""
+    ports, devices = read_subcircuit(path, name, form="spice")
     if not devices:
         raise StandbyError(f"{path}: {name} has no MOS devices")
-    return Cell(name, ports, devices, include=str(path))
+    return Cell(name, ports, list(devices.values()), include=str(path))
 
 
 def kit_cell():
@@ -160,7 +122,7 @@ def kit_cell():
     path = spice.pdk_root() / KIT_NETLIST
     cell = read_cell(path, KIT_CELL)
     cell.include = ""
-    cell.text = "\n".join(subcircuit_text(path.read_text(), KIT_CELL))
+    cell.text = subcircuit_text(path, KIT_CELL)
     return cell
 
 
@@ -188,6 +150,15 @@ def supply_volts(cell, bias, vdd):
         return {"VDD": vdd, "VSS": 0.0, "VPW": 0.0, "VNW": 0.0}
     vpw, vnw = well_volts(bias, vdd)
     return {"VDD": vdd, "VSS": 0.0, "VPW": vpw, "VNW": vnw}
+
+
+def source_volts(cell, bias, vdd, clock, data):
+    """Return the voltage of each source of an instance, by pin, with CK and D parked."""
+    nets = CUP_NETS if cell == "cup" else KIT_NETS
+    levels = {"ck": clock * vdd, "d": data * vdd, "rb": vdd}
+    volts = supply_volts(cell, bias, vdd)
+    volts.update({pin: levels[nets[pin]] for pin in PINS[cell]})
+    return volts
 
 
 def instance_lines(kind, cell, index, clock, data, bias, vdd, tub):
@@ -268,59 +239,38 @@ def instance_levels(nodes, index):
             if node.startswith(f"x{index}.") or node == f"q{index}"}
 
 
-def currents_at(vectors, index, supplies, where, time_index=-1):
-    try:
-        return {supply: waveform.vector(vectors, f"i({supply.lower()}{index})")[time_index]
-                for supply in supplies}
-    except waveform.WaveformError as error:
-        raise StandbyError(f"{where}: {error}") from error
-
-
 def level(value, vdd):
     return 1 if value > vdd / 2 else 0
 
 
 def read_states(kind, bias, corner, window, point, point_log):
-    """Return the states of one cell and bias: the operating point where it keeps the stored
-    level, else the mean of the window's last tenth, as the characteriser takes them."""
+    """Return the states of one cell and bias, with the currents of every source of each
+    instance, read as the characteriser reads its leakage."""
     vdd = corner.vdd
-    supplies = SUPPLIES if kind == "cup" else ["VDD", "VSS"]
     where = f"{kind} {bias} bias at {corner.name}"
-    try:
-        time = waveform.vector(window, "time")
-    except waveform.WaveformError as error:
-        raise StandbyError(f"{where}: {error}") from error
-    if len(time) < 2:
-        raise StandbyError(f"{where}: the window has {len(time)} points")
-    end = time[-1]
-    start = end * (1 - AVERAGE)
     converged = not characterise.operating_point_failed(point_log)
+    try:
+        readings = characterise.read_instances(window, point, converged,
+                                               [stored for _, stored, _ in CONDITIONS],
+                                               SOURCES[kind], vdd, where)
+    except characterise.CharacteriseError as error:
+        raise StandbyError(str(error)) from error
     window_nodes = node_voltages(window)
     point_nodes = node_voltages(point)
     states = []
-    for index, (clock, stored, data) in enumerate(CONDITIONS):
-        if f"q{index}" not in window_nodes or f"q{index}" not in point_nodes:
-            raise StandbyError(f"{where}: no output q{index}")
-        held = level(window_nodes[f"q{index}"], vdd)
-        if converged and level(point_nodes[f"q{index}"], vdd) == stored:
-            source = "operating point"
-            currents = currents_at(point, index, supplies, f"{where}, operating point")
-            nodes = point_nodes
+    for index, ((clock, stored, data), reading) in enumerate(zip(CONDITIONS, readings)):
+        held = level(reading.window_q, vdd)
+        if reading.source == "operating point":
+            read, nodes = level(reading.point_q, vdd), point_nodes
         else:
-            source = "end of the window"
-            currents = {}
-            for supply in supplies:
-                name = f"i({supply.lower()}{index})"
-                try:
-                    values = waveform.vector(window, name)
-                except waveform.WaveformError as error:
-                    raise StandbyError(f"{where}, window: {error}") from error
-                currents[supply] = waveform.average(time, values, start, end)
-            nodes = window_nodes
-        currents = {supply: currents.get(supply, 0.0) for supply in SUPPLIES}
-        read = level(nodes[f"q{index}"], vdd)
-        states.append(State(kind, bias, clock, stored, data, supply_volts(kind, bias, vdd),
-                            currents, source, read, held != stored or read != stored,
+            read, nodes = held, window_nodes
+
+        # Stand the kit cell's missing well sources at 0 A
+        currents = {supply: 0.0 for supply in SUPPLIES}
+        currents.update(reading.currents)
+        states.append(State(kind, bias, clock, stored, data,
+                            source_volts(kind, bias, vdd, clock, data), currents, reading.source,
+                            read, held != stored or read != stored,
                             instance_nodes(nodes, index)))
     return states
 
@@ -407,43 +357,47 @@ def largest_stresses(cell, states):
     return found
 
 
-def judged(states, data):
-    """Return the states whose D is held as a run judges it."""
-    if data not in DATA:
-        raise StandbyError(f"D is held at the stored or the other level, not '{data}'")
-    return [state for state in states if DATA[data](state)]
+def with_data(states, stored):
+    """Return the states whose D is held at the stored level, or else at the other level."""
+    return [state for state in states if (state.data == state.stored) == stored]
 
 
-def summary(cell, states, data="stored"):
-    """Return the figures of the conditions that a run judges, as (name, value) pairs."""
-    cup_zero = judged(group(states, "cup", "zero"), data)
-    cup_reverse = judged(group(states, "cup", "reverse"), data)
-    kit_zero = largest(judged(group(states, "kit", "zero"), data)).total()
-    if kit_zero <= 0:
-        raise StandbyError(f"{KIT_CELL} draws {kit_zero:.4g} pW")
-    _, worst_ratio = worst(reverse_ratios(cup_zero, cup_reverse))
+def summary(cell, states):
+    """Return the figures of a run, as (name, value) pairs. Each cell's largest total is taken
+    over all eight conditions, and the reverse-bias ratio over those with D at the stored level."""
+    cup_zero = group(states, "cup", "zero")
+    cup_reverse = group(states, "cup", "reverse")
+    cup_max = largest(cup_zero).total()
+    kit_max = largest(group(states, "kit", "zero")).total()
+    if kit_max <= 0:
+        raise StandbyError(f"{KIT_CELL} draws {kit_max:.4g} pW")
+    _, worst_ratio = worst(reverse_ratios(with_data(cup_zero, True),
+                                          with_data(cup_reverse, True)))
     stress = largest_stresses(cell, cup_zero + cup_reverse)
-    figures = [("cup_zero_max_pw", largest(cup_zero).total()),
+    figures = [("cup_zero_max_pw", cup_max),
                ("cup_reverse_max_pw", largest(cup_reverse).total()),
-               ("kit_zero_max_pw", kit_zero),
-               ("cup_to_kit_ratio", largest(cup_zero).total() / kit_zero),
+               ("kit_zero_max_pw", kit_max),
+               ("cup_to_kit_ratio", cup_max / kit_max),
                ("reverse_to_zero_worst", worst_ratio)]
 
     # Round the biases to 0.1 mV, below which sums of source values differ by float error
     figures += [(f"{figure}_max_v", round(stress[figure][0], 4))
                 for figure in ("vgb", "vdb", "vsb")]
-    figures.append(("states_lost", sum(state.lost for state in judged(states, data))))
+    figures.append(("states_lost", sum(state.lost for state in with_data(states, True))))
+    figures.append(("other_states_lost", sum(state.lost for state in with_data(states, False))))
     figures.append(("states_from_window", sum(state.source != "operating point"
-                                              for state in judged(states, data))))
+                                              for state in states)))
     return figures
 
 
 def state_lines(state):
-    """Return a state's supply currents, pA delivered into the cell, and its total, pW."""
-    supplies = SUPPLIES if state.cell == "cup" else ["VDD", "VSS"]
-    lines = [f"{state.label()}_{supply.lower()}_pa = {-state.currents[supply] * 1e12:.6g}"
-             for supply in supplies]
-    lines.append(f"{state.label()}_total_pw = {state.total():.6g}")
+    """Return the current of each source of a state, pA delivered into the cell, then the pins'
+    share of its total and its total, pW."""
+    label = state.label()
+    lines = [f"{label}_{pin.lower()}_pa = {-state.current(pin) * 1e12:.6g}"
+             for pin in SOURCES[state.cell]]
+    lines.append(f"{label}_pins_pw = {state.pin_total():.6g}")
+    lines.append(f"{label}_total_pw = {state.total():.6g}")
     return lines
 
 
@@ -456,7 +410,7 @@ def lost_states(states):
 
 # Liberty cross-check
 
-def liberty_totals(path, cell=CELL):
+def liberty_totals(path, cell):
     """Return each state's leakage, the sum of its four per-pin groups, pW."""
     pins = {}
     for leakage in liberty.cell_group(liberty.read(path), cell).find("leakage_power"):
@@ -489,8 +443,11 @@ def bench_totals(states):
     """Return the zero-bias totals of the Liberty's states, D at the stored level, pW."""
     totals = {}
     for state in states:
+
+        # Sum the four supplies only, as the Liberty's per-pg_pin groups do, because the current
+        # of CK and D flows from the driving cell's supply
         if (state.cell, state.bias) == ("cup", "zero") and state.data == state.stored:
-            totals[(state.clock, state.stored)] = state.total()
+            totals[(state.clock, state.stored)] = state.supply_total()
     if sorted(totals) != sorted(characterise.STATES):
         raise StandbyError(f"the bench has the states {sorted(totals)}, not the Liberty's")
     return totals
@@ -527,7 +484,7 @@ class Setup:
     folder: Path
 
 
-def from_signoff():
+def from_signoff(cell):
     """Return the setup that signoff gives through its environment, or None outside it."""
     name = os.environ.get("SIGNOFF_CORNER")
     if not name:
@@ -542,17 +499,17 @@ def from_signoff():
         raise StandbyError(f"signoff gave no usable {error}") from error
     if not header.is_file():
         raise StandbyError(f"no header {header}")
-    return Setup(corner, f".include {header}", read_cell(netlist, CELL), kit_cell(),
-                 isolation.cell_tub(CELL), folder)
+    return Setup(corner, f".include {header}", read_cell(netlist, cell), kit_cell(),
+                 isolation.cell_tub(cell), folder)
 
 
-def standalone(corner_name, netlist):
+def standalone(corner_name, netlist, cell):
     known = spice.corners()
     if corner_name not in known:
         raise StandbyError(f"{corner_name} is not a corner of {spice.LIMITS.name}")
     corner = known[corner_name]
-    return Setup(corner, spice.header(corner), read_cell(netlist, CELL), kit_cell(),
-                 isolation.cell_tub(CELL), RUNS / corner_name)
+    return Setup(corner, spice.header(corner), read_cell(netlist, cell), kit_cell(),
+                 isolation.cell_tub(cell), RUNS / cell / corner_name)
 
 
 def measure(setup, jobs, runs=RUN_BIASES):
@@ -577,7 +534,11 @@ def measure(setup, jobs, runs=RUN_BIASES):
     states = []
     for (kind, bias, _), window, point in zip(chosen, windows, points):
         states += read_states(kind, bias, corner, window.vectors, point.vectors, point.log)
-    seconds = sum(run.seconds for run in windows + points)
+
+    # Wall time of each cell's runs, one thread a run, so that the kit cell is counted apart
+    seconds = {}
+    for (_, _, cell), window, point in zip(chosen, windows, points):
+        seconds[cell.name] = seconds.get(cell.name, 0.0) + window.seconds + point.seconds
     return states, seconds
 
 
@@ -585,14 +546,14 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m cupwell.standby")
     parser.add_argument("corner", nargs="?", default="typ_1p20V_25C")
     parser.add_argument("-j", "--jobs", type=int, default=2)
-    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--cell", required=True, help=f"flip-flop to run beside {KIT_CELL}")
+    parser.add_argument("--netlist", help="netlist outside signoff, the extracted one by default")
     parser.add_argument("--liberty", help="compare the leakage of this Liberty with the bench")
-    parser.add_argument("--data", choices=sorted(DATA), default="stored",
-                        help="judge the conditions with D at the stored or at the other level")
     options = parser.parse_args(arguments)
 
-    setup = from_signoff() or standalone(options.corner, options.netlist)
-    print(f"standby: {CELL} and {KIT_CELL} at {setup.corner.name}", flush=True)
+    netlist = options.netlist or spice.extracted(options.cell)
+    setup = from_signoff(options.cell) or standalone(options.corner, netlist, options.cell)
+    print(f"standby: {options.cell} and {KIT_CELL} at {setup.corner.name}", flush=True)
     states, seconds = measure(setup, options.jobs)
 
     # Report each state, then the figures
@@ -602,17 +563,25 @@ def main(arguments=None):
     for state in states:
         for line in state_lines(state):
             print(line)
-    for name, value in summary(setup.cell, states, options.data):
+    for name, value in summary(setup.cell, states):
         print(f"{name} = {value:.6g}")
+
+    # Name the condition that sets each cell's largest total
+    for kind, name in (("cup", options.cell), ("kit", KIT_CELL)):
+        chosen = largest(group(states, kind, "zero"))
+        print(f"standby: largest total of {name} at zero bias {chosen.total():.4g} pW in "
+              f"{chosen.label()}, {chosen.pin_total():.4g} pW of it from the pin sources",
+              flush=True)
     cup = [state for state in states if state.cell == "cup"]
     for figure, (value, device, label) in largest_stresses(setup.cell, cup).items():
         print(f"standby: largest {figure.upper()} {value:.4f} V at {device} in {label}")
-    print(f"standby: the runs took {seconds:.1f} s", flush=True)
+    for name, taken in seconds.items():
+        print(f"standby: the runs of {name} took {taken:.1f} s", flush=True)
 
     # Compare the Liberty's leakage with the bench
     failed = False
     if options.liberty:
-        library = liberty_totals(options.liberty)
+        library = liberty_totals(options.liberty, options.cell)
         for state, value, bench, share in comparisons(library, bench_totals(states)):
             print(f"standby: Liberty state CK={state[0]} Q={state[1]} gives {value:.5g} pW, "
                   f"the bench {bench:.5g} pW ({share * 100:+.3f}%)", flush=True)
@@ -625,8 +594,13 @@ def main(arguments=None):
             print(f"standby: the Liberty's leakage is within {LIBERTY_TOLERANCE * 100:g}% of the "
                   "bench in every state", flush=True)
 
-    # Fail the run on a judged state read back wrong, after every figure is out
-    lost_states(judged(states, options.data))
+    # Count a state lost with D at the other level, and fail on one lost with D at the stored
+    # level, after every figure is out
+    other = [state.label() for state in with_data(states, False) if state.lost]
+    if other:
+        print(f"standby: {len(other)} states with D at the other level read back wrong: "
+              f"{', '.join(other)}", flush=True)
+    lost_states(with_data(states, True))
     return 1 if failed else 0
 
 
@@ -634,6 +608,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (StandbyError, spice.SpiceError, liberty.LibertyError, isolation.IsolationError,
-            waveform.WaveformError) as error:
+            waveform.WaveformError, NetlistError) as error:
         print(f"standby: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,12 +1,12 @@
 """Verilog model writer."""
 
+import argparse
 import sys
 from pathlib import Path
 
 from cupwell import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "cup_detff13_1"
 TYPICAL = ROOT / "lib" / liberty.file_name("typ_1p20V_25C")
 OUT = ROOT / "build" / "verilog"
 
@@ -35,11 +35,11 @@ def timing_group(pin, timing_type):
     return groups[0]
 
 
-def model(library_path):
-    """Return the Verilog model of the cell with the typical Liberty's figures."""
-    cell = liberty.cell_group(liberty.read(library_path), CELL)
-    output = cell.one("pin", "Q")
-    data = cell.one("pin", "D")
+def model(library_path, cell):
+    """Return the Verilog model of a cell with the typical Liberty's figures."""
+    group = liberty.cell_group(liberty.read(library_path), cell)
+    output = group.one("pin", "Q")
+    data = group.one("pin", "D")
 
     # Take both CK-to-Q arcs
     paths = []
@@ -61,14 +61,14 @@ def model(library_path):
                           f"{hold_value:.3f});")
 
     relative = library_path.relative_to(ROOT) if library_path.is_relative_to(ROOT) else library_path
-    lines = [f"// {CELL} behavioural model",
+    lines = [f"// {cell} behavioural model",
              f"// Written by python3 -m cupwell.verilog from {relative}, do not edit.",
              f"// Delays at a {SLEW} ns CK slew and {LOAD} pF, setup and hold at the entry",
              f"// nearest a {SLEW} ns slew of D and CK.",
              "",
              "`timescale 1ns / 1ps",
              "",
-             f"module {CELL} (CK, D, Q);",
+             f"module {cell} (CK, D, Q);",
              "  input CK;",
              "  input D;",
              "  output reg Q;",
@@ -82,18 +82,28 @@ def model(library_path):
     return "\n".join(lines) + "\n"
 
 
-def main(arguments):
-    source = Path(arguments[0]) if arguments else TYPICAL
-    OUT.mkdir(parents=True, exist_ok=True)
-    path = OUT / f"{CELL}.v"
-    path.write_text(model(source))
-    print(f"verilog: wrote {path.relative_to(ROOT)} from {source.name}")
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cupwell.verilog")
+    parser.add_argument("liberty", nargs="?", default=str(TYPICAL),
+                        help="Liberty to take the figures from, the committed typical one by "
+                             "default")
+    parser.add_argument("--cell", required=True, help="cell of the Liberty to model")
+    parser.add_argument("--out", default=str(OUT))
+    options = parser.parse_args(arguments)
+
+    source = Path(options.liberty)
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{options.cell}.v"
+    path.write_text(model(source, options.cell))
+    print(f"verilog: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
+          f"from {source.name}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv[1:]))
+        sys.exit(main())
     except liberty.LibertyError as error:
         print(f"verilog: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,10 +1,14 @@
 """Characteriser tests."""
 
+import tempfile
 import unittest
+from pathlib import Path
 
 from cupwell import characterise, isolation, spice
+from cupwell.netlist import NetlistError
 
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+CELL = "cup_detff13_1"
 TUB = isolation.Tub(18.5, 20.9, 54.8, 29.8)
 STEP_NS = 0.005
 
@@ -223,7 +227,7 @@ class DelayDeck(unittest.TestCase):
             characterise.read_delay_deck(runs, TYPICAL, 0.0, characterise.Result(TYPICAL))
 
     def test_deck_clock_follows_the_edge_list(self):
-        deck = characterise.delay_deck(TYPICAL, "cell.spice")
+        deck = characterise.delay_deck(TYPICAL, "cell.spice", CELL)
         line = next(text for text in deck.splitlines() if text.startswith("vck "))
         values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()[1::2]]
         levels = [values[0]] + values[2::2]
@@ -311,7 +315,7 @@ class Leakage(unittest.TestCase):
         first = characterise.instance_levels(window, 0)
         self.assertEqual(first, {"q0": 0.0, "x0.n1": 1.1})
         levels = [first, characterise.instance_levels(window, 1), {"q2": 0.0}, {"q3": 1.2}]
-        deck = characterise.leakage_op_deck(TYPICAL, "cell.spice", levels, TUB)
+        deck = characterise.leakage_op_deck(TYPICAL, "cell.spice", CELL, levels, TUB)
         self.assertIn(".nodeset v(x1.n1)=0.2", deck)
         self.assertIn(".nodeset v(q3)=1.2", deck)
         self.assertIn("\n.op\n", deck)
@@ -319,11 +323,108 @@ class Leakage(unittest.TestCase):
             characterise.instance_levels(window, 2)
 
     def test_window_is_long_with_an_explicit_step(self):
-        deck = characterise.leakage_deck(TYPICAL, "cell.spice", TUB)
+        deck = characterise.leakage_deck(TYPICAL, "cell.spice", CELL, TUB)
         self.assertRegex(deck, r"\n\.tran \S+ 1e\+06n 0 10000n")
         self.assertIn("method=gear", deck)
         self.assertIn("xtubpw2 vpw2 vnw2 dpwdnw aw=18.5p", deck)
         self.assertIn("xtubnbl3 vnw3 0 ddnwpsub ab=54.8p", deck)
+
+
+class Readings(unittest.TestCase):
+    """The leakage reader that the characteriser and the standby bench share."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: source currents of each instance, named by pin")
+
+    def runs(self, window_q, point_q):
+        """Return a window and an operating point of instances with given Q levels, whose window
+        draws 2 pA at its end and whose operating point draws 1 pA, from VDD and CK."""
+        window = {"time": [0.0, 0.5, 0.9, 1.0]}
+        point = {}
+        for index, (late, settled) in enumerate(zip(window_q, point_q)):
+            window[f"v(q{index})"] = [0.0, late, late, late]
+            point[f"v(q{index})"] = [settled]
+            for source in ("vdd", "vck"):
+                window[f"i({source}{index})"] = [-9e-12, -9e-12, -2e-12, -2e-12]
+                point[f"i({source}{index})"] = [-1e-12]
+        return window, point
+
+    def read(self, window, point, converged=True, stored=(0, 1)):
+        return characterise.read_instances(window, point, converged, list(stored),
+                                           {"VDD": "vdd", "CK": "vck"}, 1.2, "test")
+
+    def test_operating_point_where_it_keeps_the_state(self):
+        first, second = self.read(*self.runs([0.0, 1.2], [0.0, 1.2]))
+        self.assertEqual((first.source, second.source), ("operating point", "operating point"))
+        self.assertEqual(first.currents, {"VDD": -1e-12, "CK": -1e-12})
+
+    def test_window_where_the_operating_point_loses_the_state(self):
+        first, second = self.read(*self.runs([0.0, 1.2], [0.0, 0.0]))
+        self.assertEqual((first.source, second.source), ("operating point", "end of the window"))
+        self.assertAlmostEqual(second.currents["CK"], -2e-12)
+        self.assertAlmostEqual(second.currents["VDD"], -2e-12)
+        self.assertEqual((second.window_q, second.point_q), (1.2, 0.0))
+
+    def test_point_a_millivolt_either_side_of_half_supply(self):
+        readings = self.read(*self.runs([0.0, 1.2], [0.601, 0.601]))
+        self.assertEqual([reading.source for reading in readings],
+                         ["end of the window", "operating point"])
+        readings = self.read(*self.runs([0.0, 1.2], [0.599, 0.599]))
+        self.assertEqual([reading.source for reading in readings],
+                         ["operating point", "end of the window"])
+
+    def test_ramped_operating_point_is_not_taken(self):
+        readings = self.read(*self.runs([0.0, 1.2], [0.0, 1.2]), converged=False)
+        self.assertEqual({reading.source for reading in readings}, {"end of the window"})
+
+    def test_missing_pin_current_fails_in_either_run(self):
+        for run, source in ((0, "end of the window"), (1, "operating point")):
+            with self.subTest(source=source):
+                vectors = self.runs([0.0, 1.2], [0.0, 1.2 * run])
+                del vectors[run]["i(vck1)"]
+                with self.assertRaisesRegex(characterise.CharacteriseError, r"i\(vck1\)"):
+                    self.read(*vectors)
+
+    def test_missing_output_or_short_window_fails(self):
+        window, point = self.runs([0.0, 1.2], [0.0, 1.2])
+        del point["v(q1)"]
+        with self.assertRaisesRegex(characterise.CharacteriseError, r"v\(q1\)"):
+            self.read(window, point)
+        window, point = self.runs([0.0, 1.2], [0.0, 1.2])
+        window["time"] = [1.0]
+        with self.assertRaisesRegex(characterise.CharacteriseError, "1 points"):
+            self.read(window, point)
+
+
+class Cell(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: the cell named by --cell")
+
+    def test_decks_instantiate_the_named_cell(self):
+        for cell in (CELL, "cup_other_1"):
+            with self.subTest(cell=cell):
+                deck = characterise.delay_deck(TYPICAL, "cell.spice", cell)
+                self.assertIn(f"\nx1 ck d q vdd vnw vpw vss {cell}\n", deck)
+                deck = characterise.leakage_deck(TYPICAL, "cell.spice", cell, TUB)
+                self.assertIn(f"\nx3 ck3 d3 q3 vdd3 vnw3 vpw3 vss3 {cell}\n", deck)
+                deck = characterise.constraint_deck(TYPICAL, "cell.spice", cell,
+                                                    characterise.TABLES[0], [(0, 5)])
+                self.assertIn(f"\nx1 ck d q vdd vnw vpw vss {cell}\n", deck)
+
+    def test_unknown_or_missing_cell_fails(self):
+        netlist = spice.extracted(CELL)
+        with tempfile.TemporaryDirectory() as out:
+            with self.assertRaisesRegex(NetlistError, "no subcircuit nokit"):
+                characterise.main(["typ_1p20V_25C", "--cell", "nokit", "--netlist", str(netlist),
+                                   "--out", out])
+            with self.assertRaisesRegex(characterise.CharacteriseError, "nokit.spice"):
+                characterise.main(["typ_1p20V_25C", "--cell", "nokit", "--out", out])
+            with self.assertRaises(SystemExit) as stop:
+                characterise.main(["typ_1p20V_25C", "--out", out])
+            self.assertNotEqual(stop.exception.code, 0)
+            self.assertEqual(list(Path(out).iterdir()), [])
 
 
 class Waveforms(unittest.TestCase):

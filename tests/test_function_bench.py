@@ -7,16 +7,20 @@ from pathlib import Path
 from unittest import mock
 
 from cupwell import function, spice, stimulus
+from cupwell.netlist import NetlistError
 
 CASES = Path(__file__).with_name("cases")
 STAND_INS = CASES / "function_stand_ins.sp"
 CORNER = "typ_1p20V_25C"
+CELL = "cup_detff13_1"
+MODEL = function.model_path(CELL)
 
 
-def run_cell(cell, netlist=STAND_INS, model=function.MODEL):
-    """Run the bench at the typical corner on a cell of a netlist and return its result."""
+def run_cell(cell, netlist=STAND_INS, model=MODEL):
+    """Run the bench at the typical corner on a cell of a netlist, against the module of
+    cup_detff13_1, and return its result."""
     with tempfile.TemporaryDirectory() as folder:
-        setup = function.standalone_setup(CORNER, folder, netlist, cell, model)
+        setup = function.standalone_setup(CORNER, cell, folder, netlist, model, CELL)
         return function.run(setup)
 
 
@@ -37,10 +41,11 @@ class FunctionBenchTest(unittest.TestCase):
         self.assertEqual(run_cell("above_half").mismatches, len(bits) - sum(bits))
 
     def test_extracted_cell_matches_its_model_at_typ(self):
-        print(f"function bench: extracted {function.CELL} at {CORNER}", flush=True)
-        if not function.NETLIST.is_file():
-            raise AssertionError(f"no extracted netlist {function.NETLIST}; run make first")
-        result = run_cell(function.CELL, function.NETLIST)
+        print(f"function bench: extracted {CELL} at {CORNER}", flush=True)
+        netlist = spice.extracted(CELL)
+        if not netlist.is_file():
+            raise AssertionError(f"no extracted netlist {netlist}; run make first")
+        result = run_cell(CELL, netlist)
         print(f"function bench: {result.mismatches} of {result.edges} edges differ", flush=True)
         self.assertEqual(result.edges, len(stimulus.chain_bits()))
         self.assertEqual(result.mismatches, 0)
@@ -92,23 +97,55 @@ class FunctionBenchTest(unittest.TestCase):
             run_cell("rising_only", model=CASES / "function_no_module.v")
 
     def test_ngspice_failure_fails(self):
-        print("function bench: unknown cell nokit_cell", flush=True)
-        with self.assertRaises(spice.SpiceError):
-            run_cell("nokit_cell")
+        print("function bench: stand-in whose switch has no model", flush=True)
+        with self.assertRaisesRegex(spice.SpiceError, "ngspice says"):
+            run_cell("unknown_model")
+
+    def test_cell_missing_from_the_netlist_fails(self):
+        print("function bench: cell nokit, which the netlist lacks", flush=True)
+        with self.assertRaisesRegex(NetlistError, "no subcircuit nokit"):
+            run_cell("nokit")
 
     def test_incomplete_signoff_variables_fail(self):
         print("function bench: signoff variables without a header", flush=True)
         environment = {"SIGNOFF_CORNER": CORNER, "SIGNOFF_NETLIST": str(STAND_INS),
                        "SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "1.2", "SIGNOFF_PERIOD": "2e-9"}
         with self.assertRaisesRegex(function.FunctionError, "SIGNOFF_HEADER"):
-            function.signoff_setup(environment)
+            function.signoff_setup(environment, CELL)
+
+    def test_signoff_setup_takes_the_cell(self):
+        print("function bench: signoff variables with --cell", flush=True)
+        environment = {"SIGNOFF_CORNER": CORNER, "SIGNOFF_NETLIST": str(STAND_INS),
+                       "SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "1.2", "SIGNOFF_PERIOD": "2e-9",
+                       "SIGNOFF_HEADER": "/tmp/header.spice"}
+        setup = function.signoff_setup(environment, "rising_only")
+        self.assertEqual((setup.cell, setup.netlist), ("rising_only", STAND_INS))
+        self.assertEqual(setup.model, function.ROOT / "cells" / "rising_only" / "rising_only.v")
 
     def test_command_without_corner_fails(self):
         print("function bench: command with no corner and no signoff", flush=True)
         clean = {name: value for name, value in os.environ.items()
                  if not name.startswith("SIGNOFF_")}
         with mock.patch.dict(os.environ, clean, clear=True):
-            self.assertEqual(function.main([]), 1)
+            self.assertEqual(function.main(["--cell", CELL]), 1)
+
+    def test_command_without_cell_fails(self):
+        print("function bench: command with no --cell", flush=True)
+        with self.assertRaises(SystemExit) as stop:
+            function.main([CORNER])
+        self.assertNotEqual(stop.exception.code, 0)
+
+    def test_signoff_netlist_without_the_cell_fails(self):
+        print("function bench: signoff gives a netlist that lacks --cell nokit", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* empty header\n")
+            environment = {"SIGNOFF_CORNER": CORNER, "SIGNOFF_NETLIST": str(STAND_INS),
+                           "SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.2",
+                           "SIGNOFF_PERIOD": "2e-9", "SIGNOFF_HEADER": str(header)}
+            with mock.patch.dict(os.environ, environment):
+                self.assertEqual(function.main(["--cell", "nokit"]), 1)
+            self.assertFalse((Path(folder) / "icarus").exists())
 
 
 if __name__ == "__main__":

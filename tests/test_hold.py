@@ -11,10 +11,12 @@ from pathlib import Path
 from unittest import mock
 
 from cupwell import hold, isolation, spice, waveform
+from cupwell.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "tests" / "cases" / "hold_stand_ins.sp"
-TUB = isolation.Tub(18.5232, 20.86, 54.8352, 29.76)
+CELL = "cup_detff13_1"
+TUB = isolation.Tub(19.6128, 21.82, 58.0608, 30.72)
 VDD = 1.2
 ZERO = {case.name: case for case in hold.cases(vdd=VDD) if case.bias == "zero"}
 STANDBY = {case.name: case for case in hold.cases(vdd=VDD) if case.bias == "standby"}
@@ -197,7 +199,8 @@ class Least(unittest.TestCase):
 class Logs(unittest.TestCase):
     def test_too_small_step_is_a_lost_state(self):
         print("hold: a too small time step in a standby log is the time reached")
-        self.assertEqual(hold.check_log(STOPPED_LOG, "standby", True, True, 1), 0.000538408)
+        self.assertEqual(spice.check_log(STOPPED_LOG, "standby", 1, allow_timestep=True),
+                         0.000538408)
         case = ZERO["zero_ckhigh_q0"]
         lost, retention = hold.judge(case, VDD, write_vectors(case),
                                      standby_vectors([0.0, 2e-4, 5.38e-4], [0.0, 0.2, 0.4]),
@@ -206,30 +209,36 @@ class Logs(unittest.TestCase):
         self.assertAlmostEqual(retention, offset(case) + 0.000538408, 12)
 
     def test_too_small_step_elsewhere_fails(self):
-        print("hold: a too small time step in a write run fails")
-        with self.assertRaisesRegex(hold.HoldError, "Timestep too small"):
-            hold.check_log(STOPPED_LOG, "write", True, False, 1)
+        print("hold: a too small time step in a run that does not allow it fails")
+        with self.assertRaisesRegex(spice.SpiceError, "Timestep too small"):
+            spice.check_log(STOPPED_LOG, "write", 1)
+        with self.assertRaisesRegex(spice.SpiceError, "Timestep too small"):
+            spice.check_log(STOPPED_LOG, "write", 0)
 
     def test_garbled_logs_fail(self):
         print("hold: other errors, exit codes, a second stop and a missing count fail")
-        with self.assertRaisesRegex(hold.HoldError, "unknown subckt"):
-            hold.check_log(STOPPED_LOG + "Error: unknown subckt: x1\n", "standby", True, True, 1)
-        with self.assertRaisesRegex(hold.HoldError, "exited with 2"):
-            hold.check_log(STOPPED_LOG, "standby", True, True, 2)
-        with self.assertRaisesRegex(hold.HoldError, "exited with 1"):
-            hold.check_log("Transient iterations = 10\n", "standby", True, True, 1)
+        with self.assertRaisesRegex(spice.SpiceError, "unknown subckt"):
+            spice.check_log(STOPPED_LOG + "Error: unknown subckt: x1\n", "standby", 1, True)
+        with self.assertRaisesRegex(spice.SpiceError, "exited with 2"):
+            spice.check_log(STOPPED_LOG, "standby", 2, True)
+        with self.assertRaisesRegex(spice.SpiceError, "exited with 1"):
+            spice.check_log("Transient iterations = 10\n", "standby", 1, True)
         twice = STOPPED_LOG.replace("tran simulation", "Timestep too small; time = 1e-3\ntran "
                                     "simulation")
-        with self.assertRaisesRegex(hold.HoldError, "Timestep too small"):
-            hold.check_log(twice, "standby", True, True, 1)
-        with self.assertRaisesRegex(hold.HoldError, "0 transient iteration counts"):
-            hold.check_log(STOPPED_LOG.replace("Transient iterations = 5100", ""), "standby",
-                           True, True, 1)
+        with self.assertRaisesRegex(spice.SpiceError, "Timestep too small"):
+            spice.check_log(twice, "standby", 1, True)
+        with self.assertRaisesRegex(spice.SpiceError, "0 transient iteration counts"):
+            spice.iterations(STOPPED_LOG.replace("Transient iterations = 5100", ""), "standby")
         with self.assertRaisesRegex(hold.HoldError, "no vector v\\(q\\)"):
             hold.judge(ZERO["zero_ckhigh_q0"], VDD, write_vectors(ZERO["zero_ckhigh_q0"]),
                        {"time": [0.0, 1.0]})
         with self.assertRaisesRegex(hold.HoldError, "no operating point"):
             hold.op_verdict(ZERO["zero_ckhigh_q0"], VDD, {"v(q)": []}, "", "op")
+
+    def test_clean_log_with_a_failed_measure_passes(self):
+        print("hold: a clean log, and a measure that fails without voiding the run")
+        self.assertIsNone(spice.check_log("Transient iterations = 10\n", "write", 0))
+        self.assertIsNone(spice.check_log("Error: measure  tdelay  :  failed!\n", "write", 0))
 
 
 class Refinement(unittest.TestCase):
@@ -238,23 +247,29 @@ class Refinement(unittest.TestCase):
     def fake(self, refined_loss):
         case = ZERO["zero_ckhigh_q0"]
 
-        def simulate(folder, deck, label, raw, transient=True, allow_timestep=False):
-            if "write" in label:
-                return hold.Simulation("", write_vectors(case), 0.1, 10)
-            if not transient:
-                return hold.Simulation("", {"v(q)": [VDD]}, 0.1)
+        def run_one(run):
+            run.seconds, run.iterations = 0.1, 10
+            if "write" in run.label:
+                run.output_vectors = [write_vectors(case)]
+                return run
+            if run.analysis == "op":
+                run.vectors, run.iterations = {"v(q)": [VDD]}, 0
+                return run
+            self.assertTrue(run.allow_timestep)
             stop, max_step = [float(value) for value in
-                              re.search(r"^tran \S+ (\S+) 0 (\S+)$", deck, re.M).groups()]
+                              re.search(r"^tran \S+ (\S+) 0 (\S+)$", run.deck, re.M).groups()]
             loss = 4e-4 if max_step == hold.STANDBY_STEP else refined_loss
             if loss is None or loss > stop:
-                return hold.Simulation("", standby_vectors([0.0, stop], [0.0, 0.0]), 0.1, 10)
-            return hold.Simulation("", standby_vectors(
-                [0.0, loss * (1 - 1e-9), loss * (1 + 1e-9), stop], [0.0, 0.0, VDD, VDD]), 0.1, 10)
+                run.output_vectors = [standby_vectors([0.0, stop], [0.0, 0.0])]
+            else:
+                run.output_vectors = [standby_vectors(
+                    [0.0, loss * (1 - 1e-9), loss * (1 + 1e-9), stop], [0.0, 0.0, VDD, VDD])]
+            return run
 
         with tempfile.TemporaryDirectory() as folder:
             setup = hold.Setup("typ_1p20V_25C", VDD, Path(folder), Path(folder), TUB,
-                               Path(folder))
-            with mock.patch.object(hold, "simulate", simulate), \
+                               Path(folder), CELL)
+            with mock.patch.object(spice, "run_one", run_one), \
                     mock.patch.object(hold, "cell_levels", lambda vectors: {"q": 0.0}):
                 return hold.run_case(setup, case)
 
@@ -312,24 +327,49 @@ class StandIns(unittest.TestCase):
         self.assertAlmostEqual(result.reached / hand, 1, delta=0.01)
         self.assertAlmostEqual(result.retention, offset(result.case) + result.reached, 12)
 
+    def command(self, *arguments, environment=None):
+        """Run the bench's command outside signoff, or with the given signoff variables."""
+        clean = {name: value for name, value in os.environ.items()
+                 if not name.startswith("SIGNOFF_")}
+        return subprocess.run([sys.executable, "-m", "cupwell.hold", *arguments], cwd=ROOT,
+                              env=dict(clean, **(environment or {})), capture_output=True,
+                              text=True, timeout=60)
+
     def test_missing_netlist_fails(self):
         print("hold: a missing netlist fails, in the module and on the command line")
         setup = stand_in_setup("hold_leaky", self.folder.name)
         setup.netlist = Path(self.folder.name) / "missing.spice"
         with self.assertRaisesRegex(hold.HoldError, "no netlist"):
             hold.run_corner(setup, 1, [ZERO["zero_ckhigh_q0"]])
-        environment = {name: value for name, value in os.environ.items()
-                       if not name.startswith("SIGNOFF_")}
-        result = subprocess.run([sys.executable, "-m", "cupwell.hold", "--netlist",
-                                 str(setup.netlist), "typ_1p20V_25C"], cwd=ROOT,
-                                env=environment, capture_output=True, text=True, timeout=60)
+        result = self.command("--cell", "hold_leaky", "--netlist", str(setup.netlist),
+                              "typ_1p20V_25C")
         self.assertEqual(result.returncode, 1)
         self.assertIn("no netlist", result.stderr)
 
+    def test_cell_missing_from_the_netlist_fails(self):
+        print("hold: cell nokit, which the netlist lacks, in the module, on the command line "
+              "and under signoff, and a command with no cell")
+        setup = stand_in_setup("nokit", self.folder.name)
+        with self.assertRaisesRegex(NetlistError, "no subcircuit nokit"):
+            hold.run_corner(setup, 1, [ZERO["zero_ckhigh_q0"]])
+        result = self.command("--cell", "nokit", "--netlist", str(STAND_INS), "--out",
+                              self.folder.name, "typ_1p20V_25C")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no subcircuit nokit", result.stderr)
+        signoff = {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_HEADER": str(setup.header), "SIGNOFF_NETLIST": str(STAND_INS),
+                   "SIGNOFF_DIR": self.folder.name}
+        result = self.command("--cell", "nokit", environment=signoff)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no subcircuit nokit", result.stderr)
+        result = self.command("typ_1p20V_25C")
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("--cell", result.stderr)
+
     def test_garbled_deck_fails(self):
         print("hold: a deck that ngspice cannot read fails")
-        setup = stand_in_setup("hold_nocell", self.folder.name)
-        with self.assertRaisesRegex(hold.HoldError, "write"):
+        setup = stand_in_setup("hold_unknown_model", self.folder.name)
+        with self.assertRaisesRegex(spice.SpiceError, "write"):
             hold.run_corner(setup, 1, [ZERO["zero_ckhigh_q0"]])
 
 
@@ -337,12 +377,13 @@ class SecondSimulation(unittest.TestCase):
     def test_retention_of_the_extracted_cell(self):
         print("hold: typ_1p20V_25C, zero bias, CK parked low, stored 0, against one transient "
               "with a 0.5 us maximum step")
-        if not hold.NETLIST.is_file():
-            raise AssertionError(f"no extracted netlist {hold.NETLIST}; run make first")
+        netlist = spice.extracted(CELL)
+        if not netlist.is_file():
+            raise AssertionError(f"no extracted netlist {netlist}; run make first")
         case = ZERO["zero_cklow_q0"]
         with tempfile.TemporaryDirectory() as folder:
-            setup = stand_in_setup(hold.CELL, folder)
-            setup.netlist = hold.NETLIST
+            setup = stand_in_setup(CELL, folder)
+            setup.netlist = netlist
             result = hold.run_case(setup, case)
             second = self.one_transient(Path(folder) / "second", setup.header)
         print(f"hold: bench {result.retention:.4g} s ({result.first_retention:.4g} s with the "
@@ -353,18 +394,21 @@ class SecondSimulation(unittest.TestCase):
     def one_transient(self, folder, header):
         """Write a 0 at four edges, park CK low and raise D, all in one 1 ms transient."""
         lines = ["* cup_detff13_1 second hold simulation", f".include {header}",
-                 f".include {hold.NETLIST}", "vdd vdd 0 {vdd}", "vss vss 0 0", "vpw vpw 0 0",
+                 f".include {spice.extracted(CELL)}", "vdd vdd 0 {vdd}", "vss vss 0 0",
+                 "vpw vpw 0 0",
                  "vnw vnw 0 {vdd}",
                  "vck ck 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd} "
                  "19.95n {vdd} 20.05n 0)",
                  "vd d 0 pwl(0 {vdd} 7.45n {vdd} 7.55n 0 22.45n 0 22.55n {vdd})",
-                 f"x1 ck d q vdd vnw vpw vss {hold.CELL}"]
+                 f"x1 ck d q vdd vnw vpw vss {CELL}"]
         lines += isolation.fixture_lines(TUB, "vpw", "vnw")
         lines += [".option abstol=1e-15 reltol=1e-5 method=gear",
                   ".control", "set filetype=binary", "tran 10p 1m 0 0.5u", "write second.raw",
                   "rusage traniter", ".endc", ".end"]
-        run = hold.simulate(folder, "\n".join(lines) + "\n", "second simulation", "second.raw")
-        time, q = waveform.vector(run.vectors, "time"), waveform.vector(run.vectors, "v(q)")
+        run = spice.run_one(spice.Run(folder, "\n".join(lines) + "\n", "second simulation",
+                                      outputs=["second.raw"]))
+        vectors = run.output_vectors[0]
+        time, q = waveform.vector(vectors, "time"), waveform.vector(vectors, "v(q)")
         crossing = waveform.crossing(time, q, VDD / 2, "rise", 23e-9)
         if crossing is None:
             raise AssertionError("the second simulation keeps the stored 0 for 1 ms")

@@ -53,6 +53,13 @@ class TubTest(unittest.TestCase):
         self.assertEqual(lines[1], "xtubnbl1 vnw1 0 ddnwpsub ab=54.8p pb=29.8u abus=54.8 "
                                    "pbs=29.8 xds=0")
 
+    def test_unknown_or_missing_cell_fails(self):
+        print("isolation: the tub of nokit, and of no cell")
+        with self.assertRaisesRegex(isolation.IsolationError, "nokit.gds"):
+            isolation.cell_tub("nokit")
+        with self.assertRaisesRegex(isolation.IsolationError, "give one cell"):
+            isolation.main([])
+
     def test_signoff_fixture_equals_the_drawn_tub(self):
         print("isolation: the fixture of cup_detff13_1 in signoff against its drawn tub")
         with open(ROOT / "signoff" / "cupwell.toml", "rb") as handle:

@@ -71,7 +71,7 @@ def written(result, folder):
     """Write the Liberty of a result, with the cell size from a LEF in a folder."""
     original = liberty.cell_size
     with mock.patch.object(liberty, "cell_size", lambda cell: original(cell, folder)):
-        text = liberty.library(result)
+        text = liberty.library(result, CELL)
     path = Path(folder) / liberty.file_name(result.corner.name)
     path.write_text(text)
     return text, path

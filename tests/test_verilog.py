@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cupwell import verilog
 from cupwell.liberty import LibertyError
-from tests.test_liberty import made_up_result, write_lef, written
+from tests.test_liberty import CELL, made_up_result, write_lef, written
 
 # Entries nearest 0.1 ns and 0.01 pF: slew 0.1 of the delay grid, load 0.01 and slew 0.12
 CONSTRAINT_SLEWS = [0.02, 0.12, 0.5]
@@ -40,7 +40,7 @@ class ModelTest(unittest.TestCase):
         write_lef(cls.folder.name)
         cls.result = made_up_result(constraint_slews=CONSTRAINT_SLEWS)
         cls.text, cls.path = written(cls.result, cls.folder.name)
-        cls.model = verilog.model(cls.path)
+        cls.model = verilog.model(cls.path, CELL)
         cls.paths = {}
         cls.checks = {}
         for line in cls.model.splitlines():
@@ -99,11 +99,28 @@ class ModelTest(unittest.TestCase):
                 path = Path(self.folder.name) / f"no_{timing_type}.lib"
                 path.write_text(text)
                 with self.assertRaisesRegex(LibertyError, f"0 {timing_type} groups"):
-                    verilog.model(path)
+                    verilog.model(path, CELL)
 
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(LibertyError, "no Liberty file"):
-            verilog.model(Path(self.folder.name) / "no_such.lib")
+            verilog.model(Path(self.folder.name) / "no_such.lib", CELL)
+
+    def test_module_and_file_take_the_cell(self):
+        print("verilog: the model and its file are named after --cell", flush=True)
+        self.assertIn(f"module {CELL} (CK, D, Q);", self.model)
+        with tempfile.TemporaryDirectory() as out:
+            self.assertEqual(verilog.main([str(self.path), "--cell", CELL, "--out", out]), 0)
+            self.assertEqual((Path(out) / f"{CELL}.v").read_text(), self.model)
+
+    def test_unknown_or_missing_cell_fails(self):
+        print("verilog: a cell that the Liberty lacks, and no --cell", flush=True)
+        with tempfile.TemporaryDirectory() as out:
+            with self.assertRaisesRegex(LibertyError, "0 cell groups named nokit"):
+                verilog.main([str(self.path), "--cell", "nokit", "--out", out])
+            self.assertFalse((Path(out) / "nokit.v").exists())
+            with self.assertRaises(SystemExit) as stop:
+                verilog.main([str(self.path), "--out", out])
+            self.assertNotEqual(stop.exception.code, 0)
 
 
 class NearestTest(unittest.TestCase):

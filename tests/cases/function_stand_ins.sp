@@ -30,3 +30,8 @@ bq Q VSS v=v(VDD,VSS)/2-1m
 .subckt above_half CK D Q VDD VNW VPW VSS
 bq Q VSS v=v(VDD,VSS)/2+1m
 .ends
+
+* A switch whose model the netlist lacks, which ngspice refuses
+.subckt unknown_model CK D Q VDD VNW VPW VSS
+sq D Q CK VSS nokit_switch
+.ends

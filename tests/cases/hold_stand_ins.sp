@@ -43,3 +43,8 @@ bq Q VSS v = v(CK,VSS) > v(VDD,VSS) / 2 ? v(s1,VSS) : v(s2,VSS)
 bx x VSS v = (v(CK,VSS) > 0.6 && v(D,VSS) > 0.6 && v(s1,VSS) > 0.5 && v(s1,VSS) < 0.9) ? (v(x,VSS) > 0.5 ? 0 : 1) : 0
 rx x VSS 1k
 .ends hold_brittle
+
+* unknown_model: a switch whose model the netlist lacks, which ngspice refuses
+.subckt hold_unknown_model CK D Q VDD VNW VPW VSS
+s1 D Q VDD CK nokit_switch
+.ends hold_unknown_model
