@@ -25,9 +25,10 @@ vd d 0 pwl(0 0
 + {37*period/4-50p} {vdd} {37*period/4+50p} 0
 + {39*period/4-50p} 0 {39*period/4+50p} {vdd})
 
-* load the flip-flop
+* load the flip-flop, 10 fF unless a row sets the load
+.param load=10f
 xdut ck d q vdd vnw vpw vss cup_detff13_1
-cload q 0 10f
+cload q 0 {load}
 
 * hand timing to the control block
 .csparam half={period/2}

@@ -2,7 +2,7 @@
 
 # Four rows of eight flip-flops with room to route, um
 set rows 4
-set row_sites 192
+set row_sites 208
 set site_width 0.48
 set row_height 5.88
 set density 0.75

@@ -28,7 +28,7 @@ Every flip-flop is dont_use in the Liberty, so the netlist ``block/shift32.v`` i
 Floorplan and rows
 ------------------
 
-``block/floorplan.tcl`` holds the numbers. The core has four rows of 192 CupSite sites and
+``block/floorplan.tcl`` holds the numbers. The core has four rows of 208 CupSite sites and
 starts at (4.80, 5.88) um, so the rows lie on the 0.42 um Metal1 tracks and the 0.48 um
 Metal2 tracks of the kit's technology LEF, which ``make_tracks`` takes unchanged. Rows
 alternate between N and FS. ``place_endcaps`` puts ``cup_tap`` at both ends of every row,

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table follows every finding of the first design review of the cupwell plan, the
-cases of its second reading, and the findings of the review of the second plan. Each row gives the failing case in short, its severity, the fix,
+cases of its second reading, and the findings of the reviews of the second and third plans. Each row gives the failing case in short, its severity, the fix,
 and the run or test that covers it now. A row whose part is not built yet says so, and its
 part stands in ``signoff/pending``. "signoff run" means ``signoff run signoff/cupwell.toml``
 as CI runs it.
@@ -72,8 +72,9 @@ Review rows
      - Leakage read from VDD alone can be negative with reverse bias at 125 C.
      - Serious
      - Leakage per pg_pin, total as the sum of voltage times current.
-     - The standby bench sums voltage times current over VDD, VSS, VPW and VNW, and
-       ``tests/test_standby.py`` checks that sum by hand from the four currents. The
+     - The standby bench sums voltage times current over every source, the four supplies
+       and the CK and D sources, and ``tests/test_standby.py`` checks that sum by hand from
+       the currents, a pin current among them (U3). The
        typical Liberty's per-pin leakage of each state agrees with the bench within 1%
        (``tests/test_standby.py``), and the check fails on a Liberty with VDD alone.
    * - R8
@@ -81,7 +82,7 @@ Review rows
      - Serious
      - 1 ms maximum step.
      - The hold bench runs 1 s with a 1 ms maximum step at the three standby corners in
-       signoff run (row hold_states_lost), in about 7 s a corner. A 1 ms step finds a trip
+       signoff run (row hold_states_lost), in about 12 s of wall time a corner. A 1 ms step finds a trip
        up to 1.5 times early, so each lost state is timed again with a finer step, and
        ``tests/test_hold.py`` compares that time with a second simulation at a 0.5 us step.
    * - R9
@@ -103,7 +104,7 @@ Review rows
        first Liberty.
      - signoff run, logic and the write bench run there on the extracted netlist at 100 MHz,
        the bench with 24 mismatch samples, and liberty and arcs pass on its Liberty. The
-       two-flop chain of ``tests/test_sta.py`` has -1.105 ns of slack there at 4 ns.
+       two-flop chain of ``tests/test_sta.py`` has -0.934 ns of slack there at 4 ns.
    * - P3
      - Slow NMOS with fast PMOS was never simulated.
      - Serious
@@ -119,7 +120,7 @@ Review rows
      - Blocker
      - cup_detff13_1 stays as drawn in the thesis, and cup_detff17_1 adds clock-gated keepers.
      - signoff run, row hold_states_lost misses at every standby corner and bias, and is
-       listed with the retention times (0.447 ms at typ_1p20V_25C down to 0.711 us at
+       listed with the retention times (0.443 ms at typ_1p20V_25C down to 0.708 us at
        leak_1p32V_125C, at zero bias). cup_detff17_1 is not built yet and is listed.
    * - D2
      - First-cut sizes could not write a 1 at ss, -40 C, 1.08 V.
@@ -178,7 +179,8 @@ Review rows
      - Per-pin groups only.
      - The Liberty has one leakage_power group for each supply pin, stored state and CK
        level, and no total group. signoff run, arcs compares three states a corner with
-       ngspice. The cross-check against the standby bench is listed.
+       ngspice, and the typical Liberty agrees with the standby bench within 1%
+       (``tests/test_standby.py``).
    * - T1
      - Two extracted cup_detff13_1 in a chain lost data at the rising edges where one Q rose
        as the next fell, at every function corner but sf_1p08V_m40C and at ff, 1.32 V,
@@ -192,7 +194,7 @@ Review rows
      - signoff run, row chain_errors (0 at all six corners), from ``benches/chain.sp``.
        ``tests/test_chain_bench.py`` runs the bench on stand-in cells.
        ``make block`` times the routed block with OpenSTA at the three Liberty corners
-       and fails on a negative hold slack at either edge. The least is 0.099 ns.
+       and fails on a negative hold slack at either edge. The least is 0.103 ns.
    * - T2
      - Setup judged by the stored value alone let CK-to-Q grow without bound (3.52 ns
        against 0.20 ns at tt with 0 ps of setup).
@@ -216,7 +218,7 @@ Review rows
      - Serious
      - The kit's isolbox diodes, sized from each cell's drawn areas, in every standby,
        sweep and leakage run and in signoff's re-simulation.
-     - ``python3 -m cupwell.isolation`` sizes the diodes from the drawn p-well and nBuLay
+     - ``python3 -m cupwell.isolation cup_detff13_1`` sizes the diodes from the drawn p-well and nBuLay
        of the GDS. The characteriser's leakage decks, the standby and hold benches and
        signoff's fixture of cup_detff13_1 hold them (``tests/test_isolation.py`` checks the
        fixture against the drawing). ``tests/test_standby.py`` checks their VNW current
@@ -252,3 +254,76 @@ Each case was checked with the shortest run that can show it, where its part exi
    * - 4
      - Release 2 characterisation cannot fit the CI limit.
      - Release 1 fits, as R4 and S3. Release 2 is not built yet and is listed.
+
+Review rows of the third plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Constraint tables are optimistic between their grid points.
+     - Serious
+     - Every table shown safe at its grid points and at the midpoint of every grid interval.
+     - Not built yet, listed as plan:liberty:midpoints. ``tests/test_second_simulation.py``
+       already finds two typical hold values, both for a rising D, one 10 ps step short at
+       their grid points. They are listed misses of the test and the pending row
+       tests:second_simulation:hold.
+   * - U2
+     - The keepers of cup_detff17_1 cost setup time for a rising D.
+     - Serious
+     - Sizes chosen with the write and chain benches, the penalty stated.
+     - Not built yet. cup_detff17_1 is listed as plan:cell:cup_detff17_1.
+   * - U3
+     - Standby power left out the current drawn through the input pins.
+     - Serious
+     - Standby power summed over every source of the bench.
+     - The standby bench counts the four supplies and the CK and D sources, with the pins'
+       share as its own figure, in signoff run (bench standby).
+       ``tests/test_standby.py`` checks the sum at one point by hand with a pin current in
+       it, and picks the largest state by its total with the pins in both orders.
+   * - U4
+     - A block with kit logic cannot be floorplanned by OpenROAD's own commands.
+     - Blocker for a read-out block
+     - A band script that makes the rows across the least clean gap.
+     - Not built yet, listed as plan:block:readout_band.
+   * - U5
+     - The cells cannot drive the thesis's 25 fF at 500 MHz at the slow corner.
+     - Serious
+     - A 25 fF case of the write bench, and the output stage sized against it.
+     - signoff run, rows write_errors_25f (0 at all six corners) and
+       write_errors_25f_mismatch (no failing sample of 24 at slow_1p08V_125C). MI3N and
+       MI3P are doubled and MN2 and MN4 narrowed. The same sizes clear the chain mismatch
+       row at slow_1p08V_125C, whose two failing samples came from this stage.
+   * - U6
+     - cup_detff13_1 missed the 0.6 standby limit with D at the other level.
+     - Serious
+     - The limit judges every condition, D at either level.
+     - signoff run, row standby_ratio_to_kit judges the largest of all eight conditions
+       with the pins counted, 0.583 at typ_1p20V_25C after MN1 and MN3 were narrowed to
+       0.55 um. The stored 0 that is lost with D at the other level is listed (D1).
+   * - U7
+     - Raising constraint values breaks the confirmation, and a denser grid breaks the share.
+     - Serious
+     - 3 by 3 with midpoints, raised values confirmed by a pass, the least searched value
+       kept in a committed record.
+     - Not built yet, listed as plan:liberty:midpoints.
+   * - U8
+     - The bench share is exceeded once a second DETFF lands.
+     - Serious, a blocker at release 2
+     - 15 core-minutes a DETFF on 4 of the machine's 8 cores, the kit cell counted once.
+     - The benches of cup_detff13_1 measured 13.0 core-minutes in signoff run's spec check,
+       given in the README beside the share. The counted CI steps are listed as
+       plan:budget:ci_steps.
+   * - U9
+     - A Liberty file cannot be added to a locked corner that has one.
+     - Serious
+     - One Liberty file a corner holding every cell.
+     - Not built yet, listed as plan:liberty:one_file. The library has one DETFF, and each
+       corner's file holds it.

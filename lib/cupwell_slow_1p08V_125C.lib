@@ -54,9 +54,9 @@ library (cupwell_slow_1p08V_125C) {
     index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
   }
   cell (cup_detff13_1) {
-    area : 47.981;
+    area : 50.803;
     dont_use : true;
-    cell_leakage_power : 710.78;
+    cell_leakage_power : 812.37;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -78,7 +78,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 561.09;
+      value : 592.19;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -93,12 +93,12 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&!D&!Q";
-      value : 193.4;
+      value : 212.66;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 355.4;
+      value : 500.41;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -113,12 +113,12 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&D&Q";
-      value : 193.58;
+      value : 199.48;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 617.82;
+      value : 649.73;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -133,12 +133,12 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&!D&!Q";
-      value : 257.02;
+      value : 276.29;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 407.61;
+      value : 555.6;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -153,7 +153,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&D&Q";
-      value : 257.21;
+      value : 263.11;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -165,17 +165,17 @@ library (cupwell_slow_1p08V_125C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0061896;
-      rise_capacitance : 0.0061961;
-      fall_capacitance : 0.006183;
+      capacitance : 0.0059384;
+      rise_capacitance : 0.0059444;
+      fall_capacitance : 0.0059323;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00058009, 0.00034021, 0.00024588, 0.00039386, 0.00087726");
+          values ("0.00057824, 0.0003374, 0.00024829, 0.00040194, 0.00089496");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00685, 0.0065319, 0.0064513, 0.006565, 0.0069902");
+          values ("0.006497, 0.006187, 0.0061266, 0.0062735, 0.0067225");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.005354;
-      rise_capacitance : 0.0036457;
-      fall_capacitance : 0.0070622;
+      capacitance : 0.0051882;
+      rise_capacitance : 0.003482;
+      fall_capacitance : 0.0068944;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.53, 0.43, 0.35", \
-            "0.52, 0.42, 0.35", \
-            "0.52, 0.43, 0.37" \
+            "0.55, 0.45, 0.33", \
+            "0.54, 0.43, 0.33", \
+            "0.55, 0.44, 0.34" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.18, 0.09, 0.01", \
-            "0.29, 0.21, 0.12", \
-            "0.79, 0.73, 0.63" \
+            "0.17, 0.08, 0.02", \
+            "0.28, 0.2, 0.14", \
+            "0.78, 0.71, 0.62" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.39, 0.42, 0.96", \
-            "0.38, 0.41, 0.93", \
-            "0.37, 0.39, 0.89" \
+            "0.41, 0.43, 0.97", \
+            "0.39, 0.41, 0.94", \
+            "0.38, 0.39, 0.89" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.1, 0.16, 0.34", \
-            "0.22, 0.29, 0.49", \
-            "0.66, 0.72, 1.13" \
+            "0.1, 0.17, 0.36", \
+            "0.22, 0.29, 0.52", \
+            "0.67, 0.74, 1.15" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.03, 0.09, 0.11", \
-            "0.13, 0.2, 0.17", \
-            "0.53, 0.65, 0.49" \
+            "0.03, 0.08, 0.07", \
+            "0.12, 0.18, 0.12", \
+            "0.51, 0.58, 0.36" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, 0.05, 0.06", \
-            "-0.05, -0.05, -0.06", \
-            "-0.15, -0.24, -0.41" \
+            "0.01, 0.04, 0.04", \
+            "-0.05, -0.06, -0.08", \
+            "-0.15, -0.26, -0.45" \
           );
         }
       }
@@ -259,24 +259,24 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.13, 0.22, -0.43", \
-            "0.24, 0.32, -0.36", \
-            "0.74, 0.81, -0.09" \
+            "0.12, 0.19, -0.43", \
+            "0.21, 0.25, -0.36", \
+            "0.72, 0.79, -0.07" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.03, -0.13, -0.31", \
-            "-0.13, -0.26, -0.47", \
-            "-0.36, -0.64, -1.11" \
+            "-0.03, -0.13, -0.34", \
+            "-0.13, -0.26, -0.49", \
+            "-0.37, -0.65, -1.14" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0019418"); }
-        fall_power (scalar) { values ("0.0063558"); }
+        rise_power (scalar) { values ("0.0019465"); }
+        fall_power (scalar) { values ("0.0061857"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22771, 0.31296, 0.47386, 0.86561, 1.7707", \
-            "0.25957, 0.34271, 0.50294, 0.89696, 1.8044", \
-            "0.31571, 0.39811, 0.55766, 0.95255, 1.8622", \
-            "0.42025, 0.50414, 0.66396, 1.0581, 1.9688", \
-            "0.55484, 0.64255, 0.80707, 1.2041, 2.1187" \
+            "0.21551, 0.26192, 0.34766, 0.55204, 1.0159", \
+            "0.2502, 0.29623, 0.38102, 0.58436, 1.049", \
+            "0.31605, 0.36123, 0.44507, 0.64726, 1.1124", \
+            "0.45187, 0.49844, 0.58287, 0.78377, 1.2489", \
+            "0.63291, 0.68381, 0.7728, 0.97892, 1.4455" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.13357, 0.23382, 0.43899, 0.95144, 2.1454", \
-            "0.13338, 0.23374, 0.43895, 0.95143, 2.1454", \
-            "0.13393, 0.23374, 0.43853, 0.95127, 2.1454", \
-            "0.13966, 0.23735, 0.4387, 0.95063, 2.1457", \
-            "0.14872, 0.24417, 0.44359, 0.9525, 2.1467" \
+            "0.09625, 0.14517, 0.24507, 0.5017, 1.1004", \
+            "0.096367, 0.1452, 0.24491, 0.50158, 1.1005", \
+            "0.09637, 0.14514, 0.24467, 0.50132, 1.1007", \
+            "0.10397, 0.15052, 0.24699, 0.50066, 1.1006", \
+            "0.11786, 0.16217, 0.25643, 0.50443, 1.1005" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.36113, 0.45609, 0.61379, 0.93872, 1.5658", \
-            "0.3924, 0.48713, 0.64474, 0.96978, 1.5969", \
-            "0.45453, 0.55086, 0.71003, 1.0372, 1.6666", \
-            "0.67159, 0.77405, 0.93972, 1.2741, 1.9101", \
-            "1.0452, 1.1497, 1.3184, 1.6577, 2.2992" \
+            "0.3765, 0.44828, 0.56604, 0.8005, 1.2352", \
+            "0.41013, 0.48182, 0.59941, 0.83388, 1.2687", \
+            "0.48025, 0.55283, 0.67127, 0.90691, 1.3432", \
+            "0.69531, 0.76958, 0.89099, 1.1309, 1.5715", \
+            "1.0752, 1.1483, 1.2694, 1.5114, 1.956" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21784, 0.30993, 0.46144, 0.76156, 1.3051", \
-            "0.21743, 0.30952, 0.4611, 0.76138, 1.3049", \
-            "0.22218, 0.31399, 0.46482, 0.76398, 1.3067", \
-            "0.23878, 0.32718, 0.47442, 0.77029, 1.3108", \
-            "0.27773, 0.35015, 0.48686, 0.77707, 1.3148" \
+            "0.2448, 0.31084, 0.42005, 0.63587, 1.0235", \
+            "0.24469, 0.31072, 0.41995, 0.63587, 1.0235", \
+            "0.24884, 0.31421, 0.42265, 0.63761, 1.0247", \
+            "0.25865, 0.32222, 0.42865, 0.64163, 1.0271", \
+            "0.28546, 0.34037, 0.43981, 0.64802, 1.031" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.32631, 0.41058, 0.57262, 0.96616, 1.8764", \
-            "0.36118, 0.44546, 0.60756, 1.0012, 1.911", \
-            "0.42635, 0.51036, 0.67232, 1.0665, 1.9765", \
-            "0.53539, 0.61922, 0.78076, 1.1749, 2.0852", \
-            "0.6592, 0.74289, 0.90428, 1.2986, 2.2093" \
+            "0.31395, 0.35972, 0.44405, 0.64536, 1.1101", \
+            "0.34891, 0.39466, 0.47898, 0.68032, 1.1451", \
+            "0.41405, 0.45974, 0.54393, 0.74511, 1.21", \
+            "0.52192, 0.56767, 0.65179, 0.85266, 1.3174", \
+            "0.6456, 0.69126, 0.77516, 0.97587, 1.4401" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.13481, 0.23634, 0.43857, 0.94979, 2.145", \
-            "0.13487, 0.23625, 0.43853, 0.94977, 2.145", \
-            "0.13488, 0.23625, 0.43853, 0.94978, 2.145", \
-            "0.13538, 0.23642, 0.43867, 0.94986, 2.145", \
-            "0.13652, 0.23753, 0.43958, 0.95036, 2.1451" \
+            "0.096456, 0.14506, 0.24436, 0.49867, 1.0993", \
+            "0.096345, 0.14498, 0.24434, 0.49865, 1.0993", \
+            "0.096358, 0.14499, 0.24434, 0.49864, 1.0993", \
+            "0.096807, 0.14502, 0.24457, 0.4985, 1.0991", \
+            "0.097751, 0.14611, 0.24495, 0.49839, 1.0989" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.36967, 0.44406, 0.57678, 0.87211, 1.4695", \
-            "0.40448, 0.47897, 0.61196, 0.90739, 1.5047", \
-            "0.47128, 0.5463, 0.68061, 0.9775, 1.576", \
-            "0.59813, 0.67933, 0.82259, 1.1313, 1.7421", \
-            "0.73462, 0.82396, 0.98204, 1.3116, 1.9404" \
+            "0.39042, 0.45195, 0.55764, 0.77712, 1.1972", \
+            "0.42525, 0.48659, 0.59236, 0.81207, 1.2321", \
+            "0.49177, 0.5531, 0.65923, 0.87981, 1.3005", \
+            "0.6159, 0.68029, 0.79044, 1.0165, 1.4429", \
+            "0.75051, 0.81975, 0.93789, 1.1766, 1.6128" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.17692, 0.26158, 0.41153, 0.71829, 1.2718", \
-            "0.17681, 0.26144, 0.41141, 0.71819, 1.2718", \
-            "0.17751, 0.2625, 0.41301, 0.71998, 1.2733", \
-            "0.18917, 0.27747, 0.43057, 0.73749, 1.288", \
-            "0.20261, 0.30038, 0.46252, 0.77055, 1.3106" \
+            "0.20764, 0.27374, 0.3864, 0.61026, 1.0066", \
+            "0.20739, 0.27352, 0.3862, 0.61016, 1.0066", \
+            "0.20798, 0.2741, 0.38694, 0.61093, 1.0072", \
+            "0.21783, 0.28456, 0.39751, 0.62003, 1.0137", \
+            "0.23173, 0.30331, 0.42072, 0.64308, 1.0295" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.013394, 0.014153, 0.015425, 0.018284, 0.024194", \
-            "0.013224, 0.013941, 0.01521, 0.018122, 0.024043", \
-            "0.013572, 0.014283, 0.015553, 0.018499, 0.024422", \
-            "0.01476, 0.015484, 0.016763, 0.01972, 0.025583", \
-            "0.016809, 0.017568, 0.018885, 0.02189, 0.027668" \
+            "0.014262, 0.014763, 0.015596, 0.017325, 0.020835", \
+            "0.014116, 0.014606, 0.015409, 0.017113, 0.020647", \
+            "0.014477, 0.014943, 0.01572, 0.017401, 0.020953", \
+            "0.01571, 0.01618, 0.016958, 0.01863, 0.022179", \
+            "0.017875, 0.018363, 0.019163, 0.020861, 0.024436" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.016171, 0.016232, 0.016276, 0.016302, 0.016335", \
-            "0.015867, 0.015927, 0.015975, 0.016006, 0.016043", \
-            "0.016014, 0.016071, 0.016121, 0.016158, 0.016203", \
-            "0.016997, 0.017045, 0.017101, 0.017153, 0.017214", \
-            "0.018913, 0.018927, 0.018959, 0.019002, 0.019072" \
+            "0.017839, 0.017906, 0.01799, 0.018065, 0.018104", \
+            "0.01755, 0.017614, 0.017696, 0.017776, 0.01782", \
+            "0.017703, 0.017762, 0.017839, 0.01792, 0.017971", \
+            "0.018698, 0.018725, 0.018779, 0.018859, 0.018924", \
+            "0.02068, 0.020659, 0.020655, 0.020679, 0.02072" \
           );
         }
       }

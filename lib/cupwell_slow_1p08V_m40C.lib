@@ -54,9 +54,9 @@ library (cupwell_slow_1p08V_m40C) {
     index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
   }
   cell (cup_detff13_1) {
-    area : 47.981;
+    area : 50.803;
     dont_use : true;
-    cell_leakage_power : 6.9641;
+    cell_leakage_power : 7.2686;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -78,7 +78,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 7.1884;
+      value : 8.8787;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -93,12 +93,12 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&!D&!Q";
-      value : -0.0074996;
+      value : -0.0073323;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 10.951;
+      value : 10.003;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -118,7 +118,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 4.9248;
+      value : 5.2417;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -133,12 +133,12 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&!D&!Q";
-      value : 0.0026258;
+      value : 0.0008876;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 4.7716;
+      value : 4.9318;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -165,17 +165,17 @@ library (cupwell_slow_1p08V_m40C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0061824;
-      rise_capacitance : 0.0061953;
-      fall_capacitance : 0.0061694;
+      capacitance : 0.0059334;
+      rise_capacitance : 0.0059455;
+      fall_capacitance : 0.0059213;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00059252, 0.00039594, 0.00020045, 0.00010633, 6.8779e-05");
+          values ("0.00059238, 0.00038864, 0.00020104, 0.00010553, 6.9109e-05");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0069134, 0.0064503, 0.0063983, 0.0062422, 0.006163");
+          values ("0.0065402, 0.0061111, 0.0060815, 0.0059503, 0.0058877");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_slow_1p08V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0054118;
-      rise_capacitance : 0.0033777;
-      fall_capacitance : 0.0074458;
+      capacitance : 0.0052821;
+      rise_capacitance : 0.0032295;
+      fall_capacitance : 0.0073347;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.95, 1.85, 1.53", \
-            "1.91, 1.81, 1.49", \
-            "1.97, 1.87, 1.55" \
+            "2.02, 1.91, 1.53", \
+            "1.97, 1.86, 1.49", \
+            "2.03, 1.92, 1.54" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.13, 0.03, -0.11", \
-            "0.25, 0.15, 0.02", \
-            "0.79, 0.72, 0.55" \
+            "0.12, 0.03, -0.1", \
+            "0.25, 0.15, 0.03", \
+            "0.78, 0.71, 0.55" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.58, 1.54, 1.95", \
-            "1.54, 1.5, 1.91", \
-            "1.6, 1.57, 1.98" \
+            "1.62, 1.58, 1.99", \
+            "1.59, 1.55, 1.95", \
+            "1.65, 1.61, 2.02" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.08, 0.18, 0.5", \
-            "0.21, 0.32, 0.67", \
-            "0.7, 0.81, 1.32" \
+            "0.09, 0.19, 0.53", \
+            "0.22, 0.32, 0.69", \
+            "0.71, 0.82, 1.34" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.1, 0.22", \
-            "0.08, 0.2, 0.3", \
-            "0.33, 0.57, 0.62" \
+            "0.02, 0.09, 0.18", \
+            "0.07, 0.17, 0.24", \
+            "0.31, 0.47, 0.45" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, 0.07, 0.17", \
-            "-0.05, -0.04, 0.03", \
-            "-0.23, -0.31, -0.41" \
+            "0.01, 0.07, 0.15", \
+            "-0.05, -0.04, 0.01", \
+            "-0.23, -0.33, -0.45" \
           );
         }
       }
@@ -259,24 +259,24 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.24, 0.34, -0.88", \
-            "0.28, 0.39, -0.82", \
-            "0.67, 0.78, -0.64" \
+            "0.13, 0.24, -0.92", \
+            "0.23, 0.34, -0.87", \
+            "0.5, 0.58, -0.71" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.03, -0.16, -0.49", \
-            "-0.15, -0.3, -0.65", \
-            "-0.51, -0.76, -1.31" \
+            "-0.03, -0.17, -0.51", \
+            "-0.16, -0.31, -0.67", \
+            "-0.53, -0.78, -1.33" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0019814"); }
-        fall_power (scalar) { values ("0.0069284"); }
+        rise_power (scalar) { values ("0.0019617"); }
+        fall_power (scalar) { values ("0.0068416"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21137, 0.28397, 0.42223, 0.76005, 1.546", \
-            "0.25106, 0.32158, 0.45899, 0.79828, 1.5857", \
-            "0.31793, 0.38854, 0.52647, 0.86704, 1.6562", \
-            "0.46659, 0.53688, 0.67411, 1.014, 1.8034", \
-            "0.68665, 0.75768, 0.89642, 1.2385, 2.0292" \
+            "0.2028, 0.24203, 0.31532, 0.49046, 0.88992", \
+            "0.24391, 0.28272, 0.35493, 0.52915, 0.9292", \
+            "0.31985, 0.35769, 0.42926, 0.60319, 1.0038", \
+            "0.49376, 0.53188, 0.60322, 0.77664, 1.1769", \
+            "0.75407, 0.79385, 0.86694, 1.0425, 1.4439" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11286, 0.19671, 0.36773, 0.7982, 1.8062", \
-            "0.11176, 0.19656, 0.36788, 0.79824, 1.8061", \
-            "0.11218, 0.1964, 0.36784, 0.79818, 1.806", \
-            "0.11435, 0.19797, 0.36818, 0.79812, 1.8059", \
-            "0.1194, 0.20122, 0.3712, 0.79962, 1.8057" \
+            "0.082252, 0.12229, 0.20579, 0.41917, 0.9226", \
+            "0.08173, 0.12176, 0.20542, 0.41943, 0.9225", \
+            "0.081446, 0.12213, 0.20576, 0.41923, 0.92255", \
+            "0.083453, 0.12329, 0.20604, 0.41934, 0.92251", \
+            "0.092543, 0.12959, 0.21079, 0.42205, 0.92271" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.2063, 1.6826, 2.4637, 4.0564, 7.0814", \
-            "1.2344, 1.7092, 2.49, 4.0853, 7.1132", \
-            "1.3644, 1.8453, 2.6307, 4.2323, 7.2674", \
-            "1.6354, 2.126, 2.9247, 4.5386, 7.5833", \
-            "2.0576, 2.5435, 3.3444, 4.9662, 8.018" \
+            "1.3134, 1.678, 2.2717, 3.4555, 5.6521", \
+            "1.3569, 1.7215, 2.3149, 3.4991, 5.6977", \
+            "1.4648, 1.8313, 2.4268, 3.6135, 5.8149", \
+            "1.7153, 2.0802, 2.6797, 3.8754, 6.0849", \
+            "2.1398, 2.4998, 3.0953, 4.2929, 6.5094" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0007, 1.3965, 2.0329, 3.2804, 5.5216", \
-            "1.0011, 1.3963, 2.033, 3.28, 5.5217", \
-            "1.0038, 1.3989, 2.0356, 3.2818, 5.5226", \
-            "1.0061, 1.401, 2.0372, 3.2828, 5.5236", \
-            "1.0075, 1.4019, 2.0379, 3.2836, 5.524" \
+            "1.0919, 1.3894, 1.8747, 2.8255, 4.5213", \
+            "1.0921, 1.3897, 1.8751, 2.8253, 4.521", \
+            "1.0933, 1.39, 1.8751, 2.8259, 4.5211", \
+            "1.093, 1.3908, 1.8758, 2.8264, 4.5214", \
+            "1.0935, 1.3908, 1.8762, 2.8266, 4.5218" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.30757, 0.37934, 0.51839, 0.85941, 1.6499", \
-            "0.3473, 0.41885, 0.55795, 0.89928, 1.6894", \
-            "0.42378, 0.4955, 0.63461, 0.97635, 1.767", \
-            "0.57626, 0.64737, 0.78589, 1.1276, 1.9184", \
-            "0.76806, 0.83886, 0.97743, 1.319, 2.1102" \
+            "0.30047, 0.33892, 0.41123, 0.58598, 0.9865", \
+            "0.33972, 0.37832, 0.4507, 0.62555, 1.0262", \
+            "0.41809, 0.45657, 0.52875, 0.70323, 1.104", \
+            "0.56722, 0.60584, 0.67791, 0.85227, 1.2531", \
+            "0.75785, 0.79605, 0.86788, 1.0419, 1.4428" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11255, 0.19662, 0.36782, 0.79941, 1.8074", \
-            "0.11222, 0.1963, 0.36798, 0.79936, 1.8074", \
-            "0.11226, 0.19657, 0.36801, 0.79948, 1.8075", \
-            "0.11131, 0.19641, 0.36817, 0.79947, 1.8075", \
-            "0.11334, 0.1973, 0.36856, 0.79966, 1.8076" \
+            "0.081145, 0.12199, 0.20558, 0.41911, 0.92211", \
+            "0.081902, 0.12203, 0.20553, 0.41889, 0.9221", \
+            "0.080444, 0.1213, 0.20524, 0.41925, 0.92206", \
+            "0.08066, 0.1212, 0.20492, 0.41925, 0.92197", \
+            "0.082509, 0.12257, 0.20592, 0.41931, 0.92217" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0136, 1.4278, 2.1236, 3.6004, 6.5002", \
-            "1.0313, 1.4385, 2.128, 3.5932, 6.4753", \
-            "1.1324, 1.5469, 2.2506, 3.7365, 6.6413", \
-            "1.3514, 1.7843, 2.5159, 4.0443, 6.9974", \
-            "1.6677, 2.131, 2.9009, 4.4838, 7.4984" \
+            "1.2095, 1.5546, 2.1225, 3.2669, 5.4231", \
+            "1.236, 1.5779, 2.143, 3.2856, 5.4383", \
+            "1.328, 1.6711, 2.2387, 3.3878, 5.5475", \
+            "1.5203, 1.8678, 2.4421, 3.6037, 5.7782", \
+            "1.7897, 2.1471, 2.7338, 3.9125, 6.1068" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.924, 1.3238, 1.9645, 3.2188, 5.4692", \
-            "0.91146, 1.3113, 1.9517, 3.2073, 5.4592", \
-            "0.92479, 1.3253, 1.9674, 3.222, 5.4717", \
-            "0.95365, 1.3546, 1.9961, 3.2487, 5.4934", \
-            "0.99791, 1.3913, 2.0275, 3.2738, 5.513" \
+            "1.0752, 1.3755, 1.8624, 2.8146, 4.5116", \
+            "1.0722, 1.3727, 1.8604, 2.8133, 4.5105", \
+            "1.0752, 1.3752, 1.8624, 2.815, 4.5112", \
+            "1.0815, 1.3803, 1.8663, 2.8183, 4.5134", \
+            "1.0914, 1.3878, 1.8721, 2.8224, 4.5164" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.01421, 0.014834, 0.015941, 0.018527, 0.024505", \
-            "0.014094, 0.014649, 0.015741, 0.018372, 0.024379", \
-            "0.014295, 0.014885, 0.016009, 0.018695, 0.02477", \
-            "0.015412, 0.015977, 0.017084, 0.019767, 0.025863", \
-            "0.017117, 0.017699, 0.018819, 0.021528, 0.027664" \
+            "0.01517, 0.0156, 0.016336, 0.017893, 0.021094", \
+            "0.015049, 0.015462, 0.016159, 0.017688, 0.020916", \
+            "0.015367, 0.015746, 0.016413, 0.017923, 0.021176", \
+            "0.016443, 0.016829, 0.017501, 0.019005, 0.02226", \
+            "0.018248, 0.018649, 0.019334, 0.020853, 0.024132" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.016305, 0.016407, 0.016475, 0.016508, 0.016516", \
-            "0.016292, 0.016389, 0.016459, 0.016498, 0.016511", \
-            "0.016159, 0.016255, 0.016328, 0.016377, 0.016398", \
-            "0.017049, 0.017135, 0.017219, 0.017293, 0.017336", \
-            "0.01859, 0.018658, 0.018736, 0.018823, 0.018888" \
+            "0.017716, 0.017841, 0.017983, 0.018111, 0.018176", \
+            "0.017698, 0.017818, 0.017958, 0.018089, 0.018162", \
+            "0.017602, 0.017714, 0.017848, 0.017984, 0.018069", \
+            "0.018508, 0.018593, 0.018708, 0.018852, 0.018967", \
+            "0.020025, 0.020091, 0.02018, 0.02031, 0.020442" \
           );
         }
       }

@@ -54,9 +54,9 @@ library (cupwell_typ_1p20V_25C) {
     index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
   }
   cell (cup_detff13_1) {
-    area : 47.981;
+    area : 50.803;
     dont_use : true;
-    cell_leakage_power : 151.51;
+    cell_leakage_power : 174.07;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -78,7 +78,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 169.01;
+      value : 196.58;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -93,12 +93,12 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&!D&!Q";
-      value : 0.059997;
+      value : 0.07518;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 184.76;
+      value : 192.59;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -113,12 +113,12 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&D&Q";
-      value : 0.062778;
+      value : 0.062814;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 128.73;
+      value : 160.54;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -133,12 +133,12 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&!D&!Q";
-      value : 0.13354;
+      value : 0.14873;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 123.14;
+      value : 146.13;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -153,7 +153,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&D&Q";
-      value : 0.13633;
+      value : 0.13636;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -165,17 +165,17 @@ library (cupwell_typ_1p20V_25C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0063613;
-      rise_capacitance : 0.0063665;
-      fall_capacitance : 0.006356;
+      capacitance : 0.006099;
+      rise_capacitance : 0.0061036;
+      fall_capacitance : 0.0060943;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00059784, 0.0002727, 0.00032528, 0.0009352, 0.0023463");
+          values ("0.00059051, 0.00027313, 0.00033287, 0.00095759, 0.0023894");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0084872, 0.0081746, 0.0082013, 0.0087945, 0.010156");
+          values ("0.0080315, 0.0077392, 0.0078196, 0.0084536, 0.0098447");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0054757;
-      rise_capacitance : 0.0036746;
-      fall_capacitance : 0.0072768;
+      capacitance : 0.0053061;
+      rise_capacitance : 0.0035121;
+      fall_capacitance : 0.0071002;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.27, 0.21, 0.2", \
-            "0.27, 0.2, 0.22", \
-            "0.26, 0.2, 0.2" \
+            "0.29, 0.2, 0.18", \
+            "0.28, 0.2, 0.2", \
+            "0.28, 0.19, 0.17" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.1, 0.03, 0.01", \
-            "0.21, 0.14, 0.13", \
-            "0.61, 0.56, 0.56" \
+            "0.09, 0.03, 0.02", \
+            "0.21, 0.14, 0.14", \
+            "0.61, 0.55, 0.55" \
           );
         }
       }
@@ -215,7 +215,7 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.2, 0.28, 0.85", \
+            "0.21, 0.29, 0.85", \
             "0.2, 0.28, 0.83", \
             "0.18, 0.24, 0.77" \
           );
@@ -224,9 +224,9 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.12, 0.23", \
-            "0.18, 0.25, 0.4", \
-            "0.51, 0.6, 1.08" \
+            "0.06, 0.13, 0.25", \
+            "0.18, 0.26, 0.42", \
+            "0.53, 0.61, 1.1" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.03, 0.06, 0.05", \
-            "0.11, 0.14, 0.1", \
-            "0.48, 0.47, 0.34" \
+            "0.02, 0.05, 0.02", \
+            "0.1, 0.11, 0.05", \
+            "0.48, 0.39, 0.24" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0, 0.03, 0.02", \
-            "-0.05, -0.07, -0.1", \
-            "-0.14, -0.25, -0.42" \
+            "0, 0.02, 0", \
+            "-0.04, -0.07, -0.12", \
+            "-0.13, -0.28, -0.45" \
           );
         }
       }
@@ -259,24 +259,24 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.08, -0.03, -0.61", \
-            "0.16, 0.04, -0.57", \
-            "0.58, 0.62, -0.41" \
+            "0.06, -0.1, -0.59", \
+            "0.13, -0.02, -0.54", \
+            "0.57, 0.61, -0.36" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.02, -0.1, -0.22", \
-            "-0.11, -0.24, -0.38", \
-            "-0.33, -0.56, -1.07" \
+            "-0.02, -0.1, -0.24", \
+            "-0.11, -0.24, -0.4", \
+            "-0.33, -0.58, -1.09" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0026031"); }
-        fall_power (scalar) { values ("0.0079843"); }
+        rise_power (scalar) { values ("0.0026185"); }
+        fall_power (scalar) { values ("0.007764"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.12831, 0.17545, 0.26442, 0.48074, 0.9796", \
-            "0.15876, 0.20464, 0.29302, 0.51074, 1.0115", \
-            "0.20524, 0.25144, 0.33932, 0.55675, 1.0584", \
-            "0.28225, 0.33018, 0.42025, 0.63831, 1.1415", \
-            "0.38083, 0.43265, 0.52648, 0.75029, 1.259" \
+            "0.12256, 0.14833, 0.19573, 0.30849, 0.56413", \
+            "0.15685, 0.18214, 0.2287, 0.34052, 0.59665", \
+            "0.21667, 0.242, 0.28819, 0.39899, 0.65515", \
+            "0.32108, 0.34888, 0.39738, 0.51011, 0.76618", \
+            "0.46017, 0.49189, 0.54448, 0.66191, 0.92292" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.07432, 0.12998, 0.24421, 0.52988, 1.1957", \
-            "0.074259, 0.12995, 0.24403, 0.52986, 1.1958", \
-            "0.076999, 0.13125, 0.24367, 0.52958, 1.1958", \
-            "0.083058, 0.13546, 0.24639, 0.53021, 1.1965", \
-            "0.092198, 0.14186, 0.25067, 0.53315, 1.1978" \
+            "0.054167, 0.081049, 0.13643, 0.27914, 0.61296", \
+            "0.054181, 0.081159, 0.13633, 0.27906, 0.61306", \
+            "0.056769, 0.082673, 0.13667, 0.27869, 0.6131", \
+            "0.066211, 0.090585, 0.14252, 0.28049, 0.61283", \
+            "0.077564, 0.10123, 0.15072, 0.28591, 0.61645" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20512, 0.25631, 0.34233, 0.5218, 0.8743", \
-            "0.23126, 0.28244, 0.36846, 0.5481, 0.90082", \
-            "0.31583, 0.37052, 0.46001, 0.64354, 0.99988", \
-            "0.53896, 0.59429, 0.6854, 0.87172, 1.2312", \
-            "0.90069, 0.96847, 1.0657, 1.2551, 1.6182" \
+            "0.21368, 0.25138, 0.31394, 0.43993, 0.67629", \
+            "0.2444, 0.2822, 0.34478, 0.47087, 0.70749", \
+            "0.32978, 0.36872, 0.43282, 0.56092, 0.79963", \
+            "0.55455, 0.59256, 0.65635, 0.78557, 1.0265", \
+            "0.93185, 0.97475, 1.0407, 1.1702, 1.4127" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11438, 0.16333, 0.24524, 0.40993, 0.71361", \
-            "0.11443, 0.16347, 0.24541, 0.41007, 0.71369", \
-            "0.12344, 0.17128, 0.25142, 0.41403, 0.71615", \
-            "0.14016, 0.18125, 0.25746, 0.41739, 0.7181", \
-            "0.20944, 0.24005, 0.29463, 0.43144, 0.72404" \
+            "0.12864, 0.16272, 0.21985, 0.33462, 0.54383", \
+            "0.12923, 0.16315, 0.22026, 0.33484, 0.54399", \
+            "0.13494, 0.1679, 0.22381, 0.33723, 0.54545", \
+            "0.14552, 0.17546, 0.22908, 0.34042, 0.54737", \
+            "0.20713, 0.2288, 0.26762, 0.35883, 0.55486" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.19042, 0.23722, 0.32694, 0.54391, 1.0454", \
-            "0.22472, 0.27146, 0.36115, 0.57828, 1.0796", \
-            "0.27683, 0.3234, 0.41296, 0.63027, 1.1318", \
-            "0.35249, 0.39904, 0.48844, 0.70575, 1.2075", \
-            "0.43993, 0.48656, 0.57573, 0.79329, 1.2955" \
+            "0.18423, 0.20974, 0.25653, 0.36767, 0.62362", \
+            "0.21853, 0.24404, 0.2908, 0.40192, 0.65793", \
+            "0.27036, 0.29587, 0.34252, 0.45351, 0.70953", \
+            "0.34571, 0.37121, 0.41779, 0.52864, 0.7843", \
+            "0.43399, 0.45964, 0.50629, 0.61711, 0.87237" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.075307, 0.13181, 0.24407, 0.52892, 1.1955", \
-            "0.075354, 0.1318, 0.24408, 0.52889, 1.1955", \
-            "0.075633, 0.13179, 0.24413, 0.52896, 1.1955", \
-            "0.076341, 0.13259, 0.24472, 0.52921, 1.1956", \
-            "0.077342, 0.1331, 0.24546, 0.52996, 1.1959" \
+            "0.054161, 0.081018, 0.13631, 0.27755, 0.61228", \
+            "0.054328, 0.081182, 0.13633, 0.27757, 0.61229", \
+            "0.054548, 0.081424, 0.13639, 0.27751, 0.6122", \
+            "0.055131, 0.081842, 0.13677, 0.27751, 0.61206", \
+            "0.056236, 0.082818, 0.13729, 0.2776, 0.61195" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21333, 0.25441, 0.32791, 0.49262, 0.83074", \
-            "0.2478, 0.28897, 0.36287, 0.52793, 0.86623", \
-            "0.30672, 0.34985, 0.42687, 0.596, 0.93839", \
-            "0.39472, 0.44408, 0.53155, 0.71197, 1.0649", \
-            "0.49677, 0.54878, 0.63777, 0.82623, 1.1976" \
+            "0.22478, 0.25768, 0.31454, 0.4333, 0.66254", \
+            "0.25912, 0.29192, 0.34883, 0.46785, 0.69719", \
+            "0.3171, 0.3508, 0.40906, 0.53, 0.76128", \
+            "0.40403, 0.44124, 0.5051, 0.63244, 0.86916", \
+            "0.50468, 0.5428, 0.60687, 0.73738, 0.98471" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.093937, 0.13944, 0.22074, 0.38917, 0.69857", \
-            "0.094014, 0.13957, 0.22097, 0.38943, 0.69881", \
-            "0.097208, 0.14421, 0.22671, 0.39522, 0.70347", \
-            "0.10849, 0.16106, 0.24695, 0.41372, 0.71536", \
-            "0.11559, 0.16696, 0.25343, 0.42819, 0.73871" \
+            "0.10963, 0.14399, 0.20306, 0.322, 0.53573", \
+            "0.10958, 0.14394, 0.20305, 0.32205, 0.53578", \
+            "0.11255, 0.14728, 0.20656, 0.32509, 0.53795", \
+            "0.12394, 0.16115, 0.22138, 0.33821, 0.5458", \
+            "0.12977, 0.16549, 0.22545, 0.34564, 0.56216" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.016557, 0.017551, 0.019223, 0.022948, 0.030669", \
-            "0.016633, 0.017577, 0.019242, 0.023043, 0.030792", \
-            "0.017652, 0.018596, 0.020261, 0.024084, 0.031811", \
-            "0.020219, 0.021191, 0.022885, 0.02675, 0.034398", \
-            "0.024756, 0.025786, 0.027543, 0.031495, 0.039043" \
+            "0.017641, 0.018276, 0.019347, 0.021589, 0.026132", \
+            "0.017762, 0.018364, 0.01938, 0.021571, 0.026149", \
+            "0.018838, 0.019428, 0.020422, 0.022582, 0.02716", \
+            "0.021608, 0.022206, 0.023207, 0.025367, 0.029948", \
+            "0.026454, 0.027081, 0.028118, 0.030322, 0.034957" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.019941, 0.020018, 0.020082, 0.020126, 0.020167", \
-            "0.019704, 0.019777, 0.019844, 0.019894, 0.019941", \
-            "0.020457, 0.020524, 0.020596, 0.020661, 0.02072", \
-            "0.022827, 0.022841, 0.022877, 0.022928, 0.022993", \
-            "0.027158, 0.027107, 0.027056, 0.027019, 0.027035" \
+            "0.022406, 0.022488, 0.0226, 0.022713, 0.02278", \
+            "0.022188, 0.022265, 0.022371, 0.022486, 0.022561", \
+            "0.022973, 0.023024, 0.023111, 0.023224, 0.023311", \
+            "0.025481, 0.02546, 0.025457, 0.025489, 0.025538", \
+            "0.030155, 0.030056, 0.029926, 0.029774, 0.029662" \
           );
         }
       }

@@ -38,7 +38,7 @@ class BlockCheckTest(unittest.TestCase):
         faults, found = block.check(DEF, NETLIST, self.path / "block.odb", self.path / "block.gds")
         self.assertEqual(faults, [])
         self.assertEqual(found["logic_cells"], 1)
-        self.assertAlmostEqual(found["utilisation"], 8.16 / (28 * 0.48))
+        self.assertAlmostEqual(found["utilisation"], 8.64 / (29 * 0.48))
 
     def test_unrouted_net_fails(self):
         print("block: a net with no wiring")
@@ -51,22 +51,22 @@ class BlockCheckTest(unittest.TestCase):
 
     def test_gap_of_one_site_fails(self):
         print("block: a row with a one-site gap")
-        path = self.variant("    - FILLER_0_0 cup_fill_1 + SOURCE DIST + PLACED ( 15360 5880 ) N ;\n",
+        path = self.variant("    - FILLER_0_0 cup_fill_1 + SOURCE DIST + PLACED ( 15840 5880 ) N ;\n",
                             "")
         path.write_text(path.read_text().replace("COMPONENTS 4 ;", "COMPONENTS 3 ;"))
         self.assertIn("ROW_0 has a gap of 0.48 um before RIGHT", self.faults(path))
 
     def test_tap_inside_the_row_fails(self):
         print("block: cup_tap between the row ends")
-        path = self.variant("FILLER_0_0 cup_fill_1 + SOURCE DIST + PLACED ( 15360 5880 ) N",
-                            "INNER cup_tap + SOURCE DIST + PLACED ( 15360 5880 ) N")
+        path = self.variant("FILLER_0_0 cup_fill_1 + SOURCE DIST + PLACED ( 15840 5880 ) N",
+                            "INNER cup_tap + SOURCE DIST + PLACED ( 15840 5880 ) N")
         faults = self.faults(path)
         self.assertIn("ROW_0 has cup_tap INNER between its ends", faults)
 
     def test_row_without_its_right_tap_fails(self):
         print("block: a row without its right tap")
-        path = self.variant("RIGHT cup_tap + SOURCE DIST + FIXED ( 15840 5880 ) FN",
-                            "RIGHT cup_fill_1 + SOURCE DIST + FIXED ( 15840 5880 ) N")
+        path = self.variant("RIGHT cup_tap + SOURCE DIST + FIXED ( 16320 5880 ) FN",
+                            "RIGHT cup_fill_1 + SOURCE DIST + FIXED ( 16320 5880 ) N")
         self.assertIn("ROW_0 does not end with cup_tap", self.faults(path))
 
     def test_cell_count_differing_from_the_netlist_fails(self):

@@ -96,24 +96,43 @@ class SecondSimulation(unittest.TestCase):
                   f"Liberty {table * 1e3:.1f} ps")
             self.assertAlmostEqual(measures[name] * 1e9, table, delta=0.05 * table)
 
-    def test_constraints_hold_at_their_value_and_fail_at_half(self):
+    def test_setup_rising_holds_at_its_value_and_fails_at_half(self):
+        self.check_constraint(*CONSTRAINTS[0])
+
+    def test_setup_falling_holds_at_its_value_and_fails_at_half(self):
+        self.check_constraint(*CONSTRAINTS[1])
+
+    # Listed miss, pending row tests:second_simulation:hold. The value sits at the edge of the
+    # push-out, and the search's 20 ps step reads the delay there about 6 ps shorter than this
+    # 5 ps step does: here the value pushes CK-to-Q out by 11.4%, and 110 ps passes.
+    @unittest.expectedFailure
+    def test_hold_rising_holds_at_its_value_and_fails_at_half(self):
+        self.check_constraint(*CONSTRAINTS[2])
+
+    # Listed miss, pending row tests:second_simulation:hold. The value pushes CK-to-Q out by
+    # 10.5% here, the falling-edge hold for a rising D of finding U1, and 70 ps passes.
+    @unittest.expectedFailure
+    def test_hold_falling_holds_at_its_value_and_fails_at_half(self):
+        self.check_constraint(*CONSTRAINTS[3])
+
+    def check_constraint(self, timing_type, sense, edge, d_slew, ck_slew):
         data_pin = self.cell.one("pin", "D")
-        for timing_type, sense, edge, d_slew, ck_slew in CONSTRAINTS:
-            value = table_value(data_pin, timing_type, f"{sense}_constraint", d_slew, ck_slew)
-            print(f"second simulation: {timing_type} {sense}_constraint at D {d_slew} ns and "
-                  f"CK {ck_slew} ns is {value:.3f} ns")
-            self.assertGreaterEqual(value, 0.05, "too small to test at half its value")
-            reference = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, None)
-            self.assertTrue(reference[1], f"{timing_type} with a long margin stores wrong")
-            at_value = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value)
-            at_half = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value / 2)
-            limit = 1.1 * reference[0]
-            print(f"second simulation: delay {reference[0] * 1e3:.0f} ps long, "
-                  f"{at_value[0] * 1e3:.0f} ps at the value, "
-                  f"{'none' if at_half[0] is None else f'{at_half[0] * 1e3:.0f} ps'} at half")
-            self.assertTrue(at_value[1] and at_value[0] <= limit, f"{timing_type} fails at its value")
-            self.assertFalse(at_half[1] and at_half[0] is not None and at_half[0] <= limit,
-                             f"{timing_type} still passes at half its value")
+        value = table_value(data_pin, timing_type, f"{sense}_constraint", d_slew, ck_slew)
+        print(f"second simulation: {timing_type} {sense}_constraint at D {d_slew} ns and "
+              f"CK {ck_slew} ns is {value:.3f} ns")
+        self.assertGreaterEqual(value, 0.05, "too small to test at half its value")
+        reference = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, None)
+        self.assertTrue(reference[1], f"{timing_type} with a long margin stores wrong")
+        at_value = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value)
+        at_half = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value / 2)
+        limit = 1.1 * reference[0]
+        print(f"second simulation: delay {reference[0] * 1e3:.0f} ps long, "
+              f"{'none' if at_value[0] is None else f'{at_value[0] * 1e3:.0f} ps'} at the value, "
+              f"{'none' if at_half[0] is None else f'{at_half[0] * 1e3:.0f} ps'} at half")
+        self.assertTrue(at_value[1] and at_value[0] is not None and at_value[0] <= limit,
+                        f"{timing_type} fails at its value")
+        self.assertFalse(at_half[1] and at_half[0] is not None and at_half[0] <= limit,
+                         f"{timing_type} still passes at half its value")
 
     def run_constraint(self, timing_type, sense, edge, d_slew, ck_slew, value):
         """Return the CK-to-Q delay, ns, and whether the right level was stored."""

@@ -8,23 +8,23 @@ MICN CKB CK VSS VPW sg13_lv_nmos w=0.70u l=0.13u
 MICP CKB CK VDD VNW sg13_lv_pmos w=0.60u l=0.13u
 
 * first latch, transparent while CK is low
-MN1 N1 CKB D VPW sg13_lv_nmos w=0.60u l=0.18u
+MN1 N1 CKB D VPW sg13_lv_nmos w=0.55u l=0.18u
 MI1N N2 N1 VSS VPW sg13_lv_nmos w=0.83u l=0.13u
 MI1P N2 N1 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
 MP1 N1 N2 VDD VNW sg13_lv_pmos w=0.15u l=0.25u
 
 * second latch, transparent while CK is high
-MN3 N3 CK D VPW sg13_lv_nmos w=0.60u l=0.18u
+MN3 N3 CK D VPW sg13_lv_nmos w=0.55u l=0.18u
 MI2N N4 N3 VSS VPW sg13_lv_nmos w=0.83u l=0.13u
 MI2P N4 N3 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
 MP2 N3 N4 VDD VNW sg13_lv_pmos w=0.15u l=0.25u
 
 * output multiplexer
-MN2 N5 CK N2 VPW sg13_lv_nmos w=0.70u l=0.20u
-MN4 N5 CKB N4 VPW sg13_lv_nmos w=0.70u l=0.20u
+MN2 N5 CK N2 VPW sg13_lv_nmos w=0.55u l=0.20u
+MN4 N5 CKB N4 VPW sg13_lv_nmos w=0.55u l=0.20u
 
 * output inverter and keeper
-MI3N Q N5 VSS VPW sg13_lv_nmos w=0.83u l=0.13u
-MI3P Q N5 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
+MI3N Q N5 VSS VPW sg13_lv_nmos w=1.66u l=0.13u
+MI3P Q N5 VDD VNW sg13_lv_pmos w=0.30u l=0.13u
 MP3 N5 Q VDD VNW sg13_lv_pmos w=0.15u l=0.18u
 .ENDS

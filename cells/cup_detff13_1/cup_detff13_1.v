@@ -14,11 +14,11 @@ module cup_detff13_1 (CK, D, Q);
   always @(posedge CK or negedge CK) Q <= D;
 
   specify
-    (posedge CK => (Q +: D)) = (0.293, 0.368);
-    (negedge CK => (Q +: D)) = (0.361, 0.363);
-    $setuphold(posedge CK, posedge D, 0.270, 0.030);
-    $setuphold(posedge CK, negedge D, 0.100, 0.000);
-    $setuphold(negedge CK, posedge D, 0.200, 0.080);
+    (posedge CK => (Q +: D)) = (0.229, 0.345);
+    (negedge CK => (Q +: D)) = (0.291, 0.349);
+    $setuphold(posedge CK, posedge D, 0.290, 0.020);
+    $setuphold(posedge CK, negedge D, 0.090, 0.000);
+    $setuphold(negedge CK, posedge D, 0.210, 0.060);
     $setuphold(negedge CK, negedge D, 0.060, -0.020);
   endspecify
 endmodule

@@ -10,6 +10,8 @@ SCHEMATIC = Path(__file__).with_name(f"{NAME}.cdl")
 
 # Columns, left to right, as NMOS and PMOS items
 COLUMNS = [
+    Column(contact("VSS"), contact("VDD")),
+    Column(gate("MI3N"), gate("MI3P")),
     Column(contact("Q"), contact("Q")),
     Column(gate("MI3N"), gate("MI3P")),
     Column(contact("VSS"), contact("VDD")),

@@ -15,7 +15,7 @@ devices at 1.2 V, with a local clock inverter that makes CKB from the single CK 
 | Cell | Function | Transistors | Size (um) |
 |---|---|---|---|
 | cup_tap | well ties and tub closure at each row end | 0 | 2.40 x 5.88 |
-| cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.16 x 5.88 |
+| cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.64 x 5.88 |
 | cup_fill_1 | filler of one site, with its own contacts on both guard strips | 0 | 0.48 x 5.88 |
 
 Every cell has the supply pins VDD, VSS, VPW and VNW. The row template is described in
@@ -41,13 +41,13 @@ The device names follow section 3.2 of the thesis, and the schematic is
 
 | Device | Kind | W / L (um) | Function |
 |---|---|---|---|
-| MN1, MN3 | sg13_lv_nmos | 0.60 / 0.18 | pass switches from D into the two latches |
+| MN1, MN3 | sg13_lv_nmos | 0.55 / 0.18 | pass switches from D into the two latches |
 | MI1N, MI2N | sg13_lv_nmos | 0.83 / 0.13 | latch inverters I1 and I2, low switching threshold |
 | MI1P, MI2P | sg13_lv_pmos | 0.15 / 0.13 | |
 | MP1, MP2 | sg13_lv_pmos | 0.15 / 0.25 | latch pull-ups, long so that a 0 is written quickly |
-| MN2, MN4 | sg13_lv_nmos | 0.70 / 0.20 | output switches onto N5 |
-| MI3N | sg13_lv_nmos | 0.83 / 0.13 | output inverter I3 |
-| MI3P | sg13_lv_pmos | 0.15 / 0.13 | |
+| MN2, MN4 | sg13_lv_nmos | 0.55 / 0.20 | output switches onto N5 |
+| MI3N | sg13_lv_nmos | 1.66 / 0.13, two fingers | output inverter I3, low switching threshold |
+| MI3P | sg13_lv_pmos | 0.30 / 0.13, two fingers | |
 | MP3 | sg13_lv_pmos | 0.15 / 0.18 | keeper of N5 |
 | MICN, MICP | sg13_lv_nmos, sg13_lv_pmos | 0.70 / 0.13, 0.60 / 0.13 | clock inverter IC, wide so that CKB follows CK closely |
 
@@ -71,8 +71,8 @@ compares them with the rebuilt ones.
 
 `make` also writes the Liberty of cup_detff13_1 into `build/lib/` at typ_1p20V_25C,
 slow_1p08V_125C and slow_1p08V_m40C, with zero well bias, and the cell's Verilog model with
-its specify block into `build/verilog/`. The characteriser (`python3 -m cupwell.characterise`)
-runs ngspice on the netlist that `signoff extract` writes, one thread a run and as many runs
+its specify block into `build/verilog/`. The characteriser (`python3 -m cupwell.characterise
+--cell cup_detff13_1`) runs ngspice on the netlist that `signoff extract` writes, one thread a run and as many runs
 side by side as the machine has cores (`-j` sets the count). Every deck has a fixed seed and
 an explicit maximum step, and one deck holds a whole table.
 
@@ -104,9 +104,9 @@ operating point started from the node voltages at the end of that window. Where 
 operating point loses the stored level, as a stored 0 does at slow_1p08V_m40C, the figure is
 the mean of the window's last tenth. The extracted netlist has no junction for the tub, so
 the leakage decks add the kit's isolbox diodes (dpwdnw from VPW to VNW, ddnwpsub from VNW to
-the substrate), sized from the cell's drawn p-well (18.52 um2, 20.86 um) and nBuLay
-(54.84 um2, 29.76 um) by `python3 -m cupwell.isolation`. signoff gets the same lines through
-the cell's fixture. The leakage decks set gmin to 1e-15 S, because ngspice's default gmin
+the substrate), sized from the cell's drawn p-well (19.61 um2, 21.82 um) and nBuLay
+(58.06 um2, 30.72 um) by `python3 -m cupwell.isolation cup_detff13_1`. signoff gets the same
+lines through the cell's fixture. The leakage decks set gmin to 1e-15 S, because ngspice's default gmin
 across each of the diodes' junctions adds about 12 pA to VNW. At slow_1p08V_125C the diodes
 carry about 150 pA, a fifth of the cell's leakage there.
 
@@ -123,18 +123,18 @@ The block and its grid are described in [doc/block.rst](doc/block.rst). To see i
 
 | Figure | Value | Run |
 |---|---|---|
-| Block size | 101.76 x 35.28 um (3590 um2), core 92.16 x 23.52 um | `make block` |
-| Cells | 32 cup_detff13_1, 8 cup_tap, 184 cup_fill_1 | `make block` |
-| Utilisation (flip-flop width over row width) | 70.8% | `make block` |
-| Highest clock rate at which setup is met | typ_1p20V_25C 874.1 MHz, slow_1p08V_125C 478.5 MHz, slow_1p08V_m40C 129.7 MHz | `make block`, OpenSTA on the routed netlist and its SPEF |
-| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.102 and 0.117 ns, slow_1p08V_125C 0.187 and 0.175 ns, slow_1p08V_m40C 0.209 and 0.099 ns | `make block` |
+| Block size | 109.44 x 35.28 um (3861 um2), core 99.84 x 23.52 um | `make block` |
+| Cells | 32 cup_detff13_1, 8 cup_tap, 216 cup_fill_1 | `make block` |
+| Utilisation (flip-flop width over row width) | 69.2% | `make block` |
+| Highest clock rate at which setup is met | typ_1p20V_25C 963.4 MHz, slow_1p08V_125C 529.1 MHz, slow_1p08V_m40C 147.8 MHz | `make block`, OpenSTA on the routed netlist and its SPEF |
+| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.103 and 0.117 ns, slow_1p08V_125C 0.183 and 0.190 ns, slow_1p08V_m40C 0.197 and 0.163 ns | `make block` |
 | Kit DRC and LVS of the block | no violation, 480 devices match | signoff run, routed |
 | Own KLayout LVS with a substrate tie | match with the NMOS bodies on VPW, and VPW joined to the tie when one right-hand cup_tap is removed | `tests/test_block_lvs.py` |
-| Place, route, merge and draw | 43.8 s with 2 threads, against a share of 5 minutes on 2 cores | `python3 -m cupwell.block -j 2`, printed by the run |
+| Place, route, merge and draw | 11.1 s with 2 threads, against a share of 5 minutes on 2 cores | `python3 -m cupwell.block -j 2`, printed by the run |
 
 Each setup path of the chain runs half a period, from one edge of CK to the other, so the
 highest rate is the inverse of the period less twice the worst setup slack at 10 ns. The cold
-corner sets the block's limit at 129.7 MHz, above the 100 MHz at which the cold corners are
+corner sets the block's limit at 147.8 MHz, above the 100 MHz at which the cold corners are
 run. A negative hold slack at any corner fails `make`, because a hold race in a chain of these
 cells loses data.
 
@@ -142,78 +142,88 @@ cells loses data.
 
 The data path idles between beam spills with the clock parked, so each stored state must
 hold while the cell leaks as little as possible. The standby bench (`python3 -m
-cupwell.standby`) writes each state with clock edges, parks CK high or low, holds D at the
-stored level or at the other level, and measures the four supplies after 1 ms. The figure is
-the DC operating point started from the stored state, and a state read back wrong fails the
-run. Total standby power is the sum of voltage times current over VDD, VSS, VPW and VNW. Each
-run adds the isolbox diodes of the tub, and runs sg13g2_dfrbpq_1 (RESET_B high, from the
-kit's SPICE netlist) through the same conditions. The reverse bias is the provisional
-standby point, VPW = -0.28 V and VNW = 1.60 V.
+cupwell.standby --cell cup_detff13_1 CORNER`) writes each state with clock edges, parks CK
+high or low, holds D at the stored level or at the other level, and measures every source
+of the bench after 1 ms. A parked shift register holds each D at its neighbour's level, so
+both levels of D are ordinary standby conditions. The figure is the DC operating point
+started from the stored state, and a state read back wrong is counted as lost. Each run adds
+the isolbox diodes of the tub, and runs sg13g2_dfrbpq_1 (RESET_B high, from the kit's SPICE
+netlist) through the same conditions. The reverse bias is the provisional standby point,
+VPW = -0.28 V and VNW = 1.60 V.
 
-Total standby power in pW, from `python3 -m cupwell.standby CORNER --data other`, which runs
-every condition. A condition marked lost read back the wrong state after 1 ms.
+Total standby power is the sum of voltage times current over every source of the bench, the
+four supplies and the sources that drive CK and D (and RESET_B of the kit's cell). The pins
+column is the share of the CK and D sources. A source parked at 0 V delivers no power,
+whatever current it sinks, so the pins' share is 0 with CK low and D at 0.
 
-| Corner | CK | Q | D | cup_detff13_1, zero bias | cup_detff13_1, reverse bias | sg13g2_dfrbpq_1 |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | low | 0 | stored | 169.1 | 124.9 | 408.1 |
-| typ_1p20V_25C | low | 1 | stored | 184.8 | 152 | 460.7 |
-| typ_1p20V_25C | high | 0 | stored | 128.9 | 69.65 | 387 |
-| typ_1p20V_25C | high | 1 | stored | 123.3 | 75.46 | 454 |
-| typ_1p20V_25C | low | 0 | other | lost | 89460 | 506.8 |
-| typ_1p20V_25C | low | 1 | other | 306.5 | 202.9 | 497.5 |
-| typ_1p20V_25C | high | 0 | other | lost | 54710 | 450.4 |
-| typ_1p20V_25C | high | 1 | other | 198.9 | 80.39 | 455.3 |
-| slow_1p08V_125C | low | 0 | stored | 754.5 | 639.9 | 2226 |
-| slow_1p08V_125C | low | 1 | stored | 549 | 510.7 | 2418 |
-| slow_1p08V_125C | high | 0 | stored | 874.8 | 732.5 | 2125 |
-| slow_1p08V_125C | high | 1 | stored | 664.8 | 598.8 | 2514 |
-| slow_1p08V_125C | low | 0 | other | lost | lost | 2859 |
-| slow_1p08V_125C | low | 1 | other | 1593 | 889 | 2662 |
-| slow_1p08V_125C | high | 0 | other | lost | lost | 2621 |
-| slow_1p08V_125C | high | 1 | other | 1700 | 968.2 | 2379 |
-| leak_1p32V_125C | low | 0 | stored | 33040 | 13670 | 96060 |
-| leak_1p32V_125C | low | 1 | stored | 25680 | 10780 | 120400 |
-| leak_1p32V_125C | high | 0 | stored | 39130 | 15280 | 92800 |
-| leak_1p32V_125C | high | 1 | stored | 31480 | 12100 | 123200 |
-| leak_1p32V_125C | low | 0 | other | lost | lost | 136600 |
-| leak_1p32V_125C | low | 1 | other | 63210 | 26060 | 132600 |
-| leak_1p32V_125C | high | 0 | other | lost | lost | 121700 |
-| leak_1p32V_125C | high | 1 | other | 68400 | 26770 | 120700 |
+Total standby power in pW, from signoff run, spec, bench standby. A condition marked lost
+read back the wrong state after 1 ms.
+
+| Corner | CK | Q | D | cup_detff13_1, zero bias | of it pins | cup_detff13_1, reverse bias | sg13g2_dfrbpq_1 | of it pins |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | low | 0 | 0 | 196.7 | 0 | 153.1 | 441.2 | 33.1 |
+| typ_1p20V_25C | low | 0 | 1 | lost | | 88650 | 552.2 | 45.4 |
+| typ_1p20V_25C | low | 1 | 1 | 193.2 | 0.5 | 146.3 | 506.6 | 45.8 |
+| typ_1p20V_25C | low | 1 | 0 | 293.4 | 0 | 187.1 | 531.1 | 33.6 |
+| typ_1p20V_25C | high | 0 | 0 | 225.0 | 64.3 | 166.2 | 445.6 | 58.6 |
+| typ_1p20V_25C | high | 0 | 1 | lost | | 480300 | 520.9 | 70.4 |
+| typ_1p20V_25C | high | 1 | 1 | 221.5 | 75.3 | 159.4 | 525.2 | 71.3 |
+| typ_1p20V_25C | high | 1 | 0 | 321.8 | 116.6 | 200.2 | 514.7 | 59.4 |
+| slow_1p08V_125C | low | 0 | 0 | 804.9 | 0 | 714.2 | 2232 | 5.8 |
+| slow_1p08V_125C | low | 0 | 1 | lost | | lost | 2867 | 8.1 |
+| slow_1p08V_125C | low | 1 | 1 | 700.7 | 0.8 | 580.9 | 2427 | 8.3 |
+| slow_1p08V_125C | low | 1 | 0 | 1550 | 0 | 885.6 | 2668 | 5.9 |
+| slow_1p08V_125C | high | 0 | 0 | 938.1 | 12.1 | 819.6 | 2136 | 10.4 |
+| slow_1p08V_125C | high | 0 | 1 | lost | | lost | 2634 | 12.6 |
+| slow_1p08V_125C | high | 1 | 1 | 833.9 | 15.2 | 686.3 | 2527 | 12.9 |
+| slow_1p08V_125C | high | 1 | 0 | 1683 | 22.6 | 991.0 | 2390 | 10.7 |
+| leak_1p32V_125C | low | 0 | 0 | 37510 | 0 | 15260 | 96510 | 445.5 |
+| leak_1p32V_125C | low | 0 | 1 | lost | | lost | 137200 | 605.3 |
+| leak_1p32V_125C | low | 1 | 1 | 33080 | 8.0 | 13820 | 121000 | 609.1 |
+| leak_1p32V_125C | low | 1 | 0 | 65500 | 0 | 26950 | 133000 | 449.3 |
+| leak_1p32V_125C | high | 0 | 0 | 44510 | 859.0 | 17780 | 93590 | 784.2 |
+| leak_1p32V_125C | high | 0 | 1 | lost | | lost | 122600 | 940.2 |
+| leak_1p32V_125C | high | 1 | 1 | 40080 | 1005 | 16340 | 124100 | 947.7 |
+| leak_1p32V_125C | high | 1 | 0 | 72510 | 1555 | 29470 | 121500 | 791.7 |
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | leak_1p32V_125C | Run |
 |---|---|---|---|---|
-| Largest total over the states with D at the stored level, cup_detff13_1 over sg13g2_dfrbpq_1 | 0.401 | 0.348 | 0.318 | signoff run, spec, row standby_ratio_to_kit (limit 0.6 at typ_1p20V_25C) |
-| Worst ratio of reverse-bias to zero-bias total, D at the stored level | 0.822 | 0.930 | 0.420 | signoff run, spec, row standby_reverse_bias_gain |
+| Largest total over all eight conditions, cup_detff13_1 at zero bias over sg13g2_dfrbpq_1 | 0.583 | 0.587 | 0.529 | signoff run, spec, row standby_ratio_to_kit (limit 0.6 at typ_1p20V_25C) |
+| Worst ratio of reverse-bias to zero-bias total, D at the stored level | 0.779 | 0.887 | 0.418 | signoff run, spec, row standby_reverse_bias_gain |
 | Largest VGB, VDB and VSB of any device | 1.6 V | 1.6 V | 1.6 V | signoff run, spec, rows standby_vgb, standby_vdb, standby_vsb |
 
-With D at the other level, a stored 0 is lost, because the low level on N1 or N3 is held
-by charge alone. At typ_1p20V_25C with reverse bias it still reads 0 after 1 ms, but the
-node has risen to about 0.33 V and the next inverter draws 55 to 89 nA. These conditions are
-listed in `signoff/pending`. With every condition counted, the ratio to sg13g2_dfrbpq_1 at
-typ_1p20V_25C is 0.605 (306.5 pW, CK low with Q = 1 and D = 0, where MP2 holds N3 against
-the leakage of MN3), above the limit of 0.6.
+The largest condition of cup_detff13_1 at typ_1p20V_25C is CK high with Q = 1 and D = 0, where
+MP2 holds N3 against the off current of MN3 and the CK source supplies 116.6 pW. The largest
+of sg13g2_dfrbpq_1 is CK low with Q = 0 and D = 1. Before MN1 and MN3 were narrowed (see
+Sizing), the worst condition was CK low with Q = 1 and D = 0, at a ratio of 0.605 over the
+four supplies alone (finding U6).
+
+With D at the other level, a stored 0 is lost, because the low level on N1 or N3 is held by
+charge alone (finding D1). At typ_1p20V_25C with reverse bias it still reads 0 after 1 ms,
+but the node has risen and the next inverter conducts, so the cell draws 88.6 nW with CK low
+and 480 nW with CK high. These conditions are listed in `signoff/pending`.
 
 The reverse bias puts exactly 1.6 V across PMOS devices whose gate or drain sits at 0 V, the
 kit's rating, so the standby point has no margin on device voltage.
 
 ### Hold
 
-The hold bench (`python3 -m cupwell.hold`) writes each state, parks CK high or low, moves D
-to the other level and runs 1 s of standby with a 1 ms maximum step and the isolbox diodes.
-A 1 ms step decides whether a state is kept, but it finds the trip too early, so each lost
-state is run again over ten times its first loss time with a step of a 2000th of that
-window. Every stored 1 is kept for 1 s, and every stored 0 is lost, because N1 and N3 hold a
-0 by charge alone. This is a listed miss of cup_detff13_1 (finding D1). The DC operating point
-started from the stored state also loses every stored 0.
+The hold bench (`python3 -m cupwell.hold --cell cup_detff13_1`) writes each state, parks CK
+high or low, moves D to the other level and runs 1 s of standby with a 1 ms maximum step and
+the isolbox diodes. A 1 ms step decides whether a state is kept, but it finds the trip too
+early, so each lost state is run again over ten times its first loss time with a step of a
+2000th of that window. Every stored 1 is kept for 1 s, and every stored 0 is lost, because N1
+and N3 hold a 0 by charge alone. This is a listed miss of cup_detff13_1 (finding D1). The DC
+operating point started from the stored state also loses every stored 0.
 
 | Corner | Bias | Retention of a 0, CK high | Retention of a 0, CK low | Least clock rate that keeps a 0 |
 |---|---|---|---|---|
-| typ_1p20V_25C | zero | 0.488 ms | 0.447 ms | 1.12 kHz |
-| typ_1p20V_25C | reverse | 1.91 ms | 1.76 ms | 284 Hz |
-| slow_1p08V_125C | zero | 34.2 us | 31.4 us | 15.9 kHz |
-| slow_1p08V_125C | reverse | 75.3 us | 68.6 us | 7.29 kHz |
-| leak_1p32V_125C | zero | 0.789 us | 0.711 us | 704 kHz |
-| leak_1p32V_125C | reverse | 2.94 us | 2.67 us | 187 kHz |
+| typ_1p20V_25C | zero | 0.487 ms | 0.443 ms | 1.13 kHz |
+| typ_1p20V_25C | reverse | 1.90 ms | 1.74 ms | 288 Hz |
+| slow_1p08V_125C | zero | 34.3 us | 31.2 us | 16.0 kHz |
+| slow_1p08V_125C | reverse | 75.2 us | 68.2 us | 7.33 kHz |
+| leak_1p32V_125C | zero | 0.790 us | 0.708 us | 706 kHz |
+| leak_1p32V_125C | reverse | 2.95 us | 2.66 us | 188 kHz |
 
 Each figure comes from `signoff run`, spec, row hold_states_lost, which prints every
 retention time. Each latch holds its level by charge alone for half a period of a running
@@ -228,46 +238,52 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 
 | Figure | cupwell | Reference | Run |
 |---|---|---|---|
-| cup_detff13_1 area | 47.98 um2 (8.16 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2 (12.96 x 3.78 um in the kit's LEF), single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
-| cup_detff13_1 transistors | 13 + 2 (clock inverter) | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
-| cup_detff13_1 wiring capacitance | 12.4 fF | | pex, figure cup_detff13_1.wiring_fF |
-| Write errors at the six corners | 0 | | spec, row write_errors |
-| Write errors over 24 mismatch samples at each cold slow and mixed corner | 0 | | spec, row write_errors_mismatch |
-| Write errors at 0.9 times the period, with 24 mismatch samples | sample 7 wrong at 2 edges at slow_1p08V_125C (1.8 ns) and at 1 edge at slow_1p08V_m40C (9 ns), the other 23 clean | | `signoff sim signoff/cupwell.toml write --corner C --samples 24 --at period=P` |
+| cup_detff13_1 area | 50.80 um2 (8.64 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2 (12.96 x 3.78 um in the kit's LEF), single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
+| cup_detff13_1 transistors | 13 + 2 (clock inverter), MI3N and MI3P drawn as two fingers each | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
+| cup_detff13_1 wiring capacitance | WIRING fF | | pex, figure cup_detff13_1.wiring_fF |
+| Write errors at the six corners, 10 fF on Q | 0 | | spec, row write_errors |
+| Write errors over 24 mismatch samples at each cold slow and mixed corner, 10 fF | 0 | | spec, row write_errors_mismatch |
+| Write errors at the six corners, 25 fF on Q | 0 | 2 of 16 edges at slow_1p08V_125C before the output stage was resized (finding U5) | spec, row write_errors_25f |
+| Write errors over 24 mismatch samples at slow_1p08V_125C, 25 fF | 0 | 21 of 24 samples failed before the resizing | spec, row write_errors_25f_mismatch |
+| Slowest Q change of the write bench, 25 fF | typ_1p20V_25C 455 ps, slow_1p08V_125C 819 ps (894 ps in the slowest of 24 samples), slow_1p08V_m40C 3489 ps, sf_1p08V_m40C 2051 ps, fs_1p08V_m40C 785 ps, fast_1p32V_m40C 267 ps | 985 ps at slow_1p08V_125C before the resizing, against a 1000 ps half period | spec, bench write, figure delay |
+| Write errors at 0.9 times the period, with 24 mismatch samples | 10 fF: none of 24 samples wrong at slow_1p08V_125C (1.8 ns), 2 wrong at slow_1p08V_m40C (9 ns), at most 1 edge each. 25 fF: 10 of 24 wrong at slow_1p08V_125C, at most 3 edges, and 3 of 24 at slow_1p08V_m40C, at most 2 edges | 10 fF before the resizing: sample 7 wrong at 2 edges at slow_1p08V_125C and at 1 edge at slow_1p08V_m40C | `signoff sim signoff/cupwell.toml write --corner C --samples 24 --at period=P` |
 | Function mismatches with Icarus on the Verilog model, 96 edges at each of the six function corners | 0 | | spec, row function_mismatches |
 | Chain errors at the six corners | 0 | 21 at typ_1p20V_25C with the first clock inverter and a link load of 0.7 fF (`signoff sim signoff/cupwell.toml chain --corner typ_1p20V_25C`) | spec, row chain_errors |
-| Chain errors over 24 mismatch samples | 0 at fast_1p32V_m40C, 13 and 2 in samples 9 and 13 at slow_1p08V_125C | | spec, row chain_errors_mismatch, listed in `signoff/pending` |
-| cup_detff13_1 CK-to-Q at typ_1p20V_25C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 511 ps, Q fall 548 ps. Falling edge: Q rise 578 ps, Q fall 528 ps | sg13g2_dfrbpq_1, rising edge only: Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib, and the kit's typical Liberty, interpolated |
-| cup_detff13_1 CK-to-Q at slow_1p08V_m40C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 798 ps, Q fall 4085 ps. Falling edge: Q rise 899 ps, Q fall 3593 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
-| cup_detff13_1 setup at typ_1p20V_25C, 0.02 ns slews | rising edge: D rise 270 ps, D fall 100 ps. Falling edge: D rise 200 ps, D fall 60 ps | sg13g2_dfrbpq_1, 0.0186 ns slews: 112 ps for either sense | `make search`, lib/cupwell_typ_1p20V_25C.lib |
-| cup_detff13_1 hold at typ_1p20V_25C, 0.02 ns slews | rising edge: D rise 30 ps, D fall 0 ps. Falling edge: D rise 80 ps, D fall -20 ps | sg13g2_dfrbpq_1: D rise -59 ps, D fall -34 ps | `make search`, lib/cupwell_typ_1p20V_25C.lib |
-| cup_detff13_1 setup at slow_1p08V_m40C, 0.02 ns slews | rising edge: D rise 1950 ps, D fall 130 ps. Falling edge: D rise 1580 ps, D fall 80 ps | | `make search`, lib/cupwell_slow_1p08V_m40C.lib |
-| cup_detff13_1 pin capacitance at typ_1p20V_25C | CK 6.36 fF. D 3.67 fF rising, 7.28 fF falling | sg13g2_dfrbpq_1: CLK 2.77 fF, D 1.42 fF | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
-| cup_detff13_1 leakage at typ_1p20V_25C, by state (CK, Q, with D = Q) | CK low: Q = 0 169.1 pW, Q = 1 184.8 pW. CK high: Q = 0 128.8 pW, Q = 1 123.3 pW. Mean 151.5 pW | sg13g2_dfrbpq_1 with RESET_B high: 474 to 594 pW by state, mean over all states 510.5 pW | `make lib`, lib/cupwell_typ_1p20V_25C.lib, sum of the four pin groups of each state |
-| cup_detff13_1 mean leakage at slow_1p08V_125C and slow_1p08V_m40C | 710.8 pW and 7.0 pW | | `make lib` |
-| Characterisation cost of each corner | 11 ngspice runs each, 34.8, 36.3 and 37.9 core-seconds at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C, against a share of 60 | | `python3 -m cupwell.characterise CORNER -j 1`, printed by the run |
-| Slack of the two-flop chain at a 4 ns period | typ_1p20V_25C 1.551 ns from a rising-edge launch and 1.501 ns from a falling-edge launch, slow_1p08V_125C 1.194 ns and 1.078 ns, slow_1p08V_m40C -1.105 ns and -0.940 ns | | OpenSTA in `tests/test_sta.py` |
+| Chain errors over 24 mismatch samples | 0 at slow_1p08V_125C and fast_1p32V_m40C | 13 and 2 in samples 9 and 13 at slow_1p08V_125C before the resizing | spec, row chain_errors_mismatch |
+| cup_detff13_1 CK-to-Q at typ_1p20V_25C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 341 ps, Q fall 471 ps. Falling edge: Q rise 402 ps, Q fall 468 ps | sg13g2_dfrbpq_1, rising edge only: Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib, and the kit's typical Liberty, interpolated |
+| cup_detff13_1 CK-to-Q at slow_1p08V_125C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 584 ps, Q fall 834 ps. Falling edge: Q rise 680 ps, Q fall 812 ps | 970 and 1001 ps for a falling Q before the resizing (finding U5) | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
+| cup_detff13_1 CK-to-Q at slow_1p08V_m40C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 529 ps, Q fall 3499 ps. Falling edge: Q rise 626 ps, Q fall 3286 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
+| cup_detff13_1 setup at typ_1p20V_25C, 0.02 ns slews | rising edge: D rise 290 ps, D fall 90 ps. Falling edge: D rise 210 ps, D fall 60 ps | sg13g2_dfrbpq_1, 0.0186 ns slews: 112 ps for either sense | `make search`, lib/cupwell_typ_1p20V_25C.lib |
+| cup_detff13_1 hold at typ_1p20V_25C, 0.02 ns slews | rising edge: D rise 20 ps, D fall 0 ps. Falling edge: D rise 60 ps, D fall -20 ps | sg13g2_dfrbpq_1: D rise -59 ps, D fall -34 ps | `make search`, lib/cupwell_typ_1p20V_25C.lib |
+| cup_detff13_1 setup at slow_1p08V_m40C, 0.02 ns slews | rising edge: D rise 2020 ps, D fall 120 ps. Falling edge: D rise 1620 ps, D fall 90 ps | | `make search`, lib/cupwell_slow_1p08V_m40C.lib |
+| cup_detff13_1 pin capacitance at typ_1p20V_25C | CK 6.10 fF. D 3.51 fF rising, 7.10 fF falling | sg13g2_dfrbpq_1: CLK 2.77 fF, D 1.42 fF | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
+| cup_detff13_1 leakage at typ_1p20V_25C, by state (CK, Q, with D = Q) | CK low: Q = 0 196.7 pW, Q = 1 192.7 pW. CK high: Q = 0 160.7 pW, Q = 1 146.3 pW. Mean 174.1 pW | sg13g2_dfrbpq_1 with RESET_B high: 474 to 594 pW by state, mean over all states 510.5 pW | `make lib`, lib/cupwell_typ_1p20V_25C.lib, sum of the four pin groups of each state |
+| cup_detff13_1 mean leakage at slow_1p08V_125C and slow_1p08V_m40C | 812.4 pW and 7.3 pW | | `make lib` |
+| Characterisation cost of each corner | 11 ngspice runs each, 34.7, 36.2 and 37.9 core-seconds at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C, against a share of 60 | | `make lib`, printed by the run |
+| Bench cost of cup_detff13_1 | 13.0 core-minutes | the plan's share of 15 core-minutes a DETFF | `signoff run signoff/cupwell.toml --only spec` under `/usr/bin/time`, see Bench cost |
+| Slack of the two-flop chain at a 4 ns period | typ_1p20V_25C 1.581 ns from a rising-edge launch and 1.508 ns from a falling-edge launch, slow_1p08V_125C 1.236 ns and 1.103 ns, slow_1p08V_m40C -0.934 ns and -0.906 ns | | OpenSTA in `tests/test_sta.py` |
 | cup_detff13_1 clock inverter | MICN 0.70 / 0.13 um, MICP 0.60 / 0.13 um | 0.15 / 0.13 um and 0.30 / 0.13 um before the chain bench | the schematic, matched by lvs |
 
 Each flip-flop path of the chain runs over half a period, from one edge of CK to the other.
 At slow_1p08V_m40C, a falling Q is slow, because the NMOS output switches pass a weak high
 level onto N5 and the keeper MP3 completes the rise only as Q falls. The cold corner's half
-period therefore needs about 3.1 ns, so a 4 ns clock misses there, and the cold corners run
+period therefore needs about 2.9 ns, so a 4 ns clock misses there, and the cold corners run
 at 100 MHz.
 
-When CK is parked high, the CK driver also supplies about 69 pW at typ_1p20V_25C (signoff
-arcs, all sources less the four supplies). The per-pin leakage groups leave it out, because
-it flows from the driving cell's supply.
+When CK is parked high, the CK source supplies 64 to 117 pW at typ_1p20V_25C (see Standby).
+The per-pin leakage groups of the Liberty leave it out, because it flows from the driving
+cell's supply.
 
 The cell is taller than the kit's cells (5.88 um against 3.78 um) because of the isolation
 ring, the guard strips and the two bias tracks. Its devices sit in one row at each rail with
-a routing channel between them, which keeps its area below that of the kit's flip-flop.
+a routing channel between them, which keeps its area within 4% of the kit's flip-flop.
 
 The write bench (`benches/write.sp`) clocks the cell through 16 counted edges that write both
-levels at both edges, with a 10 fF load on Q. It counts the edges after which Q is wrong, and
+levels at both edges, with a 10 fF load on Q, or with the thesis's 25 fF in the rows
+write_errors_25f and write_errors_25f_mismatch (`load` in the deck). It counts the edges after which Q is wrong, and
 prints the slowest Q change beside the count so that mismatch shows in an analog figure.
 
-The function bench (`python3 -m cupwell.function`) drives the extracted cell in ngspice and
+The function bench (`python3 -m cupwell.function --cell cup_detff13_1`) drives the extracted cell in ngspice and
 the cell's Verilog model in Icarus with the chain bench's 96 bits, one at each edge of CK, and
 counts the edges at which the two give a different Q, read 60 ps before the next edge. Icarus
 does not run the model's timing checks, so the bench compares function only.
@@ -310,3 +326,46 @@ when it closed, so MP1 and MP2 were made longer (L = 0.25 um). The same probes p
 failing write sample at 0.9 times the period on the wider inverter, with either length of
 pull-up, because the first latch now closes sooner after a rising CK. The cell keeps the
 thesis's 13 transistors.
+
+### Output stage
+
+With 25 fF on Q, the first sizes took the whole 1.0 ns half period at slow_1p08V_125C
+(finding U5). A falling Q is the slow one. N5 rises only to VDD less an NMOS threshold through
+MN2 or MN4, so MI3N turns on late, and MP3 completes the rise of N5 only as Q falls. MI3N is
+therefore drawn as two fingers of 0.83 um, which lowers the switching threshold of I3 and
+doubles its pull-down, and MI3P as two fingers of 0.15 um, so that a rising Q keeps its pace.
+MN2 and MN4 went from 0.70 to 0.55 um, which takes load off N2 and N4 while the latches are
+written. The two new columns widen the cell from 8.16 to 8.64 um.
+
+MN1 and MN3 went from 0.60 to 0.55 um for standby. The worst standby condition has MP2 holding
+N3 against the off current of MN3, and a narrower MN3 leaks less. A longer MN3 would leak more,
+because the kit's models give a longer NMOS a lower threshold: its off current at
+typ_1p20V_25C is about 24 pA/um at L = 0.13 um, 52 at 0.18 um, 67 at 0.20 um and 139 at
+0.30 um. MP1 and MP2 stay at the least width.
+
+Each change below was probed on a copy of the project, on the extracted netlist with the
+edited sizes, with the write bench at 10 fF and 25 fF and the chain bench, nominal and with
+24 mismatch samples, at the six function corners. The probes are not part of the project.
+
+| Change tried | Result |
+|---|---|
+| MI3P wider, MI3N unchanged | the falling Q stays as slow |
+| MP3 at 0.45 um | 5 write errors |
+| MN2 and MN4 at L = 0.13 um or 0.16 um | the 25 fF write fails at the cold corners, and chain mismatch samples fail |
+| MN1 and MN3 at L = 0.15 um or 0.13 um | the write of a 1 fails at the cold corners |
+| MN1 and MN3 at 0.50 um | a 10 fF mismatch sample fails at slow_1p08V_m40C |
+| MICP at 0.50 um | a 25 fF mismatch sample fails at slow_1p08V_125C |
+| MI3N at 1.40 um | 25 fF write and chain mismatch samples fail |
+| MN1 and MN3 kept at 0.60 um, the rest as now | every case clean, standby ratio 0.597 |
+| the sizes of the device table | every case clean, standby ratio 0.583 |
+
+### Bench cost
+
+The spec check of `signoff run` runs every bench of cup_detff13_1, the write, chain,
+function, standby and hold benches with their mismatch samples. Measured with
+`/usr/bin/time` around `signoff run signoff/cupwell.toml --only spec` on this machine, it took
+795 core-seconds of user and system time, in 104 s of wall time on 8 cores. The standby
+bench prints the time of each cell's runs, one thread a run, and the runs of sg13g2_dfrbpq_1
+took 3.7, 4.8 and 5.7 s at typ_1p20V_25C, slow_1p08V_125C and leak_1p32V_125C. Less those,
+the benches of one DETFF cost 781 core-seconds, 13.0 core-minutes against the plan's share
+of 15 core-minutes a DETFF (Budgets). On CI's 2 cores that is about 6.6 minutes of wall time.
