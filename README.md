@@ -193,10 +193,10 @@ read back the wrong state after 1 ms.
 | Largest VGB, VDB and VSB of any device | 1.6 V | 1.6 V | 1.6 V | signoff run, spec, rows standby_vgb, standby_vdb, standby_vsb |
 
 The largest condition of cup_detff13_1 at typ_1p20V_25C is CK high with Q = 1 and D = 0, where
-MP2 holds N3 against the off current of MN3 and the CK source supplies 116.6 pW. The largest
+MP1 holds N1 against the off current of MN1 and the CK source supplies 116.6 pW. The largest
 of sg13g2_dfrbpq_1 is CK low with Q = 0 and D = 1. Before MN1 and MN3 were narrowed (see
-Sizing), the worst condition was CK low with Q = 1 and D = 0, at a ratio of 0.605 over the
-four supplies alone (finding U6).
+Output stage), the worst condition was CK low with Q = 1 and D = 0, where MP2 holds N3 against
+MN3, at a ratio of 0.605 over the four supplies alone (finding U6).
 
 With D at the other level, a stored 0 is lost, because the low level on N1 or N3 is held by
 charge alone (finding D1). At typ_1p20V_25C with reverse bias it still reads 0 after 1 ms,
@@ -240,7 +240,7 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 |---|---|---|---|
 | cup_detff13_1 area | 50.80 um2 (8.64 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2 (12.96 x 3.78 um in the kit's LEF), single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
 | cup_detff13_1 transistors | 13 + 2 (clock inverter), MI3N and MI3P drawn as two fingers each | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
-| cup_detff13_1 wiring capacitance | WIRING fF | | pex, figure cup_detff13_1.wiring_fF |
+| cup_detff13_1 wiring capacitance | 13.08 fF | | pex, figure cup_detff13_1.wiring_fF |
 | Write errors at the six corners, 10 fF on Q | 0 | | spec, row write_errors |
 | Write errors over 24 mismatch samples at each cold slow and mixed corner, 10 fF | 0 | | spec, row write_errors_mismatch |
 | Write errors at the six corners, 25 fF on Q | 0 | 2 of 16 edges at slow_1p08V_125C before the output stage was resized (finding U5) | spec, row write_errors_25f |
@@ -337,8 +337,9 @@ doubles its pull-down, and MI3P as two fingers of 0.15 um, so that a rising Q ke
 MN2 and MN4 went from 0.70 to 0.55 um, which takes load off N2 and N4 while the latches are
 written. The two new columns widen the cell from 8.16 to 8.64 um.
 
-MN1 and MN3 went from 0.60 to 0.55 um for standby. The worst standby condition has MP2 holding
-N3 against the off current of MN3, and a narrower MN3 leaks less. A longer MN3 would leak more,
+MN1 and MN3 went from 0.60 to 0.55 um for standby. In the worst standby conditions MP1 or MP2
+holds N1 or N3 high against the off current of MN1 or MN3 with D at 0, and a narrower switch
+leaks less. A longer MN3 would leak more,
 because the kit's models give a longer NMOS a lower threshold: its off current at
 typ_1p20V_25C is about 24 pA/um at L = 0.13 um, 52 at 0.18 um, 67 at 0.20 um and 139 at
 0.30 um. MP1 and MP2 stay at the least width.
@@ -368,4 +369,5 @@ function, standby and hold benches with their mismatch samples. Measured with
 bench prints the time of each cell's runs, one thread a run, and the runs of sg13g2_dfrbpq_1
 took 3.7, 4.8 and 5.7 s at typ_1p20V_25C, slow_1p08V_125C and leak_1p32V_125C. Less those,
 the benches of one DETFF cost 781 core-seconds, 13.0 core-minutes against the plan's share
-of 15 core-minutes a DETFF (Budgets). On CI's 2 cores that is about 6.6 minutes of wall time.
+of 15 core-minutes a DETFF (Budgets). In `.ci/run` on 2 cores of this machine, signoff's
+report gives the spec check 442 s of wall time, and the whole of `.ci/run` took 628 s.
