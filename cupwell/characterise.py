@@ -299,9 +299,6 @@ class Waves:
     def value(self, name, moment):
         return waveform.value_at(self.time, self.get(name), moment)
 
-    def average(self, name, start, end):
-        return waveform.average(self.time, self.get(name), start, end)
-
 
 def required(value, what):
     if value is None:
