@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CHAIN_BENCH = ROOT / "benches" / "chain.sp"
+CHAIN_BENCH = ROOT / "benches" / "chain.inc"
 THESIS_PATTERNS = ["00000000", "11111111", "11001100", "10101010"]
 RANDOM_BITS = 64
 SEED = 1

@@ -10,8 +10,18 @@ VDD = 1.2
 PERIOD = 2e-9
 
 
+def deck_text(bench):
+    """Return a bench with the files that it includes from its own folder written in."""
+    path = Path(bench)
+
+    def included(match):
+        return deck_text(path.parent / match.group(1)).rstrip("\n")
+
+    return re.sub(r"^\.include (\S+)$", included, path.read_text(), flags=re.M)
+
+
 def bench_bits(bench):
-    match = re.search(r"^compose bits values ([01 ]+)$", Path(bench).read_text(), re.M)
+    match = re.search(r"^compose bits values ([01 ]+)$", deck_text(bench), re.M)
     if match is None:
         raise ValueError(f"{bench} has no list of bits")
     return [int(bit) for bit in match.group(1).split()]
@@ -19,7 +29,7 @@ def bench_bits(bench):
 
 def source_bits(bench, count):
     """Rebuild the bit taken at each edge from the breakpoints of the data source."""
-    text = Path(bench).read_text()
+    text = deck_text(bench)
     start = text.index("vd d 0 pwl(")
     source = text[start:text.index(")", start)]
     first = re.match(r"vd d 0 pwl\(0 (\{vdd\}|0)", source).group(1)
@@ -32,7 +42,7 @@ def source_bits(bench, count):
 
 def run_bench(bench, stand_ins, cell):
     """Run a bench on a stand-in cell and return the figures that it printed."""
-    deck = Path(bench).read_text().replace("cup_detff13_1", cell)
+    deck = re.sub(r"\bcup_detff1[37]_1\b", cell, deck_text(bench))
     title, body = deck.split("\n", 1)
     deck = "\n".join([title, f".param vdd={VDD} period={PERIOD}", f".include {stand_ins}", body])
     with tempfile.TemporaryDirectory() as folder:

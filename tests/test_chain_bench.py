@@ -13,6 +13,7 @@ from tests import stand_ins
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "chain.sp"
+DATA = ROOT / "benches" / "chain.inc"
 STAND_INS = Path(__file__).with_name("cases") / "chain_stand_ins.sp"
 SETTLING = 4
 CELLS = 3
@@ -98,15 +99,15 @@ class ChainBenchTest(unittest.TestCase):
     def test_deck_holds_the_generated_blocks(self):
         print("chain bench: deck against a fresh stimulus", flush=True)
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "chain.sp"
-            shutil.copy(BENCH, path)
+            path = Path(folder) / "chain.inc"
+            shutil.copy(DATA, path)
             with contextlib.redirect_stdout(io.StringIO()):
                 stimulus.write_chain_bench(path)
-            self.assertEqual(path.read_text(), BENCH.read_text())
+            self.assertEqual(path.read_text(), DATA.read_text())
 
     def test_bits_agree_with_the_data_source(self):
         print("chain bench: bit list against the data source", flush=True)
-        count = int(re.search(r"^\.param edges=(\d+)$", BENCH.read_text(), re.M).group(1))
+        count = int(re.search(r"^\.param edges=(\d+)$", stand_ins.deck_text(BENCH), re.M).group(1))
         self.assertEqual(count, len(bench_bits()))
         self.assertEqual(stand_ins.source_bits(BENCH, count), bench_bits())
 

@@ -1,5 +1,6 @@
 """Write bench measurement tests."""
 
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -56,6 +57,25 @@ class WriteBenchTest(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "no figures"):
             run_bench("nokit_cell")
 
+
+class DeckTest(unittest.TestCase):
+    def test_decks_of_both_flip_flops_differ_only_in_the_cell(self):
+        for first, second in (("write.sp", "write_detff17.sp"), ("chain.sp", "chain_detff17.sp")):
+            print(f"bench decks: {second} against {first}", flush=True)
+            with self.subTest(deck=second):
+                first_text = stand_ins.deck_text(ROOT / "benches" / first)
+                second_text = stand_ins.deck_text(ROOT / "benches" / second)
+                self.assertIn("cup_detff13_1", first_text)
+                self.assertNotIn("cup_detff13_1", second_text)
+                self.assertEqual(first_text.replace("cup_detff13_1", "cup_detff17_1"),
+                                 second_text)
+
+    def test_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "write.sp"
+            path.write_text("write test\n.include nokit.inc\n.end\n")
+            with self.assertRaises(FileNotFoundError):
+                stand_ins.deck_text(path)
 
 if __name__ == "__main__":
     unittest.main()
