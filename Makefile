@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-# Flip-flops that are extracted, characterised and modelled
-DETFFS = cup_detff13_1
+# Flip-flops that are extracted, and those of them that are characterised and modelled
+DETFFS = cup_detff13_1 cup_detff17_1
+CHARACTERISED = cup_detff13_1
 
 .PHONY: all layout lef extract lib search verilog block test unit signoff clean
 
@@ -24,19 +25,19 @@ extract: layout
 
 # Confirm the committed setup and hold, and characterise the rest
 lib: extract
-	for cell in $(DETFFS); do \
+	for cell in $(CHARACTERISED); do \
 	  $(PYTHON) -m cupwell.characterise --cell $$cell -j $(JOBS) || exit 1; \
 	done
 
 # Search setup and hold again, only when asked, and commit what it writes
 search: extract
-	for cell in $(DETFFS); do \
+	for cell in $(CHARACTERISED); do \
 	  $(PYTHON) -m cupwell.characterise --cell $$cell --search -j $(JOBS) || exit 1; \
 	done
 	cp build/lib/*.lib lib/
 
 verilog:
-	for cell in $(DETFFS); do \
+	for cell in $(CHARACTERISED); do \
 	  $(PYTHON) -m cupwell.verilog --cell $$cell || exit 1; \
 	done
 

@@ -218,8 +218,16 @@ class ChannelCell:
             if not gates:
                 continue
             nets = {device.gate for device in gates.values()}
-            if len(nets) == 1:
+            lengths = {device.length for device in gates.values()}
+            if len(nets) == 1 and len(lengths) == 1:
                 self.gate_poly(index, nets.pop(), set(gates))
+                continue
+
+            # Draw each gate of one net at its own length, both ending on one pad
+            if len(nets) == 1:
+                net = nets.pop()
+                for kind, device in gates.items():
+                    self.gate_poly(index, net, {kind}, device.length)
                 continue
 
             # Stack an NMOS gate and a PMOS gate of two nets, with their pads two tracks apart

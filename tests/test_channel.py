@@ -96,6 +96,23 @@ class ChannelTest(unittest.TestCase):
         with self.assertRaisesRegex(LayoutError, "no gate column"):
             inverter(pair("MN", "MP"), extra=["MK"])
 
+    def test_gates_of_one_net_keep_their_own_lengths(self):
+        print("channel: one gate net at 0.20 um NMOS and 0.13 um PMOS length, and at one length")
+        for nmos, lengths in (("ML", [0.13, 0.20]), ("MN", [0.13])):
+            with self.subTest(nmos=nmos):
+                placed = inverter(pair(nmos, "MP"))
+                cell = placed.build(margin=0.485)
+                x = placed.x[1]
+                gates = [box for layer, box in cell.shapes
+                         if layer == "poly" and box[0] < x < box[2] and box[2] - box[0] < 0.25]
+                self.assertEqual(sorted({round(box[2] - box[0], 3) for box in gates}), lengths)
+
+                # Each gate reaches the pad on the A track
+                pad = [box for layer, box in cell.shapes if layer == "pc" and box[0] < x < box[2]]
+                self.assertEqual(len({box for box in pad}), 1)
+                for box in gates:
+                    self.assertTrue(box[1] <= pad[0][1] and box[3] >= pad[0][3])
+
     def test_long_gate_widens_its_columns(self):
         placed = inverter(pair(None, "MK"), {"B": 1, "Y": 2})
         placed.place(0.485)
