@@ -49,6 +49,10 @@ class HoldError(RuntimeError):
     pass
 
 
+class NotWritten(HoldError):
+    pass
+
+
 @dataclass(frozen=True)
 class Case:
     """One stored level with the clock parked at one level, at one well bias."""
@@ -85,6 +89,7 @@ class Outcome:
     first_retention: float = None
     op_kept: bool = None
     op_direct: bool = True
+    written: bool = True
     iterations: int = 0
     runs: int = 0
     seconds: float = 0.0
@@ -229,8 +234,8 @@ def check_write(case, vdd, vectors, label):
         raise HoldError(f"{label}: Q is {early:.3f} V before the writing edges, "
                         f"not {1 - case.stored}")
     if not right_side(late, case.stored, vdd):
-        raise HoldError(f"{label}: Q is {late:.3f} V after the last edge, not {case.stored}, "
-                        "so the state was never written")
+        raise NotWritten(f"{label}: Q is {late:.3f} V after the last edge, not {case.stored}, "
+                         "so the state was never written")
 
 
 def judge(case, vdd, write_vectors, standby_vectors, reached=None, label="", stop=STANDBY):
@@ -285,9 +290,9 @@ def least_rate(outcomes, bias):
     exceed the retention. With no loss in the window, the rate is a bound from the window.
     """
     zeros = [outcome for outcome in outcomes if outcome.case.bias == bias
-             and outcome.case.stored == 0]
+             and outcome.case.stored == 0 and outcome.written]
     if not zeros:
-        raise HoldError(f"no stored 0 at bias {bias}")
+        raise HoldError(f"no stored 0 written at bias {bias}")
     return 1 / (2 * min(outcome.retention for outcome in zeros))
 
 
@@ -329,7 +334,14 @@ def run_case(setup, case):
                                                  setup.tub, setup.cell),
                                       f"{label} write", outputs=["write.raw"]))
     write_vectors = written.output_vectors[0]
-    check_write(case, setup.vdd, write_vectors, f"{label} write")
+
+    # Count a state that the edges never wrote as lost at once, with no standby run
+    try:
+        check_write(case, setup.vdd, write_vectors, f"{label} write")
+    except NotWritten as error:
+        print(f"hold: {error}", flush=True)
+        return Outcome(case, True, 0.0, op_kept=False, written=False, runs=1,
+                       iterations=written.iterations, seconds=written.seconds)
     levels = cell_levels(write_vectors)
     outcome = Outcome(case, False, STANDBY, runs=1, iterations=written.iterations,
                       seconds=written.seconds)
@@ -426,6 +438,8 @@ def run_corner(setup, jobs=DEFAULT_JOBS, selected=None):
 def describe(outcome):
     case = outcome.case
     text = f"{case.name} (VPW {case.vpw:g} V, VNW {case.vnw:g} V)"
+    if not outcome.written:
+        return text + ", never written, counted as lost"
     if not outcome.lost:
         text += f", kept {STANDBY:g} s"
     else:
@@ -445,10 +459,16 @@ def figures(outcomes):
     """Return the printed figures of one corner, by name."""
     first = least_retention(outcomes)
     values = {"states_lost": sum(outcome.lost for outcome in outcomes),
+              "states_not_written": sum(not outcome.written for outcome in outcomes),
               "least_retention_s": first.retention if first else STANDBY,
               "op_states_lost": sum(not outcome.op_kept for outcome in outcomes)}
+
+    # Give the least rate only where a stored 0 was written, since the rate follows from its
+    # retention
     for bias, _, _ in BIASES:
-        values[f"least_rate_{bias}_hz"] = least_rate(outcomes, bias)
+        if any(outcome.written for outcome in outcomes
+               if outcome.case.bias == bias and outcome.case.stored == 0):
+            values[f"least_rate_{bias}_hz"] = least_rate(outcomes, bias)
     for outcome in outcomes:
         values[f"retention_{outcome.case.name}_s"] = outcome.retention
     for outcome in outcomes:
@@ -457,8 +477,13 @@ def figures(outcomes):
 
 
 def report(corner, outcomes, seconds):
-    for name, value in figures(outcomes).items():
+    values = figures(outcomes)
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for bias, _, _ in BIASES:
+        if f"least_rate_{bias}_hz" not in values:
+            print(f"hold: {corner} wrote no stored 0 at {bias} bias, so it has no least rate",
+                  flush=True)
     iterations = sum(outcome.iterations for outcome in outcomes)
     runs = sum(outcome.runs for outcome in outcomes)
     print(f"hold: {corner} took {seconds:.1f} s of wall time for {runs} ngspice runs with "

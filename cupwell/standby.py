@@ -364,7 +364,8 @@ def with_data(states, stored):
 
 def summary(cell, states):
     """Return the figures of a run, as (name, value) pairs. Each cell's largest total is taken
-    over all eight conditions, and the reverse-bias ratio over those with D at the stored level."""
+    over all eight conditions, and the reverse-bias ratio over those with D at the stored level
+    and over all eight."""
     cup_zero = group(states, "cup", "zero")
     cup_reverse = group(states, "cup", "reverse")
     cup_max = largest(cup_zero).total()
@@ -373,12 +374,14 @@ def summary(cell, states):
         raise StandbyError(f"{KIT_CELL} draws {kit_max:.4g} pW")
     _, worst_ratio = worst(reverse_ratios(with_data(cup_zero, True),
                                           with_data(cup_reverse, True)))
+    _, worst_every = worst(reverse_ratios(cup_zero, cup_reverse))
     stress = largest_stresses(cell, cup_zero + cup_reverse)
     figures = [("cup_zero_max_pw", cup_max),
                ("cup_reverse_max_pw", largest(cup_reverse).total()),
                ("kit_zero_max_pw", kit_max),
                ("cup_to_kit_ratio", cup_max / kit_max),
-               ("reverse_to_zero_worst", worst_ratio)]
+               ("reverse_to_zero_worst", worst_ratio),
+               ("reverse_to_zero_every_worst", worst_every)]
 
     # Round the biases to 0.1 mV, below which sums of source values differ by float error
     figures += [(f"{figure}_max_v", round(stress[figure][0], 4))

@@ -133,7 +133,7 @@ class Limits(unittest.TestCase):
         print("hold: Q after the last edge 1 mV either side of VDD/2")
         case = ZERO["zero_ckhigh_q1"]
         hold.check_write(case, VDD, write_vectors(case, late=VDD / 2 + 1e-3), "write")
-        with self.assertRaisesRegex(hold.HoldError, "never written"):
+        with self.assertRaisesRegex(hold.NotWritten, "never written"):
             hold.check_write(case, VDD, write_vectors(case, late=VDD / 2 - 1e-3), "write")
         with self.assertRaisesRegex(hold.HoldError, "before the writing edges"):
             hold.check_write(case, VDD, write_vectors(case, early=VDD / 2 + 1e-3), "write")
@@ -173,6 +173,35 @@ class Least(unittest.TestCase):
         self.assertEqual(values["least_rate_zero_hz"], 0.5)
         self.assertEqual(values["op_states_lost"], 0)
 
+    def test_state_never_written_counts_as_lost(self):
+        print("hold: a stored 0 and a stored 1 never written, beside kept states, in both orders")
+        kept = [hold.Outcome(case, False, hold.STANDBY, op_kept=True)
+                for case in hold.cases(vdd=VDD)]
+        unwritten = [hold.Outcome(outcome.case, True, 0.0, op_kept=False, written=False)
+                     for outcome in kept if outcome.case.bias == "zero"
+                     and outcome.case.clock == 0]
+        names = {outcome.case.name for outcome in unwritten}
+        rest = [outcome for outcome in kept if outcome.case.name not in names]
+        for order in (unwritten + rest, list(reversed(unwritten + rest))):
+            values = hold.figures(order)
+            self.assertEqual(values["states_lost"], 2)
+            self.assertEqual(values["states_not_written"], 2)
+            self.assertEqual(values["op_states_lost"], 2)
+            self.assertEqual(values["least_retention_s"], 0.0)
+
+            # The CK-high stored 0 at zero bias still gives the rate
+            self.assertEqual(values["least_rate_zero_hz"], 0.5)
+
+        # With no stored 0 written at a bias, its rate is left out
+        both = [hold.Outcome(outcome.case, True, 0.0, op_kept=False, written=False)
+                for outcome in kept if outcome.case.bias == "zero"]
+        values = hold.figures(both + [outcome for outcome in kept
+                                      if outcome.case.bias != "zero"])
+        self.assertNotIn("least_rate_zero_hz", values)
+        self.assertEqual(values["least_rate_standby_hz"], 0.5)
+        with self.assertRaisesRegex(hold.HoldError, "no stored 0 written"):
+            hold.least_rate(both, "zero")
+
     def test_least_rate_in_both_orders(self):
         print("hold: the least rate keeps the shorter stored 0 of each bias")
         zero = [outcome(2e-4), outcome(5e-4)]
@@ -181,7 +210,7 @@ class Least(unittest.TestCase):
         for order in (zero + standby + ones, list(reversed(zero + standby + ones))):
             self.assertAlmostEqual(hold.least_rate(order, "zero"), 1 / (2 * 2e-4))
             self.assertAlmostEqual(hold.least_rate(order, "standby"), 1 / (2 * 1e-3))
-        with self.assertRaisesRegex(hold.HoldError, "no stored 0"):
+        with self.assertRaisesRegex(hold.HoldError, "no stored 0 written"):
             hold.least_rate(ones, "zero")
 
     def test_worst_corner_in_both_orders(self):

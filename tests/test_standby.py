@@ -442,7 +442,23 @@ class Picks(unittest.TestCase):
             states = self.run_states(zero, reverse, [400.0] * 8)[::order]
             figures = dict(standby.summary(self.cell, states))
             self.assertAlmostEqual(figures["reverse_to_zero_worst"], 0.9)
+            self.assertAlmostEqual(figures["reverse_to_zero_every_worst"], 0.99)
             self.assertAlmostEqual(figures["vgb_max_v"], 1.2)
+
+    def test_reverse_ratio_over_every_condition_just_past_one(self):
+        print("standby: the reverse-bias ratio over every condition, 1.001 with D other against "
+              "0.5 elsewhere, in both orders")
+        zero = [100.0, 120.0, 140.0, 160.0, 180.0, 200.0, 220.0, 300.0]
+        for index in (1, 6):
+            reverse = [total / 2 for total in zero]
+            reverse[index] = 1.001 * zero[index]
+            for order in (1, -1):
+                with self.subTest(condition=index, order=order):
+                    states = self.run_states(zero, reverse, [400.0] * 8)[::order]
+                    figures = dict(standby.summary(self.cell, states))
+                    self.assertAlmostEqual(figures["reverse_to_zero_every_worst"], 1.001)
+                    stored = 1.001 if index < 4 else 0.5
+                    self.assertAlmostEqual(figures["reverse_to_zero_worst"], stored)
 
     def test_lost_states_of_each_half(self):
         print("standby: a state lost with D at the stored level fails, one with D at the other "
