@@ -121,7 +121,10 @@ Review rows
      - cup_detff13_1 stays as drawn in the thesis, and cup_detff17_1 adds clock-gated keepers.
      - signoff run, row hold_states_lost misses at every standby corner and bias, and is
        listed with the retention times (0.443 ms at typ_1p20V_25C down to 0.708 us at
-       leak_1p32V_125C, at zero bias). cup_detff17_1 is not built yet and is listed.
+       leak_1p32V_125C, at zero bias). cup_detff17_1 keeps every state for 1 s at every
+       standby corner and bias (row detff17_hold_states_lost), and its DC operating point
+       keeps every state (row detff17_hold_op_states_lost). The fault
+       keeper_clock_wrong_phase, MG2 gated by CK, fails that row in signoff run, faults.
    * - D2
      - First-cut sizes could not write a 1 at ss, -40 C, 1.08 V.
      - Serious
@@ -279,13 +282,21 @@ Review rows of the third plan
      - The keepers of cup_detff17_1 cost setup time for a rising D.
      - Serious
      - Sizes chosen with the write and chain benches, the penalty stated.
-     - Not built yet. cup_detff17_1 is listed as plan:cell:cup_detff17_1.
+     - signoff run, rows detff17_write_errors, detff17_write_errors_25f, detff17_chain_errors
+       and detff17_chain_errors_mismatch pass on the extracted cup_detff17_1.
+       detff17_write_errors_mismatch (1 of 48 samples at slow_1p08V_m40C) and
+       detff17_write_errors_25f_mismatch (3 of 24 at slow_1p08V_125C) miss and are listed.
+       The README gives the setup of both DETFFs from ``python3 -m cupwell.characterise
+       --search`` (at most 70 ps more for a rising D at the falling edge) and the sizes tried.
+       The Liberty setup of cup_detff17_1 comes with its Liberty.
    * - U3
      - Standby power left out the current drawn through the input pins.
      - Serious
      - Standby power summed over every source of the bench.
      - The standby bench counts the four supplies and the CK and D sources, with the pins'
-       share as its own figure, in signoff run (bench standby).
+       share as its own figure, in signoff run (benches standby and standby_detff17). With
+       a stored 0 and D at 1, the D source of cup_detff17_1 drives 23.8 pA at
+       typ_1p20V_25C and 8.95 nA at leak_1p32V_125C through the off switch and the keeper.
        ``tests/test_standby.py`` checks the sum at one point by hand with a pin current in
        it, and picks the largest state by its total with the pins in both orders.
    * - U4
@@ -318,8 +329,9 @@ Review rows of the third plan
      - The bench share is exceeded once a second DETFF lands.
      - Serious, a blocker at release 2
      - 15 core-minutes a DETFF on 4 of the machine's 8 cores, the kit cell counted once.
-     - The benches of cup_detff13_1 measured 13.0 core-minutes in signoff run's spec check,
-       given in the README beside the share. The counted CI steps are listed as
+     - The benches of cup_detff13_1 measured 13.7 core-minutes and those of cup_detff17_1
+       19.9 core-minutes in signoff run's spec check, given in the README beside the share.
+       cup_detff17_1's excess is listed as budget:benches:cup_detff17_1. The counted CI steps are listed as
        plan:budget:ci_steps.
    * - U9
      - A Liberty file cannot be added to a locked corner that has one.

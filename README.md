@@ -8,7 +8,10 @@ VNW, so that both wells can be reverse-biased in standby.
 
 The anchor cell, `cup_detff13_1`, is the 13-transistor DETFF of the thesis "Low-Power
 Double-Edge-Triggered D Flip-Flop" (in translation, section 3.2), re-sized for sg13_lv
-devices at 1.2 V, with a local clock inverter that makes CKB from the single CK pin.
+devices at 1.2 V, with a local clock inverter that makes CKB from the single CK pin. It holds
+a stored 0 by charge alone, so its clock must keep running. `cup_detff17_1` adds a
+clock-gated pull-down to each latch input, and keeps its state with the clock parked between
+beam spills.
 
 ## Cells
 
@@ -16,6 +19,7 @@ devices at 1.2 V, with a local clock inverter that makes CKB from the single CK 
 |---|---|---|---|
 | cup_tap | well ties and tub closure at each row end | 0 | 2.40 x 5.88 |
 | cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.64 x 5.88 |
+| cup_detff17_1 | as cup_detff13_1, with a static hold of each stored level | 17 + 2 | 10.56 x 5.88 |
 | cup_fill_1 | filler of one site, with its own contacts on both guard strips | 0 | 0.48 x 5.88 |
 
 Every cell has the supply pins VDD, VSS, VPW and VNW. The row template is described in
@@ -23,7 +27,9 @@ Every cell has the supply pins VDD, VSS, VPW and VNW. The row template is descri
 [doc/block.rst](doc/block.rst), and the findings of the design review with their status in
 [doc/design_review.rst](doc/design_review.rst).
 
-### cup_detff13_1 pins
+### Flip-flop pins
+
+Both DETFFs have these pins.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -50,6 +56,61 @@ The device names follow section 3.2 of the thesis, and the schematic is
 | MI3P | sg13_lv_pmos | 0.30 / 0.13, two fingers | |
 | MP3 | sg13_lv_pmos | 0.15 / 0.18 | keeper of N5 |
 | MICN, MICP | sg13_lv_nmos, sg13_lv_pmos | 0.70 / 0.13, 0.60 / 0.13 | clock inverter IC, wide so that CKB follows CK closely |
+
+### cup_detff17_1 devices
+
+cup_detff17_1 holds the thirteen devices and the clock inverter of cup_detff13_1 at the sizes
+above, and adds a keeper below each latch input (schematic
+`cells/cup_detff17_1/cup_detff17_1.cdl`). Each keeper holds a 0 on N1 or N3 only while its
+latch is opaque, so it never fights a write while the latch is transparent.
+
+| Device | Kind | W / L (um) | Function |
+|---|---|---|---|
+| MK1, MG1 | sg13_lv_nmos, in series | 0.15 / 0.13 each | N1 to VSS, MK1 gated by N2 and MG1 by CK, so a low N1 is held while CK is high |
+| MK2, MG2 | sg13_lv_nmos, in series | 0.15 / 0.13 each | N3 to VSS, MK2 gated by N4 and MG2 by CKB, so a low N3 is held while CK is low |
+
+The layout places the first latch, the two input switches and the second latch in one NMOS
+row, with each keeper beside its latch and sharing its inverter's VSS contact, and the output
+stage and clock inverter at the right. The cell is four sites wider than cup_detff13_1.
+
+| Cell | Area | Transistors | Run |
+|---|---|---|---|
+| cup_detff13_1 | 50.80 um2 (8.64 x 5.88 um) | 13 + 2 | signoff run, lvs, figure cup_detff13_1.area_um2 |
+| cup_detff17_1 | 62.09 um2 (10.56 x 5.88 um) | 17 + 2 | signoff run, lvs, figure cup_detff17_1.area_um2 |
+| sg13g2_dfrbpq_1 | 48.99 um2 (12.96 x 3.78 um), single-edge with reset | | the kit's LEF |
+
+### Keepers and setup
+
+A keeper is on as its latch closes, so it pulls down a 1 that the NMOS switch has only
+partly written (finding U2). On the extracted layout the penalty is small at the rising edge
+and up to 70 ps at the falling edge, where the second keeper loads N3 and N4 while MN3
+writes. Each change below was tried on a copy of the project with the edited sizes, on the
+extracted netlist, with `python3 -m cupwell.characterise --cell cup_detff17_1 --search` at
+typ_1p20V_25C and slow_1p08V_125C, the write bench and the standby bench. The probes are not
+part of the project.
+
+Setup for a rising D at 0.02 ns slews, in ps, as rising edge and falling edge.
+
+| Sizes | typ_1p20V_25C | slow_1p08V_125C | Other results |
+|---|---|---|---|
+| cup_detff13_1, no keepers | 290, 210 | 550, 410 | committed Liberty |
+| the device table | 280, 240 | 540, 470 | standby ratio 0.593 at typ_1p20V_25C, the misses listed below |
+| MG1 and MG2 at L = 0.30 um | 280, 240 | 540, 470 | one site wider, one write mismatch sample at slow_1p08V_m40C still fails |
+| MG1 and MG2 at L = 0.50 um | not searched | not searched | one write mismatch sample at slow_1p08V_m40C and 5 of 24 at 25 fF fail |
+| MN1 and MN3 at 0.70 um | 250, 220 | 490, 430 | standby ratio 0.635, over the 0.6 limit |
+| MN3 alone at 0.70 um | 280, 220 | 540, 430 | standby ratio 0.616, from the gate leakage of the wider MN3 with CK high |
+| MI1P and MI2P at L = 0.20 um or 0.25 um | not searched | not searched | the write at slow_1p08V_125C with 25 fF fails without mismatch, because N5 rises through the weaker PMOS |
+
+Across the nine points of each table, the device table's sizes add at most 30 ps at the
+rising edge and 40 ps (typ_1p20V_25C) or 70 ps (slow_1p08V_125C) at the falling edge over
+cup_detff13_1. A longer clock device changes nothing, so the penalty comes from the load
+that the keepers add, not from a fight at the edge. A stronger write of 1 lowers it, but
+the wider switch leaks more with CK parked, and the standby limit leaves no room for it.
+The misses that remain are listed in `signoff/pending`. At slow_1p08V_m40C with mismatch,
+one sample of 48 writes a rising D to only 0.55 V by the rising edge, where cup_detff13_1's
+MP1 would still resolve it upward but MK1 and MG1 pull it back to 0. At slow_1p08V_125C with
+25 fF, 3 of 24 samples miss, because the write bench moves D 0.5 ns before each edge and
+the added setup delays Q past the half period.
 
 ## Building and testing
 
@@ -142,94 +203,111 @@ cells loses data.
 
 The data path idles between beam spills with the clock parked, so each stored state must
 hold while the cell leaks as little as possible. The standby bench (`python3 -m
-cupwell.standby --cell cup_detff13_1 CORNER`) writes each state with clock edges, parks CK
-high or low, holds D at the stored level or at the other level, and measures every source
-of the bench after 1 ms. A parked shift register holds each D at its neighbour's level, so
-both levels of D are ordinary standby conditions. The figure is the DC operating point
-started from the stored state, and a state read back wrong is counted as lost. Each run adds
-the isolbox diodes of the tub, and runs sg13g2_dfrbpq_1 (RESET_B high, from the kit's SPICE
+cupwell.standby --cell CELL CORNER`) writes each state with clock edges, parks CK high or
+low, holds D at the stored level or at the other level, and measures every source of the
+bench after 1 ms. A parked shift register holds each D at its neighbour's level, so both
+levels of D are ordinary standby conditions. The figure is the DC operating point started
+from the stored state, and a state read back wrong is counted as lost. Each run adds the
+isolbox diodes of the tub, and runs sg13g2_dfrbpq_1 (RESET_B high, from the kit's SPICE
 netlist) through the same conditions. The reverse bias is the provisional standby point,
 VPW = -0.28 V and VNW = 1.60 V.
 
 Total standby power is the sum of voltage times current over every source of the bench, the
-four supplies and the sources that drive CK and D (and RESET_B of the kit's cell). The pins
-column is the share of the CK and D sources. A source parked at 0 V delivers no power,
-whatever current it sinks, so the pins' share is 0 with CK low and D at 0.
+four supplies and the sources that drive CK and D (and RESET_B of the kit's cell). A source
+parked at 0 V delivers no power, whatever current it sinks.
 
-Total standby power in pW, from signoff run, spec, bench standby. A condition marked lost
-read back the wrong state after 1 ms.
+Total standby power in pW, from signoff run, spec, benches standby (cup_detff13_1) and
+standby_detff17 (cup_detff17_1). sg13g2_dfrbpq_1 runs in both benches and reads the same. A
+condition marked lost read back the wrong state after 1 ms.
 
-| Corner | CK | Q | D | cup_detff13_1, zero bias | of it pins | cup_detff13_1, reverse bias | sg13g2_dfrbpq_1 | of it pins |
+| Corner | CK | Q | D | cup_detff13_1, zero bias | cup_detff13_1, reverse bias | cup_detff17_1, zero bias | cup_detff17_1, reverse bias | sg13g2_dfrbpq_1 |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | low | 0 | 0 | 196.7 | 0 | 153.1 | 441.2 | 33.1 |
-| typ_1p20V_25C | low | 0 | 1 | lost | | 88650 | 552.2 | 45.4 |
-| typ_1p20V_25C | low | 1 | 1 | 193.2 | 0.5 | 146.3 | 506.6 | 45.8 |
-| typ_1p20V_25C | low | 1 | 0 | 293.4 | 0 | 187.1 | 531.1 | 33.6 |
-| typ_1p20V_25C | high | 0 | 0 | 225.0 | 64.3 | 166.2 | 445.6 | 58.6 |
-| typ_1p20V_25C | high | 0 | 1 | lost | | 480300 | 520.9 | 70.4 |
-| typ_1p20V_25C | high | 1 | 1 | 221.5 | 75.3 | 159.4 | 525.2 | 71.3 |
-| typ_1p20V_25C | high | 1 | 0 | 321.8 | 116.6 | 200.2 | 514.7 | 59.4 |
-| slow_1p08V_125C | low | 0 | 0 | 804.9 | 0 | 714.2 | 2232 | 5.8 |
-| slow_1p08V_125C | low | 0 | 1 | lost | | lost | 2867 | 8.1 |
-| slow_1p08V_125C | low | 1 | 1 | 700.7 | 0.8 | 580.9 | 2427 | 8.3 |
-| slow_1p08V_125C | low | 1 | 0 | 1550 | 0 | 885.6 | 2668 | 5.9 |
-| slow_1p08V_125C | high | 0 | 0 | 938.1 | 12.1 | 819.6 | 2136 | 10.4 |
-| slow_1p08V_125C | high | 0 | 1 | lost | | lost | 2634 | 12.6 |
-| slow_1p08V_125C | high | 1 | 1 | 833.9 | 15.2 | 686.3 | 2527 | 12.9 |
-| slow_1p08V_125C | high | 1 | 0 | 1683 | 22.6 | 991.0 | 2390 | 10.7 |
-| leak_1p32V_125C | low | 0 | 0 | 37510 | 0 | 15260 | 96510 | 445.5 |
-| leak_1p32V_125C | low | 0 | 1 | lost | | lost | 137200 | 605.3 |
-| leak_1p32V_125C | low | 1 | 1 | 33080 | 8.0 | 13820 | 121000 | 609.1 |
-| leak_1p32V_125C | low | 1 | 0 | 65500 | 0 | 26950 | 133000 | 449.3 |
-| leak_1p32V_125C | high | 0 | 0 | 44510 | 859.0 | 17780 | 93590 | 784.2 |
-| leak_1p32V_125C | high | 0 | 1 | lost | | lost | 122600 | 940.2 |
-| leak_1p32V_125C | high | 1 | 1 | 40080 | 1005 | 16340 | 124100 | 947.7 |
-| leak_1p32V_125C | high | 1 | 0 | 72510 | 1555 | 29470 | 121500 | 791.7 |
+| typ_1p20V_25C | low | 0 | 0 | 196.7 | 153.1 | 185.1 | 137.0 | 441.2 |
+| typ_1p20V_25C | low | 0 | 1 | lost | 88650 | 214.1 | 134.2 | 552.2 |
+| typ_1p20V_25C | low | 1 | 1 | 193.2 | 146.3 | 199.2 | 148.8 | 506.6 |
+| typ_1p20V_25C | low | 1 | 0 | 293.4 | 187.1 | 299.3 | 190.3 | 531.1 |
+| typ_1p20V_25C | high | 0 | 0 | 225.0 | 166.2 | 213.5 | 150.1 | 445.6 |
+| typ_1p20V_25C | high | 0 | 1 | lost | 480300 | 242.5 | 147.3 | 520.9 |
+| typ_1p20V_25C | high | 1 | 1 | 221.5 | 159.4 | 227.5 | 161.9 | 525.2 |
+| typ_1p20V_25C | high | 1 | 0 | 321.8 | 200.2 | 327.7 | 203.4 | 514.7 |
+| slow_1p08V_125C | low | 0 | 0 | 804.9 | 714.2 | 756.7 | 641.1 | 2232 |
+| slow_1p08V_125C | low | 0 | 1 | lost | lost | 1297 | 828.6 | 2867 |
+| slow_1p08V_125C | low | 1 | 1 | 700.7 | 580.9 | 757.3 | 625.0 | 2427 |
+| slow_1p08V_125C | low | 1 | 0 | 1550 | 885.6 | 1598 | 927.7 | 2668 |
+| slow_1p08V_125C | high | 0 | 0 | 938.1 | 819.6 | 889.9 | 746.5 | 2136 |
+| slow_1p08V_125C | high | 0 | 1 | lost | lost | 1430 | 934.0 | 2634 |
+| slow_1p08V_125C | high | 1 | 1 | 833.9 | 686.3 | 890.6 | 730.4 | 2527 |
+| slow_1p08V_125C | high | 1 | 0 | 1683 | 991.0 | 1732 | 1033 | 2390 |
+| leak_1p32V_125C | low | 0 | 0 | 37510 | 15260 | 33610 | 13910 | 96510 |
+| leak_1p32V_125C | low | 0 | 1 | lost | lost | 55860 | 21890 | 137200 |
+| leak_1p32V_125C | low | 1 | 1 | 33080 | 13820 | 36960 | 14940 | 121000 |
+| leak_1p32V_125C | low | 1 | 0 | 65500 | 26950 | 68490 | 27840 | 133000 |
+| leak_1p32V_125C | high | 0 | 0 | 44510 | 17780 | 40610 | 16440 | 93590 |
+| leak_1p32V_125C | high | 0 | 1 | lost | lost | 62870 | 24420 | 122600 |
+| leak_1p32V_125C | high | 1 | 1 | 40080 | 16340 | 43960 | 17460 | 124100 |
+| leak_1p32V_125C | high | 1 | 0 | 72510 | 29470 | 75490 | 30370 | 121500 |
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | leak_1p32V_125C | Run |
 |---|---|---|---|---|
-| Largest total over all eight conditions, cup_detff13_1 at zero bias over sg13g2_dfrbpq_1 | 0.583 | 0.587 | 0.529 | signoff run, spec, row standby_ratio_to_kit (limit 0.6 at typ_1p20V_25C) |
-| Worst ratio of reverse-bias to zero-bias total, D at the stored level | 0.779 | 0.887 | 0.418 | signoff run, spec, row standby_reverse_bias_gain |
-| Largest VGB, VDB and VSB of any device | 1.6 V | 1.6 V | 1.6 V | signoff run, spec, rows standby_vgb, standby_vdb, standby_vsb |
+| Largest total over all eight conditions at zero bias, over that of sg13g2_dfrbpq_1, cup_detff13_1 | 0.583 | 0.587 | 0.529 | signoff run, spec, row standby_ratio_to_kit (limit 0.6 at typ_1p20V_25C) |
+| The same, cup_detff17_1 | 0.593 | 0.604 | 0.550 | row detff17_standby_ratio_to_kit |
+| Worst ratio of reverse-bias to zero-bias total, D at the stored level, cup_detff13_1 | 0.779 | 0.887 | 0.418 | row standby_reverse_bias_gain |
+| Worst ratio of reverse-bias to zero-bias total over all eight conditions, cup_detff13_1 | 2168 | 0.887 | 0.418 | row standby_reverse_bias_gain_every |
+| The same, cup_detff17_1 | 0.747 | 0.847 | 0.414 | row detff17_standby_reverse_bias_gain |
+| Largest VGB, VDB and VSB of any device, both DETFFs | 1.6 V | 1.6 V | 1.6 V | rows standby_vgb, standby_vdb, standby_vsb and their detff17 rows |
 
-The largest condition of cup_detff13_1 at typ_1p20V_25C is CK high with Q = 1 and D = 0, where
-MP1 holds N1 against the off current of MN1 and the CK source supplies 116.6 pW. The largest
-of sg13g2_dfrbpq_1 is CK low with Q = 0 and D = 1. Before MN1 and MN3 were narrowed (see
-Output stage), the worst condition was CK low with Q = 1 and D = 0, where MP2 holds N3 against
-MN3, at a ratio of 0.605 over the four supplies alone (finding U6).
+The largest condition of both DETFFs at every standby corner is CK high with Q = 1 and D = 0,
+where MP1 holds N1 against the off current of MN1. At typ_1p20V_25C the CK source supplies
+116.6 pW of it for cup_detff13_1 and 117.7 pW for cup_detff17_1, the gate leakage of the
+devices that CK drives. The largest of sg13g2_dfrbpq_1 is CK low with Q = 0 and D = 1.
+Before MN1 and MN3 were narrowed (see Output stage), the worst condition of cup_detff13_1 was
+CK low with Q = 1 and D = 0, where MP2 holds N3 against MN3, at a ratio of 0.605 over the four
+supplies alone (finding U6).
 
-With D at the other level, a stored 0 is lost, because the low level on N1 or N3 is held by
-charge alone (finding D1). At typ_1p20V_25C with reverse bias it still reads 0 after 1 ms,
-but the node has risen and the next inverter conducts, so the cell draws 88.6 nW with CK low
-and 480 nW with CK high. These conditions are listed in `signoff/pending`.
+With D at the other level, a stored 0 of cup_detff13_1 is lost, because the low level on N1
+or N3 is held by charge alone (finding D1). At typ_1p20V_25C with reverse bias it still reads
+0 after 1 ms, but the node has risen and the next inverter conducts, so the cell draws 88.6 nW
+with CK low and 480 nW with CK high, and reverse bias raises the standby power there. These
+conditions are listed in `signoff/pending`. The keepers of cup_detff17_1 hold that 0. Where both
+cells keep the state at typ_1p20V_25C and zero bias, cup_detff17_1 draws from 11.6 pW less
+to 6.0 pW more than cup_detff13_1. With a stored 0 and D at 1, current flows from the D
+source through the off switch and the keeper to VSS, 23.8 pA at typ_1p20V_25C and 8.95 nA at
+leak_1p32V_125C (finding U3), which the totals count.
 
 The reverse bias puts exactly 1.6 V across PMOS devices whose gate or drain sits at 0 V, the
 kit's rating, so the standby point has no margin on device voltage.
 
 ### Hold
 
-The hold bench (`python3 -m cupwell.hold --cell cup_detff13_1`) writes each state, parks CK
-high or low, moves D to the other level and runs 1 s of standby with a 1 ms maximum step and
-the isolbox diodes. A 1 ms step decides whether a state is kept, but it finds the trip too
-early, so each lost state is run again over ten times its first loss time with a step of a
-2000th of that window. Every stored 1 is kept for 1 s, and every stored 0 is lost, because N1
-and N3 hold a 0 by charge alone. This is a listed miss of cup_detff13_1 (finding D1). The DC
-operating point started from the stored state also loses every stored 0.
+The hold bench (`python3 -m cupwell.hold --cell CELL`) writes each state, parks CK high or
+low, moves D to the other level and runs 1 s of standby with a 1 ms maximum step and the
+isolbox diodes. A 1 ms step decides whether a state is kept, but it finds the trip too early,
+so each lost state is run again over ten times its first loss time with a step of a 2000th
+of that window. A state that the edges never write counts as lost at once. The bench also
+starts a DC operating point from each stored state.
 
-| Corner | Bias | Retention of a 0, CK high | Retention of a 0, CK low | Least clock rate that keeps a 0 |
+Every stored 1 of cup_detff13_1 is kept for 1 s, and every stored 0 is lost, because N1 and
+N3 hold a 0 by charge alone. This is a listed miss of cup_detff13_1 (finding D1). Its DC
+operating point also loses every stored 0. cup_detff17_1 keeps all eight states for 1 s at
+every standby corner, and its operating point keeps each of them (rows
+detff17_hold_states_lost and detff17_hold_op_states_lost). sg13g2_dfrbpq_1 holds its state
+in static latches and is not run in the hold bench.
+
+| Corner | Bias | cup_detff13_1, retention of a 0 with CK high and low | Least clock rate that keeps a 0 in cup_detff13_1 | cup_detff17_1 |
 |---|---|---|---|---|
-| typ_1p20V_25C | zero | 0.487 ms | 0.443 ms | 1.13 kHz |
-| typ_1p20V_25C | reverse | 1.90 ms | 1.74 ms | 288 Hz |
-| slow_1p08V_125C | zero | 34.3 us | 31.2 us | 16.0 kHz |
-| slow_1p08V_125C | reverse | 75.2 us | 68.2 us | 7.33 kHz |
-| leak_1p32V_125C | zero | 0.790 us | 0.708 us | 706 kHz |
-| leak_1p32V_125C | reverse | 2.95 us | 2.66 us | 188 kHz |
+| typ_1p20V_25C | zero | 0.487 ms, 0.443 ms | 1.13 kHz | every state kept 1 s |
+| typ_1p20V_25C | reverse | 1.90 ms, 1.74 ms | 288 Hz | every state kept 1 s |
+| slow_1p08V_125C | zero | 34.3 us, 31.2 us | 16.0 kHz | every state kept 1 s |
+| slow_1p08V_125C | reverse | 75.2 us, 68.2 us | 7.33 kHz | every state kept 1 s |
+| leak_1p32V_125C | zero | 0.790 us, 0.708 us | 706 kHz | every state kept 1 s |
+| leak_1p32V_125C | reverse | 2.95 us, 2.66 us | 188 kHz | every state kept 1 s |
 
-Each figure comes from `signoff run`, spec, row hold_states_lost, which prints every
-retention time. Each latch holds its level by charge alone for half a period of a running
-clock, so the least rate is one over twice the shorter retention. Between beam spills the
-clock of a data path built from cup_detff13_1 must therefore keep running at this rate, or
-the data must be held in cup_detff17_1.
+Each figure comes from `signoff run`, spec, rows hold_states_lost and
+detff17_hold_states_lost, whose benches print every retention time. Each latch holds its
+level by charge alone for half a period of a running clock, so the least rate is one over
+twice the shorter retention. Between beam spills, the clock of a data path built from
+cup_detff13_1 must therefore keep running at this rate, or the data must be held in
+cup_detff17_1.
 
 ## Results
 
@@ -260,9 +338,24 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 | cup_detff13_1 leakage at typ_1p20V_25C, by state (CK, Q, with D = Q) | CK low: Q = 0 196.7 pW, Q = 1 192.7 pW. CK high: Q = 0 160.7 pW, Q = 1 146.3 pW. Mean 174.1 pW | sg13g2_dfrbpq_1 with RESET_B high: 474 to 594 pW by state, mean over all states 510.5 pW | `make lib`, lib/cupwell_typ_1p20V_25C.lib, sum of the four pin groups of each state |
 | cup_detff13_1 mean leakage at slow_1p08V_125C and slow_1p08V_m40C | 812.4 pW and 7.3 pW | | `make lib` |
 | Characterisation cost of each corner | 11 ngspice runs each, 34.7, 36.2 and 37.9 core-seconds at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C, against a share of 60 | | `make lib`, printed by the run |
-| Bench cost of cup_detff13_1 | 13.0 core-minutes | the plan's share of 15 core-minutes a DETFF | `signoff run signoff/cupwell.toml --only spec` under `/usr/bin/time`, see Bench cost |
 | Slack of the two-flop chain at a 4 ns period | typ_1p20V_25C 1.581 ns from a rising-edge launch and 1.508 ns from a falling-edge launch, slow_1p08V_125C 1.236 ns and 1.103 ns, slow_1p08V_m40C -0.934 ns and -0.906 ns | | OpenSTA in `tests/test_sta.py` |
 | cup_detff13_1 clock inverter | MICN 0.70 / 0.13 um, MICP 0.60 / 0.13 um | 0.15 / 0.13 um and 0.30 / 0.13 um before the chain bench | the schematic, matched by lvs |
+
+cup_detff17_1 runs through the same benches, as rows named detff17_ in
+`signoff/cup_detff17_1.toml`. Its Liberty and Verilog timing are not written yet, so its
+setup is the search of the study in Keepers and setup.
+
+| Figure | cup_detff17_1 | Run |
+|---|---|---|
+| Wiring capacitance | 15.35 fF | signoff run, pex, figure cup_detff17_1.wiring_fF |
+| Write errors at the six corners, 10 fF and 25 fF on Q | 0 | spec, rows detff17_write_errors and detff17_write_errors_25f |
+| Write errors over 24 mismatch samples at each cold slow and mixed corner, 10 fF | sample 5 at slow_1p08V_m40C wrong at 4 rising edges, the other 47 clean (listed) | spec, row detff17_write_errors_mismatch |
+| Write errors over 24 mismatch samples at slow_1p08V_125C, 25 fF | samples 11, 21 and 24 wrong at 2, 1 and 1 edges, slowest Q change 1007 ps (listed) | spec, row detff17_write_errors_25f_mismatch |
+| Slowest Q change of the write bench, 10 fF | typ_1p20V_25C 346 ps, slow_1p08V_125C 613 ps, slow_1p08V_m40C 2235 ps, sf_1p08V_m40C 1409 ps, fs_1p08V_m40C 562 ps, fast_1p32V_m40C 201 ps | spec, bench write_detff17, figure delay |
+| Slowest Q change of the write bench, 25 fF | typ_1p20V_25C 475 ps, slow_1p08V_125C 852 ps, slow_1p08V_m40C 3419 ps, sf_1p08V_m40C 2028 ps, fs_1p08V_m40C 809 ps, fast_1p32V_m40C 278 ps | spec, bench write_detff17, figure delay |
+| Chain errors at the six corners, and over 24 mismatch samples at slow_1p08V_125C and fast_1p32V_m40C | 0 | spec, rows detff17_chain_errors and detff17_chain_errors_mismatch |
+| Function mismatches with Icarus on the Verilog model, 96 edges at each of the six function corners | 0 | spec, row detff17_function_mismatches |
+| Logic against the Verilog model | pass | signoff run, logic |
 
 Each flip-flop path of the chain runs over half a period, from one edge of CK to the other.
 At slow_1p08V_m40C, a falling Q is slow, because the NMOS output switches pass a weak high
@@ -362,12 +455,20 @@ edited sizes, with the write bench at 10 fF and 25 fF and the chain bench, nomin
 
 ### Bench cost
 
-The spec check of `signoff run` runs every bench of cup_detff13_1, the write, chain,
-function, standby and hold benches with their mismatch samples. Measured with
-`/usr/bin/time` around `signoff run signoff/cupwell.toml --only spec` on this machine, it took
-795 core-seconds of user and system time, in 104 s of wall time on 8 cores. The standby
-bench prints the time of each cell's runs, one thread a run, and the runs of sg13g2_dfrbpq_1
-took 3.7, 4.8 and 5.7 s at typ_1p20V_25C, slow_1p08V_125C and leak_1p32V_125C. Less those,
-the benches of one DETFF cost 781 core-seconds, 13.0 core-minutes against the plan's share
-of 15 core-minutes a DETFF (Budgets). In `.ci/run` on 2 cores of this machine, signoff's
-report gives the spec check 442 s of wall time, and the whole of `.ci/run` took 628 s.
+The spec check of `signoff run` runs every bench of both DETFFs, the write, chain, function,
+standby and hold benches with their mismatch samples. Measured with `/usr/bin/time` around
+`signoff run signoff/cupwell.toml --only spec` on this machine, it took 2036 core-seconds of
+user and system time, in 262 s of wall time on 8 cores. The same check on a copy of the
+configuration without `signoff/cup_detff17_1.toml` took 833 core-seconds in 108 s. The
+standby bench prints the time of each cell's runs, one thread a run, and the runs of
+sg13g2_dfrbpq_1 took 3.7, 3.4 and 3.9 s at typ_1p20V_25C, slow_1p08V_125C and
+leak_1p32V_125C in each standby bench.
+
+| DETFF | Bench cost | Share (Budgets) |
+|---|---|---|
+| cup_detff13_1 | 822 core-seconds, 13.7 core-minutes | 15 core-minutes |
+| cup_detff17_1 | 1192 core-seconds, 19.9 core-minutes, listed in `signoff/pending` | 15 core-minutes |
+
+Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
+the check of cup_detff13_1's rows alone. In `.ci/run` on 2 cores, signoff's report gives the
+spec check's wall time, printed by CI.
