@@ -82,9 +82,8 @@ stage and clock inverter at the right. The cell is four sites wider than cup_det
 ### Keepers and setup
 
 A keeper is on as its latch closes, so it pulls down a 1 that the NMOS switch has only
-partly written (finding U2). On the extracted layout the penalty is small at the rising edge
-and up to 70 ps at the falling edge, where the second keeper loads N3 and N4 while MN3
-writes. Each change below was tried on a copy of the project with the edited sizes, on the
+partly written (finding U2). On the extracted layout the penalty falls mostly on the falling
+edge, where the second keeper loads N3 and N4 while MN3 writes. Each change below was tried on a copy of the project with the edited sizes, on the
 extracted netlist, with `python3 -m cupwell.characterise --cell cup_detff17_1 --search` at
 typ_1p20V_25C and slow_1p08V_125C, the write bench and the standby bench. The probes are not
 part of the project.
@@ -107,8 +106,9 @@ cup_detff13_1. A longer clock device changes nothing, so the penalty comes from 
 that the keepers add, not from a fight at the edge. A stronger write of 1 lowers it, but
 the wider switch leaks more with CK parked, and the standby limit leaves no room for it.
 The misses that remain are listed in `signoff/pending`. At slow_1p08V_m40C with mismatch,
-one sample of 48 writes a rising D to only 0.55 V by the rising edge, where cup_detff13_1's
-MP1 would still resolve it upward but MK1 and MG1 pull it back to 0. At slow_1p08V_125C with
+one sample of 48 writes a rising D to only 0.55 V by the rising edge, with I1 at its
+switching threshold, and MK1 and MG1 then pull N1 back to 0, as the node voltages of that
+sample's run show. cup_detff13_1 has no pull-down on N1, so only MP1 acts on such a level. At slow_1p08V_125C with
 25 fF, 3 of 24 samples miss, because the write bench moves D 0.5 ns before each edge and
 the added setup delays Q past the half period.
 
