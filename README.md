@@ -470,5 +470,6 @@ leak_1p32V_125C in each standby bench.
 | cup_detff17_1 | 1192 core-seconds, 19.9 core-minutes, listed in `signoff/pending` | 15 core-minutes |
 
 Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
-the check of cup_detff13_1's rows alone. In `.ci/run` on 2 cores, signoff's report gives the
-spec check's wall time, printed by CI.
+the check of cup_detff13_1's rows alone. In `.ci/run` on 2 cores of this machine (a clean
+clone, `taskset -c 0,1`), signoff's report gave the spec check 1027 s of wall time, and the
+whole of `.ci/run` took 1259 s.
