@@ -331,8 +331,8 @@ Review rows of the third plan
      - 15 core-minutes a DETFF on 4 of the machine's 8 cores, the kit cell counted once.
      - The benches of cup_detff13_1 measured 13.7 core-minutes and those of cup_detff17_1
        19.9 core-minutes in signoff run's spec check, given in the README beside the share.
-       cup_detff17_1's excess is listed as budget:benches:cup_detff17_1. The counted CI steps are listed as
-       plan:budget:ci_steps.
+       cup_detff17_1's excess is listed as budget:benches:cup_detff17_1. The counted CI steps
+       are listed as plan:budget:ci_steps.
    * - U9
      - A Liberty file cannot be added to a locked corner that has one.
      - Serious
