@@ -283,14 +283,19 @@ def least_retention(outcomes):
     return min(lost, key=lambda outcome: outcome.retention) if lost else None
 
 
+def written_zeros(outcomes, bias):
+    """Return the outcomes of a bias whose stored 0 the edges wrote."""
+    return [outcome for outcome in outcomes if outcome.case.bias == bias
+            and outcome.case.stored == 0 and outcome.written]
+
+
 def least_rate(outcomes, bias):
     """Return the least clock rate, Hz, that rewrites a stored 0 at a bias in time.
 
     Each latch holds its level by charge for half a clock period, so that half period must not
     exceed the retention. With no loss in the window, the rate is a bound from the window.
     """
-    zeros = [outcome for outcome in outcomes if outcome.case.bias == bias
-             and outcome.case.stored == 0 and outcome.written]
+    zeros = written_zeros(outcomes, bias)
     if not zeros:
         raise HoldError(f"no stored 0 written at bias {bias}")
     return 1 / (2 * min(outcome.retention for outcome in zeros))
@@ -466,8 +471,7 @@ def figures(outcomes):
     # Give the least rate only where a stored 0 was written, since the rate follows from its
     # retention
     for bias, _, _ in BIASES:
-        if any(outcome.written for outcome in outcomes
-               if outcome.case.bias == bias and outcome.case.stored == 0):
+        if written_zeros(outcomes, bias):
             values[f"least_rate_{bias}_hz"] = least_rate(outcomes, bias)
     for outcome in outcomes:
         values[f"retention_{outcome.case.name}_s"] = outcome.retention

@@ -77,5 +77,6 @@ class DeckTest(unittest.TestCase):
             with self.assertRaises(FileNotFoundError):
                 stand_ins.deck_text(path)
 
+
 if __name__ == "__main__":
     unittest.main()
