@@ -4,9 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-# Flip-flops that are extracted, and those of them that are characterised and modelled
+# Flip-flops that are extracted, characterised and modelled
 DETFFS = cup_detff13_1 cup_detff17_1
-CHARACTERISED = cup_detff13_1
 
 .PHONY: all layout lef extract lib search verilog block test unit signoff clean
 
@@ -23,21 +22,24 @@ extract: layout
 	  $(SIGNOFF) extract signoff/cupwell.toml $$cell || exit 1; \
 	done
 
-# Confirm the committed setup and hold, and characterise the rest
+# Confirm the committed setup and hold, and characterise the rest, each cell into the
+# corner's one file
 lib: extract
-	for cell in $(CHARACTERISED); do \
+	rm -f build/lib/*.lib
+	for cell in $(DETFFS); do \
 	  $(PYTHON) -m cupwell.characterise --cell $$cell -j $(JOBS) || exit 1; \
 	done
 
 # Search setup and hold again, only when asked, and commit what it writes
 search: extract
-	for cell in $(CHARACTERISED); do \
+	rm -f build/lib/*.lib build/lib/*_search.toml
+	for cell in $(DETFFS); do \
 	  $(PYTHON) -m cupwell.characterise --cell $$cell --search -j $(JOBS) || exit 1; \
 	done
-	cp build/lib/*.lib lib/
+	cp build/lib/*.lib build/lib/*_search.toml lib/
 
 verilog:
-	for cell in $(CHARACTERISED); do \
+	for cell in $(DETFFS); do \
 	  $(PYTHON) -m cupwell.verilog --cell $$cell || exit 1; \
 	done
 

@@ -1,7 +1,9 @@
 """Double-edge flip-flop characteriser."""
 
 import argparse
+import math
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,8 +19,10 @@ RUNS = ROOT / "build" / "characterise"
 SLEWS = [0.02, 0.1, 0.25, 0.6, 1.2]
 LOADS = [0.001, 0.004, 0.01, 0.025, 0.06]
 CONSTRAINT_SLEWS = [0.02, 0.25, 1.2]
-CONSTRAINT_LOAD = 0.01
 DATA_SLEW = 0.1
+
+# Constraints are judged at the lightest load, where a push-out is reached soonest
+CONSTRAINT_LOAD = LOADS[0]
 
 SLEW_SHARE = 0.6
 
@@ -44,6 +48,7 @@ GRID = 0.01
 LEAD = 0.2
 SEARCH_STEPS = [64, 16, 4, 1]
 SETTLE_ROUNDS = 6
+RAISE_ROUNDS = 6
 PUSH_OUT = 1.10
 
 # One core-minute for each corner, counted in cell-iterations of ngspice
@@ -518,10 +523,44 @@ def read_leakage(window, operating_point, corner, result, converged=True):
                  for state in STATES]) * 1e-12
 
 
-# Constraint decks
+# Constraint points
 
 def constraint_points():
+    """Return the grid points of a constraint table, D slew first, in table order."""
     return [(d_slew, ck_slew) for d_slew in CONSTRAINT_SLEWS for ck_slew in CONSTRAINT_SLEWS]
+
+
+def between(slews):
+    """Return the slews of a grid with the midpoint of each interval added, in order."""
+    fine = [slews[0]]
+    for low, high in zip(slews, slews[1:]):
+        fine += [round((low + high) / 2, 6), high]
+    return fine
+
+
+def midpoints():
+    """Return each midpoint of the table as (D slew, CK slew, grid points that it lies between).
+    A midpoint takes the mean of those points, as linear interpolation gives there."""
+    size = len(CONSTRAINT_SLEWS)
+    fine = between(CONSTRAINT_SLEWS)
+    result = []
+    for row, d_slew in enumerate(fine):
+        for column, ck_slew in enumerate(fine):
+
+            # Skip the grid points themselves
+            if row % 2 == 0 and column % 2 == 0:
+                continue
+            rows = sorted({row // 2, (row + 1) // 2})
+            columns = sorted({column // 2, (column + 1) // 2})
+            result.append((d_slew, ck_slew, [r * size + c for r in rows for c in columns]))
+    return result
+
+
+def interpolated(values, neighbours):
+    """Return the value that linear interpolation gives halfway between grid points, ns."""
+    if not neighbours:
+        raise CharacteriseError("a midpoint with no grid points around it")
+    return sum(values[point] for point in neighbours) / len(neighbours)
 
 
 def expected_level(table):
@@ -531,8 +570,22 @@ def expected_level(table):
     return new if kind == "setup" else 1 - new
 
 
-def constraint_deck(corner, netlist, cell, table, candidates):
-    """Return a deck of one cell that runs once for each (point, offset in grid steps)."""
+# Constraint decks
+
+@dataclass
+class Check:
+    """One constraint transient: where it runs, the time of D against the edge (ns, setup
+    before and hold after), whether it must pass, and what it confirms."""
+    d_slew: float
+    ck_slew: float
+    value: float
+    must_pass: bool
+    role: str
+    point: int = None
+
+
+def constraint_deck(corner, netlist, cell, table, checks):
+    """Return a deck of one cell that runs once for each check."""
     kind, sense, edge = table
     vdd = corner.vdd
     timing = timing_of(corner)
@@ -554,13 +607,13 @@ def constraint_deck(corner, netlist, cell, table, candidates):
                      f"{corner.name}", sources, f"{CONSTRAINT_LOAD:g}p",
                      f"v(x1.{node})={stored * vdd:g}")
 
-    # Run each candidate on its own time steps, so that no other candidate moves its result
-    for index, (point, offset) in enumerate(candidates):
-        d_slew, ck_slew = constraint_points()[point]
-        test = edge_time(offset * direction, d_slew, ck_slew)
-        lines += loop_step([("clock_half", f"{ramp(ck_slew) / 2:.6g}n"),
-                            ("data_half", f"{ramp(d_slew) / 2:.6g}n"),
-                            ("data_time", f"{test + direction * offset * GRID:.6g}n"),
+    # Run each check on its own time steps, so that no other check moves its result
+    for index, check in enumerate(checks):
+        signed = check.value * direction
+        test = edge_time(signed, check.d_slew, check.ck_slew)
+        lines += loop_step([("clock_half", f"{ramp(check.ck_slew) / 2:.6g}n"),
+                            ("data_half", f"{ramp(check.d_slew) / 2:.6g}n"),
+                            ("data_time", f"{test + signed:.6g}n"),
                             ("edge_time", f"{test:.6g}n")],
                            timing.constraint_max_step, test + timing.settle, output_name(index),
                            "v(ck) v(q)")
@@ -568,45 +621,39 @@ def constraint_deck(corner, netlist, cell, table, candidates):
     return "\n".join(lines) + "\n"
 
 
-def edge_time(signed_offset, d_slew, ck_slew):
+def edge_time(signed_value, d_slew, ck_slew):
     """Return the time of the tested edge, ns, with room for both ramps before it."""
-    return max(0.0, -signed_offset * GRID) + (ramp(d_slew) + ramp(ck_slew)) / 2 + LEAD
+    return max(0.0, -signed_value) + (ramp(d_slew) + ramp(ck_slew)) / 2 + LEAD
 
 
 def output_name(index):
     return f"candidate{index}.raw"
 
 
-def constraint_run(folder, corner, netlist, cell, table, candidates, label):
-    return spice.Run(folder, constraint_deck(corner, netlist, cell, table, candidates), label,
-                     cells=1, outputs=[output_name(k) for k in range(len(candidates))])
+def constraint_run(folder, corner, netlist, cell, table, checks, label):
+    return spice.Run(folder, constraint_deck(corner, netlist, cell, table, checks), label,
+                     cells=1, outputs=[output_name(k) for k in range(len(checks))])
 
 
-def reference_delays(result, table):
-    """Return the CK to Q delay of each point with a long setup, from the delay table, ns."""
-    arc = "rising_edge" if table[2] == "rise" else "falling_edge"
-    direction = "rise" if expected_level(table) else "fall"
-    delays = result.tables[(arc, "cell", direction)]
-    column = LOADS.index(CONSTRAINT_LOAD)
-    return [delays[SLEWS.index(ck_slew)][column] for _, ck_slew in constraint_points()]
-
-
-def judge(run, corner, table, candidates, references):
-    """Return pass or fail of each candidate against the push-out of its point's reference."""
+def measure(run, corner, table, checks):
+    """Return the CK to Q delay (ns, or None) and the level stored by each check's run."""
     kind, _, edge = table
     timing = timing_of(corner)
     expected = expected_level(table)
     direction = "rise" if expected else "fall"
     sign = -1 if kind == "setup" else 1
-    verdicts = {}
-    for index, (point, offset) in enumerate(candidates):
-        d_slew, ck_slew = constraint_points()[point]
-        test = edge_time(offset * sign, d_slew, ck_slew)
+    if len(run.output_vectors) != len(checks):
+        raise CharacteriseError(f"{corner.name} {'_'.join(table)}: {len(run.output_vectors)} "
+                                f"runs, not {len(checks)}")
+    readings = []
+    for index, check in enumerate(checks):
+        test = edge_time(check.value * sign, check.d_slew, check.ck_slew)
         waves = Waves(run.output_vectors[index], f"{corner.name} {'_'.join(table)} run {index}")
-        delay = waves.delay("", edge, direction, test - ramp(ck_slew), corner.vdd, last=True)
+        delay = waves.delay("", edge, direction, test - ramp(check.ck_slew), corner.vdd,
+                            last=True)
         end = waves.value("v(q)", test + timing.settle - timing.constraint_max_step)
-        verdicts[(point, offset)] = passes(delay, end, references[point], expected, corner.vdd)
-    return verdicts
+        readings.append((delay, end))
+    return readings
 
 
 def passes(delay, end, reference, expected, vdd):
@@ -623,36 +670,112 @@ def offset_range(corner):
     return -high, high
 
 
-def search(corner, netlist, cell, result, jobs, counter):
-    """Search every constraint on the grid, from the long end down, and return it in ns."""
+# References
+
+def reference_key(table, ck_slew):
+    """Return what a table's reference depends on: CK edge, level stored and CK slew."""
+    return table[2], expected_level(table), ck_slew
+
+
+def reference_tables():
+    """Return one table for each CK edge and level stored, whose long setup is the reference."""
+    return [table for table in TABLES if table[0] == "setup"]
+
+
+def references(corner, netlist, cell, jobs, counter):
+    """Return the CK to Q delay with a long setup at each CK slew of the tables and between
+    their grid points, ns, run in the constraint decks' own settings and at their load."""
+    reach = offset_range(corner)[1] * GRID
+    fine = between(CONSTRAINT_SLEWS)
+    plans = {table: [Check(CONSTRAINT_SLEWS[0], ck_slew, reach, True, "reference")
+                     for ck_slew in fine] for table in reference_tables()}
+    runs = [constraint_run(RUNS / cell / corner.name / f"reference_{'_'.join(table)}", corner,
+                           netlist, cell, table, checks,
+                           f"{corner.name}, reference {'_'.join(table)}")
+            for table, checks in plans.items()]
+    spice.run_all(runs, jobs, "characterise")
+    counter.add(runs)
+    return read_references(corner, plans, runs)
+
+
+def read_references(corner, plans, runs):
+    delays = {}
+    for (table, checks), run in zip(plans.items(), runs):
+        for check, (delay, end) in zip(checks, measure(run, corner, table, checks)):
+            if delay is None or (end > corner.vdd / 2) != bool(expected_level(table)):
+                raise CharacteriseError(f"{corner.name} {'_'.join(table)}: a long setup at "
+                                        f"{check.ck_slew:g} ns CK slew stores the wrong value")
+            delays[reference_key(table, check.ck_slew)] = delay
+    return delays
+
+
+def reference_of(delays, table, ck_slew):
+    key = reference_key(table, ck_slew)
+    if key not in delays:
+        raise CharacteriseError(f"no reference delay for {'_'.join(table)} at {ck_slew:g} ns "
+                                "CK slew")
+    return delays[key]
+
+
+# Search
+
+def verify(corner, netlist, cell, delays, plans, jobs, counter, label):
+    """Run the checks of each table and return those whose verdict is not the one wanted."""
+    verdicts = run_plans(corner, netlist, cell, delays, plans, jobs, counter, label, label)
+    return [(table, check) for table, checks in plans.items()
+            for check, verdict in zip(checks, verdicts[table]) if verdict != check.must_pass]
+
+
+def judge(run, corner, table, checks, delays):
+    """Return pass or fail of each check against the push-out of its reference."""
+    expected = expected_level(table)
+    return [passes(delay, end, reference_of(delays, table, check.ck_slew), expected, corner.vdd)
+            for check, (delay, end) in zip(checks, measure(run, corner, table, checks))]
+
+
+def search(corner, netlist, cell, delays, jobs, counter, points=None, label="search"):
+    """Search the least passing value of each table at each of its points (the grid points by
+    default), from the long end down, and return them in ns."""
+    if points is None:
+        points = {table: constraint_points() for table in TABLES}
     low, high = offset_range(corner)
-    known = {table: {point: {} for point in range(9)} for table in TABLES}
-    bracket = {table: {point: (low, high) for point in range(9)} for table in TABLES}
+    known = {table: [{} for _ in points[table]] for table in TABLES}
+    bracket = {table: [(low, high) for _ in points[table]] for table in TABLES}
     for level, step in enumerate(SEARCH_STEPS):
-        runs = []
         plans = {}
         for table in TABLES:
-            candidates = []
-            for point in range(9):
+            checks = []
+            for point, (d_slew, ck_slew) in enumerate(points[table]):
                 bottom, top = bracket[table][point]
                 offsets = range(top, bottom - 1, -step) if level == 0 else range(top - step,
                                                                                 bottom, -step)
-                candidates += [(point, offset) for offset in offsets]
-            plans[table] = candidates
-            name = "_".join(table)
-            runs.append(constraint_run(RUNS / cell / corner.name / f"search{level}_{name}",
-                                       corner, netlist, cell, table, candidates,
-                                       f"{corner.name}, search {level + 1} of "
-                                       f"{len(SEARCH_STEPS)}, {name}, {len(candidates)} runs"))
-        spice.run_all(runs, jobs, "characterise")
-        counter.add(runs)
-        for table, run in zip(TABLES, runs):
-            verdicts = judge(run, corner, table, plans[table], reference_delays(result, table))
-            for (point, offset), verdict in verdicts.items():
-                known[table][point][offset] = verdict
-            for point in range(9):
+                checks += [Check(d_slew, ck_slew, offset * GRID, True, label, point)
+                           for offset in offsets]
+            plans[table] = checks
+        verdicts = run_plans(corner, netlist, cell, delays, plans, jobs, counter,
+                             f"{label}{level}", f"{label} {level + 1} of {len(SEARCH_STEPS)}")
+        for table, checks in plans.items():
+            for check, verdict in zip(checks, verdicts[table]):
+                known[table][check.point][round(check.value / GRID)] = verdict
+            for point in range(len(points[table])):
                 bracket[table][point] = boundary(known[table][point], corner, table, point)
-    return {table: [bracket[table][point][1] * GRID for point in range(9)] for table in TABLES}
+    return {table: [bracket[table][point][1] * GRID for point in range(len(points[table]))]
+            for table in TABLES}
+
+
+def run_plans(corner, netlist, cell, delays, plans, jobs, counter, folder, label):
+    """Run the checks of each table in a deck of its own and return each table's verdicts."""
+    tables = [table for table, checks in plans.items() if checks]
+    runs = [constraint_run(RUNS / cell / corner.name / f"{folder}_{'_'.join(table)}", corner,
+                           netlist, cell, table, plans[table],
+                           f"{corner.name}, {label}, {'_'.join(table)}, {len(plans[table])} runs")
+            for table in tables]
+    spice.run_all(runs, jobs, "characterise")
+    counter.add(runs)
+    verdicts = {table: [] for table in plans}
+    for table, run in zip(tables, runs):
+        verdicts[table] = judge(run, corner, table, plans[table], delays)
+    return verdicts
 
 
 def boundary(verdicts, corner, table, point):
@@ -670,54 +793,185 @@ def boundary(verdicts, corner, table, point):
                             "so the search range does not reach the failing side")
 
 
-def confirm(corner, netlist, cell, result, constraints, jobs, counter, label="confirm"):
-    """Check each constraint passes at its value and fails one grid step tighter."""
-    runs = []
-    plans = []
+# Confirmation
+
+def least_checks(searched):
+    """Return the checks of the least searched values: a pass at each, a fail a step tighter."""
+    plans = {}
     for table in TABLES:
-        name = "_".join(table)
-        candidates = []
-        for point, value in enumerate(constraints[table]):
-            offset = round(value / GRID)
-            candidates += [(point, offset), (point, offset - 1)]
-        plans.append(candidates)
-        runs.append(constraint_run(RUNS / cell / corner.name / f"{label}_{name}", corner, netlist,
-                                   cell, table, candidates, f"{corner.name}, {label} {name}"))
-    spice.run_all(runs, jobs, "characterise")
-    counter.add(runs)
-    misses = []
-    for table, candidates, run in zip(TABLES, plans, runs):
-        verdicts = judge(run, corner, table, candidates, reference_delays(result, table))
-        for point in range(9):
-            offset = round(constraints[table][point] / GRID)
-            if not verdicts[(point, offset)]:
-                misses.append((table, point, 1))
-            elif verdicts[(point, offset - 1)]:
-                misses.append((table, point, -1))
-    return misses
+        checks = []
+        for point, (d_slew, ck_slew) in enumerate(constraint_points()):
+            value = searched[table][point]
+            checks += [Check(d_slew, ck_slew, value, True, "searched", point),
+                       Check(d_slew, ck_slew, round(value / GRID - 1) * GRID, False, "tighter",
+                             point)]
+        plans[table] = checks
+    return plans
 
 
-def describe(miss, constraints):
-    table, point, move = miss
-    value = constraints[table][point]
-    if move > 0:
-        return f"{'_'.join(table)} point {point}: fails at {value:.2f} ns"
-    return f"{'_'.join(table)} point {point}: still passes one step tighter, at {value - GRID:.2f} ns"
+def midpoint_checks(committed):
+    """Return a pass at every midpoint, at the value that interpolation gives there."""
+    return {table: [Check(d_slew, ck_slew, interpolated(committed[table], neighbours), True,
+                          "midpoint") for d_slew, ck_slew, neighbours in midpoints()]
+            for table in TABLES}
 
 
-def settle(corner, netlist, cell, result, constraints, jobs, counter):
-    """Move searched values a step at a time until the confirmation decks agree."""
+def committed_checks(committed, searched):
+    """Return a pass at each committed value that was raised above the searched one."""
+    plans = {}
+    for table in TABLES:
+        checks = []
+        for point, (d_slew, ck_slew) in enumerate(constraint_points()):
+            value = committed[table][point]
+            if value < searched[table][point] - GRID / 2:
+                raise CharacteriseError(f"{'_'.join(table)} point {point}: the committed value "
+                                        f"{value:.2f} ns is below the least searched "
+                                        f"{searched[table][point]:.2f} ns")
+            if value > searched[table][point] + GRID / 2:
+                checks.append(Check(d_slew, ck_slew, value, True, "committed", point))
+        plans[table] = checks
+    return plans
+
+
+def joined(*plan_sets):
+    return {table: [check for plans in plan_sets for check in plans[table]] for table in TABLES}
+
+
+def confirm(corner, netlist, cell, delays, committed, searched, jobs, counter):
+    """Confirm the least searched values, the raised ones and every midpoint."""
+    plans = joined(least_checks(searched), committed_checks(committed, searched),
+                   midpoint_checks(committed))
+    return verify(corner, netlist, cell, delays, plans, jobs, counter, "confirm")
+
+
+def describe(miss):
+    table, check = miss
+    where = f"{'_'.join(table)} at D {check.d_slew:g} ns and CK {check.ck_slew:g} ns"
+    if check.must_pass:
+        return f"{where}: the {check.role} value {check.value:.3f} ns fails"
+    return f"{where}: still passes one step tighter than the searched value, at {check.value:.2f} ns"
+
+
+def settle(corner, netlist, cell, delays, searched, jobs, counter):
+    """Move searched values a step at a time until a pass and a fail a step tighter agree."""
     for round_number in range(SETTLE_ROUNDS):
-        misses = confirm(corner, netlist, cell, result, constraints, jobs, counter,
-                         label=f"settle{round_number + 1}")
+        misses = verify(corner, netlist, cell, delays, least_checks(searched), jobs, counter,
+                        f"settle{round_number + 1}")
         if not misses:
-            return constraints
-        for table, point, move in misses:
-            print(f"characterise: {describe((table, point, move), constraints)}, "
-                  "moved one step", flush=True)
-            constraints[table][point] = round(constraints[table][point] / GRID + move) * GRID
+            return searched
+        for table, check in misses:
+            print(f"characterise: {describe((table, check))}, moved one step", flush=True)
+            move = 1 if check.must_pass else -1
+            searched[table][check.point] = round(searched[table][check.point] / GRID + move) * GRID
     raise CharacteriseError(f"{corner.name}: the confirmation decks still disagree after "
                             f"{SETTLE_ROUNDS} rounds")
+
+
+def raise_values(corner, netlist, cell, delays, searched, jobs, counter):
+    """Raise the grid values around each failing midpoint until every midpoint passes, and
+    return them. A failing midpoint's own least value is searched, and the grid values around
+    it are raised together by the steps that bring its interpolated value up to that."""
+    committed = {table: list(values) for table, values in searched.items()}
+    for round_number in range(RAISE_ROUNDS):
+        misses = verify(corner, netlist, cell, delays, midpoint_checks(committed), jobs, counter,
+                        f"midpoints{round_number + 1}")
+        if not misses:
+            return committed
+        points = {table: [(check.d_slew, check.ck_slew) for missed, check in misses
+                          if missed == table] for table in TABLES}
+        needed = search(corner, netlist, cell, delays, jobs, counter, points,
+                        f"midsearch{round_number + 1}_")
+        steps = {}
+        for table in TABLES:
+            for check, value in zip([c for missed, c in misses if missed == table],
+                                    needed[table]):
+                count = max(1, math.ceil((value - check.value) / GRID - 1e-6))
+                print(f"characterise: {describe((table, check))} and passes from "
+                      f"{value:.2f} ns, the grid values around it raised {count} steps",
+                      flush=True)
+                for point in neighbours_of(check):
+                    steps[(table, point)] = max(steps.get((table, point), 0), count)
+        for (table, point), count in steps.items():
+            committed[table][point] = round(committed[table][point] / GRID + count) * GRID
+    raise CharacteriseError(f"{corner.name}: a midpoint still fails after {RAISE_ROUNDS} "
+                            "rounds of raises")
+
+
+def neighbours_of(check):
+    return next(points for d_slew, ck_slew, points in midpoints()
+                if (d_slew, ck_slew) == (check.d_slew, check.ck_slew))
+
+
+# Search record
+
+def record_name(corner_name):
+    return f"cupwell_{corner_name}_search.toml"
+
+
+def record_text(corner_name, cells):
+    """Return the search record of a corner, the least searched values of each cell."""
+    lines = [f"# Least searched setup and hold at {corner_name}, ns, in the Liberty's table order",
+             "# Written by python3 -m cupwell.characterise --search, do not edit"]
+    for cell in sorted(cells):
+        lines += ["", f"[{cell}]"]
+        for table in TABLES:
+            values = ", ".join(liberty.number(value) for value in cells[cell][table])
+            lines.append(f"{'_'.join(table)} = [{values}]")
+    return "\n".join(lines) + "\n"
+
+
+def read_records(path):
+    """Return every cell's least searched values from a search record."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no search record {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from error
+    names = {"_".join(table): table for table in TABLES}
+    cells = {}
+    for cell, tables in data.items():
+        if not isinstance(tables, dict):
+            raise CharacteriseError(f"{path}: {cell} is not a table of constraints")
+        cells[cell] = {names.get(name, name): values for name, values in tables.items()}
+        checked(cells[cell], f"{path}: {cell}")
+    return cells
+
+
+def checked(searched, where):
+    """Return a cell's values, or fail where a table is missing, extra, short or not numbers."""
+    names = sorted("_".join(table) for table in TABLES)
+    given = sorted("_".join(table) if isinstance(table, tuple) else str(table)
+                   for table in searched)
+    if given != names:
+        raise CharacteriseError(f"{where} has tables {given}, not {names}")
+    size = len(constraint_points())
+    for table, values in searched.items():
+        if (not isinstance(values, list) or len(values) != size
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                           and math.isfinite(value) for value in values)):
+            raise CharacteriseError(f"{where} {'_'.join(table)} is not a list of {size} numbers")
+        searched[table] = [float(value) for value in values]
+    return searched
+
+
+def read_record(path, cell):
+    cells = read_records(path)
+    if cell not in cells:
+        raise CharacteriseError(f"{path}: no least searched values of {cell}; run make search")
+    return cells[cell]
+
+
+def write_record(path, corner_name, cell, searched, start=None):
+    """Write a cell's least searched values into a corner's record, keeping the other cells
+    of the record at path, or of start where path does not exist yet."""
+    path = Path(path)
+    source = path if path.is_file() else start
+    cells = read_records(source) if source and Path(source).is_file() else {}
+    cells[cell] = checked({table: list(values) for table, values in searched.items()},
+                          f"least searched values of {cell}")
+    path.write_text(record_text(corner_name, cells))
 
 
 # Corner driver
@@ -750,16 +1004,20 @@ def characterise(corner, netlist, cell, jobs, search_again):
                                  not operating_point_failed(point.log))
     read_delay_deck(runs[1].output_vectors, corner, leakage_watts, result)
 
-    # Take the committed constraints, or search them again
+    # Search the least values again and raise those around failing midpoints, or take both
+    # from the committed Liberty and search record
+    delays = references(corner, netlist, cell, jobs, counter)
     if search_again:
-        constraints = settle(corner, netlist, cell, result,
-                             search(corner, netlist, cell, result, jobs, counter), jobs, counter)
+        searched = settle(corner, netlist, cell, delays,
+                          search(corner, netlist, cell, delays, jobs, counter), jobs, counter)
+        committed = raise_values(corner, netlist, cell, delays, searched, jobs, counter)
     else:
-        path = COMMITTED / liberty.file_name(corner.name)
-        constraints = liberty.read_constraints(path, cell, TABLES)
-    misses = confirm(corner, netlist, cell, result, constraints, jobs, counter)
-    result.constraints = constraints
-    return result, counter, misses
+        committed = liberty.read_constraints(COMMITTED / liberty.file_name(corner.name), cell,
+                                             TABLES)
+        searched = read_record(COMMITTED / record_name(corner.name), cell)
+    misses = confirm(corner, netlist, cell, delays, committed, searched, jobs, counter)
+    result.constraints = committed
+    return result, searched, counter, misses
 
 
 def main(arguments=None):
@@ -787,30 +1045,40 @@ def main(arguments=None):
             raise CharacteriseError(f"{name} is not a Liberty corner")
         corner = known[name]
         print(f"characterise: {options.cell} at {name}", flush=True)
-        result, counter, misses = characterise(corner, netlist, options.cell, options.jobs,
-                                               options.search)
+        result, searched, counter, misses = characterise(corner, netlist, options.cell,
+                                                         options.jobs, options.search)
 
-        # Write the Liberty even when a constraint misses, so that it can be read
+        # Write the cell into the corner's Liberty, even when a constraint misses, so that
+        # it can be read
         out = Path(options.out)
         out.mkdir(parents=True, exist_ok=True)
         path = out / liberty.file_name(name)
-        path.write_text(liberty.library(result, options.cell))
-        print(f"characterise: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        existing = path.read_text() if path.is_file() else None
+        path.write_text(liberty.library(result, options.cell, existing))
+        print(f"characterise: wrote {shown(path)}")
+        if options.search:
+            record = out / record_name(name)
+            write_record(record, name, options.cell, searched, COMMITTED / record_name(name))
+            print(f"characterise: wrote {shown(record)}")
 
         # Report the counted runs against the corner's share
-        print(f"characterise: {name} took {counter.runs} ngspice runs, "
+        print(f"characterise: {options.cell} at {name} took {counter.runs} ngspice runs, "
               f"{counter.cell_iterations} cell-iterations, counted as "
               f"{counter.core_seconds():.1f} core-seconds (share {CORNER_SHARE:.0f}); "
               f"the runs took {counter.seconds:.1f} s of wall time in all")
         if not options.search and over_share(counter):
-            print(f"characterise: {name} exceeds its share of {CORNER_SHARE:.0f} core-seconds "
-                  f"with {counter.core_seconds():.1f}", file=sys.stderr)
-            failed = True
-        for miss in misses:
-            print(f"characterise: {name} constraint {describe(miss, result.constraints)}",
+            print(f"characterise: {options.cell} at {name} exceeds its share of "
+                  f"{CORNER_SHARE:.0f} core-seconds with {counter.core_seconds():.1f}",
                   file=sys.stderr)
             failed = True
+        for miss in misses:
+            print(f"characterise: {name} constraint {describe(miss)}", file=sys.stderr)
+            failed = True
     return 1 if failed else 0
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 if __name__ == "__main__":

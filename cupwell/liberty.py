@@ -209,11 +209,45 @@ def when(state):
     return f"{sign[clock]}CK&{sign[stored]}D&{sign[stored]}Q"
 
 
-def library(result, cell):
-    """Return the Liberty text of one corner."""
+CELL_START = re.compile(r"^  cell \((\S+)\) \{$")
+
+
+def cell_blocks(text):
+    """Return the cell groups of a Liberty text that this writer wrote, by cell name."""
+    lines = text.rstrip("\n").split("\n")
+    if not lines or lines[-1] != "}":
+        raise LibertyError("the Liberty text does not end with its library group")
+    blocks = {}
+    index = 0
+    while index < len(lines):
+        match = CELL_START.match(lines[index])
+        if not match:
+            index += 1
+            continue
+        end = next((k for k in range(index + 1, len(lines))
+                    if lines[k] == "  }" or CELL_START.match(lines[k])), None)
+        if end is None or lines[end] != "  }":
+            raise LibertyError(f"cell {match.group(1)} has no end")
+        blocks[match.group(1)] = lines[index:end + 1]
+        index = end + 1
+    return blocks
+
+
+def library(result, cell, existing=None):
+    """Return the Liberty text of one corner with a cell's group, keeping the other cells of an
+    existing text of the same corner, in the order of their names."""
+    blocks = cell_blocks(existing) if existing else {}
+    blocks[cell] = cell_lines(result, cell)
+    lines = header_lines(result)
+    for name in sorted(blocks):
+        lines += blocks[name]
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def header_lines(result):
+    """Return the library group's lines up to its cells."""
     corner = result.corner
     name = file_name(corner.name)[:-4]
-    width, height = cell_size(cell)
     vdd = corner.vdd
     process = {"tt": 1, "ss": 1, "ff": 1}.get(corner.process, 1)
     lines = [f"/* {name}", " * Written by python3 -m cupwell.characterise from the netlist of",
@@ -270,10 +304,14 @@ def library(result, cell):
              "    variable_1 : input_transition_time;",
              f"    index_1 ({row(result.slews)});",
              "  }"]
+    return lines
 
-    # Cell, supplies and leakage
+
+def cell_lines(result, cell):
+    """Return the lines of one cell group."""
+    width, height = cell_size(cell)
     totals = [sum(result.leakage[(state, supply)] for supply in result.supplies) for state in result.states]
-    lines += [f"  cell ({cell}) {{",
+    lines = [f"  cell ({cell}) {{",
               f"    area : {number(width * height)};",
               "    dont_use : true;",
               f"    cell_leakage_power : {number(sum(totals) / len(totals))};",
@@ -337,8 +375,8 @@ def library(result, cell):
     lines += ["      internal_power () {", '        related_pin : "CK";']
     lines += table("rise_power", "energy_5x5", result.slews, result.loads, result.output_power["rise"], 8)
     lines += table("fall_power", "energy_5x5", result.slews, result.loads, result.output_power["fall"], 8)
-    lines += ["      }", "    }", "  }", "}"]
-    return "\n".join(lines) + "\n"
+    lines += ["      }", "    }", "  }"]
+    return lines
 
 
 def capacitance_lines(result, pin):

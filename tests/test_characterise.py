@@ -3,6 +3,7 @@
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from cupwell import characterise, isolation, spice
 from cupwell.netlist import NetlistError
@@ -11,6 +12,7 @@ TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 CELL = "cup_detff13_1"
 TUB = isolation.Tub(18.5, 20.9, 54.8, 29.8)
 STEP_NS = 0.005
+Q_SLEW = 0.05
 
 
 def ramp_points(points, time, start, end, slew):
@@ -66,6 +68,67 @@ def synthetic_delay_vectors(corner, delays, slews):
     return runs
 
 
+def synthetic_constraint_vectors(corner, table, check, delay, wrong_end=False):
+    """Return the run of one check for an ideal cell whose Q moves a delay after the CK edge,
+    or never when delay is None, and moves back before the end when wrong_end is set."""
+    kind, _, edge = table
+    vdd = corner.vdd
+    timing = characterise.timing_of(corner)
+    sign = -1 if kind == "setup" else 1
+    test = characterise.edge_time(check.value * sign, check.d_slew, check.ck_slew)
+    stop = test + timing.settle
+    grid = [k * STEP_NS for k in range(int(stop / STEP_NS) + 2)]
+
+    # Clock edge of the table
+    start = 0.0 if edge == "rise" else vdd
+    clock = [(0.0, start)]
+    ramp_points(clock, test, start, vdd - start, check.ck_slew)
+    clock.append((grid[-1], vdd - start))
+
+    # Q from the other level to the stored one
+    new = characterise.expected_level(table) * vdd
+    old = vdd - new
+    output = [(0.0, old)]
+    if delay is not None:
+        ramp_points(output, test + delay, old, new, Q_SLEW)
+        if wrong_end:
+            ramp_points(output, test + timing.settle / 2, new, old, Q_SLEW)
+    output.append((grid[-1], output[-1][1]))
+    return {"time": [t * 1e-9 for t in grid], "v(ck)": sample(clock, grid),
+            "v(q)": sample(output, grid)}
+
+
+def synthetic_constraint_run(corner, table, checks, delays, wrong_end=False):
+    """Return a run of a constraint deck whose checks give the delays."""
+    outputs = [synthetic_constraint_vectors(corner, table, check, delay, wrong_end)
+               for check, delay in zip(checks, delays)]
+    return spice.Run(None, "", "synthetic", output_vectors=outputs)
+
+
+def searched_values():
+    """Return least searched values, distinct per table and point, hold below setup."""
+    return {table: [round((number + 1) / 10 + point / 100, 2) * (1 if table[0] == "setup" else -1)
+                    for point in range(9)]
+            for number, table in enumerate(characterise.TABLES)}
+
+
+def bilinear(values, d_slew, ck_slew):
+    """Return a 3x3 table's value at a point by bilinear interpolation of its grid."""
+    slews = characterise.CONSTRAINT_SLEWS
+
+    def cell(slew):
+        low = max(k for k in range(len(slews) - 1) if slews[k] <= slew)
+        return low, (slew - slews[low]) / (slews[low + 1] - slews[low])
+
+    row, across = cell(d_slew)
+    column, down = cell(ck_slew)
+    size = len(slews)
+    corner = [[values[(row + r) * size + column + c] for c in (0, 1)] for r in (0, 1)]
+    top = corner[0][0] * (1 - down) + corner[0][1] * down
+    bottom = corner[1][0] * (1 - down) + corner[1][1] * down
+    return top * (1 - across) + bottom * across
+
+
 class PushOut(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -116,9 +179,9 @@ class PushOut(unittest.TestCase):
             self.assertEqual(high % characterise.SEARCH_STEPS[0], 0)
 
     def test_edge_leaves_room_for_both_ramps(self):
-        for signed_offset in (-50, 0, 50):
-            test = characterise.edge_time(signed_offset, 1.2, 0.02)
-            data = test + signed_offset * characterise.GRID
+        for signed_value in (-0.5, 0.0, 0.5):
+            test = characterise.edge_time(signed_value, 1.2, 0.02)
+            data = test + signed_value
             self.assertGreaterEqual(data - characterise.ramp(1.2) / 2, 0.0)
             self.assertGreaterEqual(test - characterise.ramp(0.02) / 2, 0.0)
 
@@ -153,34 +216,403 @@ class Share(unittest.TestCase):
 
 
 class ReferenceDelays(unittest.TestCase):
+    """Long setups of ideal cells whose delay differs by table and CK slew."""
+
     @classmethod
     def setUpClass(cls):
         print("characterise: references of the constraint tables")
+        reach = characterise.offset_range(TYPICAL)[1] * characterise.GRID
+        cls.fine = characterise.between(characterise.CONSTRAINT_SLEWS)
+        cls.plans = {table: [characterise.Check(characterise.CONSTRAINT_SLEWS[0], ck_slew, reach,
+                                                True, "reference") for ck_slew in cls.fine]
+                     for table in characterise.reference_tables()}
+        cls.given = {table: [0.1 + number * 0.05 + k * 0.01 for k in range(len(cls.fine))]
+                     for number, table in enumerate(cls.plans)}
+        cls.runs = [synthetic_constraint_run(TYPICAL, table, checks, cls.given[table])
+                    for table, checks in cls.plans.items()]
+        cls.delays = characterise.read_references(TYPICAL, cls.plans, cls.runs)
 
-    def setUp(self):
-        self.result = characterise.Result(TYPICAL)
-        code = {"rising_edge": 1, "falling_edge": 2}
-        for arc in ("rising_edge", "falling_edge"):
-            for direction, sense in (("rise", 1), ("fall", 2)):
-                self.result.tables[(arc, "cell", direction)] = [
-                    [code[arc] * 1000 + sense * 100 + s * 10 + c for c in range(5)]
-                    for s in range(5)]
+    def test_references_are_the_long_setups(self):
+        self.assertEqual([table[0] for table in self.plans], ["setup"] * 4)
+        self.assertEqual(len(self.delays), 4 * len(self.fine))
+        for table, given in self.given.items():
+            for ck_slew, delay in zip(self.fine, given):
+                with self.subTest(table=table, ck_slew=ck_slew):
+                    self.assertAlmostEqual(characterise.reference_of(self.delays, table, ck_slew),
+                                           delay, delta=0.001)
 
-    def test_setup_of_rising_d_at_rising_ck_takes_the_rising_output(self):
-        delays = characterise.reference_delays(self.result, ("setup", "rise", "rise"))
-        column = characterise.LOADS.index(characterise.CONSTRAINT_LOAD)
-        rows = [characterise.SLEWS.index(s) for s in characterise.CONSTRAINT_SLEWS]
-        self.assertEqual(delays[:3], [1100 + r * 10 + column for r in rows])
+    def test_hold_takes_the_setup_of_the_other_sense_at_its_edge(self):
+        self.assertEqual(characterise.reference_key(("hold", "rise", "rise"), 0.25),
+                         ("rise", 0, 0.25))
+        self.assertEqual(characterise.reference_key(("setup", "fall", "rise"), 0.25),
+                         ("rise", 0, 0.25))
+        other = {"rise": "fall", "fall": "rise"}
+        for kind, sense, edge in characterise.TABLES:
+            if kind != "hold":
+                continue
+            setup = ("setup", other[sense], edge)
+            for ck_slew, delay in zip(self.fine, self.given[setup]):
+                with self.subTest(sense=sense, edge=edge, ck_slew=ck_slew):
+                    found = characterise.reference_of(self.delays, ("hold", sense, edge), ck_slew)
+                    self.assertAlmostEqual(found, delay, delta=0.001)
+                    self.assertNotAlmostEqual(
+                        found, characterise.reference_of(self.delays, ("setup", sense, edge),
+                                                         ck_slew), delta=0.01)
 
-    def test_hold_of_rising_d_at_falling_ck_takes_the_falling_output(self):
-        delays = characterise.reference_delays(self.result, ("hold", "rise", "fall"))
-        self.assertTrue(all(2200 <= delay < 2300 for delay in delays))
+    def test_missing_reference_fails(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "no reference delay"):
+            characterise.reference_of({}, ("hold", "rise", "rise"), 0.25)
+        with self.assertRaisesRegex(characterise.CharacteriseError, "at 0.5 ns CK slew"):
+            characterise.reference_of(self.delays, ("setup", "rise", "rise"), 0.5)
+
+    def test_long_setup_that_stores_the_wrong_value_fails(self):
+        table = ("setup", "fall", "fall")
+        checks = self.plans[table]
+        for wrong_end, delays in ((True, self.given[table]), (False, [None] * len(checks))):
+            with self.subTest(wrong_end=wrong_end):
+                runs = list(self.runs)
+                runs[list(self.plans).index(table)] = synthetic_constraint_run(
+                    TYPICAL, table, checks, delays, wrong_end)
+                with self.assertRaisesRegex(characterise.CharacteriseError,
+                                            "setup_fall_fall: a long setup at 0.02 ns CK slew "
+                                            "stores the wrong value"):
+                    characterise.read_references(TYPICAL, self.plans, runs)
 
     def test_expected_levels(self):
         self.assertEqual(characterise.expected_level(("setup", "rise", "rise")), 1)
         self.assertEqual(characterise.expected_level(("setup", "fall", "fall")), 0)
         self.assertEqual(characterise.expected_level(("hold", "rise", "fall")), 0)
         self.assertEqual(characterise.expected_level(("hold", "fall", "rise")), 1)
+
+
+class Midpoints(unittest.TestCase):
+    # Unequal grid values, rows by D slew
+    values = [0.10, 0.13, 0.30, 0.21, 0.47, 0.52, 0.60, 0.71, 0.95]
+
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: midpoints of the constraint grid")
+
+    def test_between_inserts_interval_midpoints(self):
+        self.assertEqual(characterise.between([0.02, 0.25, 1.2]), [0.02, 0.135, 0.25, 0.725, 1.2])
+        self.assertEqual(characterise.between([0.1]), [0.1])
+
+    def test_sixteen_midpoints_of_two_or_four_points(self):
+        found = characterise.midpoints()
+        grid = characterise.CONSTRAINT_SLEWS
+        self.assertEqual(len(found), 16)
+        for d_slew, ck_slew, neighbours in found:
+            with self.subTest(d_slew=d_slew, ck_slew=ck_slew):
+                centre = d_slew not in grid and ck_slew not in grid
+                self.assertEqual(len(neighbours), 4 if centre else 2)
+        self.assertEqual(sum(len(neighbours) == 4 for _, _, neighbours in found), 4)
+
+    def test_neighbours_are_the_points_around(self):
+        found = {(d_slew, ck_slew): neighbours for d_slew, ck_slew, neighbours in
+                 characterise.midpoints()}
+        self.assertEqual(found[(0.02, 0.135)], [0, 1])
+        self.assertEqual(found[(0.135, 0.02)], [0, 3])
+        self.assertEqual(found[(0.135, 0.135)], [0, 1, 3, 4])
+        self.assertEqual(found[(0.725, 1.2)], [5, 8])
+        self.assertEqual(found[(1.2, 0.725)], [7, 8])
+        self.assertEqual(found[(0.725, 0.725)], [4, 5, 7, 8])
+
+    def test_interpolation_is_bilinear(self):
+        self.assertAlmostEqual(characterise.interpolated(self.values, [0, 1]), 0.115)
+        self.assertAlmostEqual(bilinear(self.values, 0.02, 0.135), 0.115)
+        self.assertAlmostEqual(characterise.interpolated(self.values, [4, 5, 7, 8]), 0.6625)
+        self.assertAlmostEqual(bilinear(self.values, 0.725, 0.725), 0.6625)
+        for d_slew, ck_slew, neighbours in characterise.midpoints():
+            with self.subTest(d_slew=d_slew, ck_slew=ck_slew):
+                self.assertAlmostEqual(characterise.interpolated(self.values, neighbours),
+                                       bilinear(self.values, d_slew, ck_slew))
+
+    def test_no_neighbours_fails(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "no grid points"):
+            characterise.interpolated(self.values, [])
+
+    def test_midpoint_checks_pass_at_the_interpolated_value(self):
+        committed = searched_values()
+        plans = characterise.midpoint_checks(committed)
+        self.assertEqual(list(plans), characterise.TABLES)
+        for table, checks in plans.items():
+            self.assertEqual(len(checks), 16)
+            for check, (d_slew, ck_slew, neighbours) in zip(checks, characterise.midpoints()):
+                with self.subTest(table=table, d_slew=d_slew, ck_slew=ck_slew):
+                    self.assertEqual((check.d_slew, check.ck_slew, check.must_pass, check.role),
+                                     (d_slew, ck_slew, True, "midpoint"))
+                    self.assertAlmostEqual(check.value,
+                                           bilinear(committed[table], d_slew, ck_slew))
+                    self.assertEqual(characterise.neighbours_of(check), neighbours)
+
+
+class Judge(unittest.TestCase):
+    """Midpoint checks of ideal cells against a 0.3 ns reference."""
+
+    reference = 0.3
+
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: judging constraint runs against their reference")
+
+    def judged(self, table, factors, wrong_end=False, ck_slew=None):
+        checks = characterise.midpoint_checks(searched_values())[table][:len(factors)]
+        delays = [None if factor is None else factor * self.reference for factor in factors]
+        run = synthetic_constraint_run(TYPICAL, table, checks, delays, wrong_end)
+        references = {characterise.reference_key(table, check.ck_slew if ck_slew is None
+                                                 else ck_slew): self.reference
+                      for check in checks}
+        return characterise.judge(run, TYPICAL, table, checks, references)
+
+    def test_push_out_just_inside_passes_and_just_past_fails(self):
+        for table in (("setup", "rise", "rise"), ("hold", "fall", "fall"),
+                      ("hold", "rise", "fall")):
+            with self.subTest(table=table):
+                self.assertEqual(self.judged(table, [1.099]), [True])
+                self.assertEqual(self.judged(table, [1.101]), [False])
+
+    def test_wrong_end_level_fails(self):
+        self.assertEqual(self.judged(("setup", "fall", "rise"), [1.0]), [True])
+        self.assertEqual(self.judged(("setup", "fall", "rise"), [1.0], wrong_end=True), [False])
+
+    def test_output_that_never_moves_fails(self):
+        self.assertEqual(self.judged(("hold", "fall", "rise"), [None]), [False])
+
+    def test_each_check_of_a_deck_is_judged_on_its_own(self):
+        self.assertEqual(self.judged(("setup", "rise", "fall"), [0.8, 1.101, 1.05, None]),
+                         [True, False, True, False])
+
+    def test_missing_reference_fails(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "no reference delay"):
+            self.judged(("setup", "rise", "rise"), [1.0], ck_slew=0.5)
+
+    def test_missing_run_fails(self):
+        table = ("setup", "rise", "rise")
+        checks = characterise.midpoint_checks(searched_values())[table][:2]
+        run = synthetic_constraint_run(TYPICAL, table, checks[:1], [self.reference])
+        with self.assertRaisesRegex(characterise.CharacteriseError, "1 runs, not 2"):
+            characterise.measure(run, TYPICAL, table, checks)
+
+
+class Confirmation(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: checks that confirm the searched and committed values")
+
+    def test_least_checks_pass_at_the_value_and_fail_a_step_tighter(self):
+        searched = searched_values()
+        plans = characterise.least_checks(searched)
+        self.assertEqual(list(plans), characterise.TABLES)
+        for table, checks in plans.items():
+            self.assertEqual(len(checks), 18)
+            for point, (d_slew, ck_slew) in enumerate(characterise.constraint_points()):
+                with self.subTest(table=table, point=point):
+                    passing, failing = checks[2 * point:2 * point + 2]
+                    value = searched[table][point]
+                    self.assertEqual(passing, characterise.Check(d_slew, ck_slew, value, True,
+                                                                 "searched", point))
+                    self.assertEqual((failing.d_slew, failing.ck_slew, failing.must_pass,
+                                      failing.role, failing.point),
+                                     (d_slew, ck_slew, False, "tighter", point))
+                    self.assertAlmostEqual(failing.value, value - characterise.GRID)
+
+    def test_committed_below_the_searched_value_fails(self):
+        searched = searched_values()
+        committed = {table: list(values) for table, values in searched.items()}
+        committed[("hold", "rise", "fall")][4] -= characterise.GRID
+        with self.assertRaisesRegex(characterise.CharacteriseError,
+                                    "hold_rise_fall point 4: the committed value -0.75 ns is "
+                                    "below the least searched -0.74 ns"):
+            characterise.committed_checks(committed, searched)
+
+    def test_committed_above_the_searched_value_gives_one_check(self):
+        searched = searched_values()
+        committed = {table: list(values) for table, values in searched.items()}
+        committed[("setup", "fall", "rise")][7] += 2 * characterise.GRID
+        plans = characterise.committed_checks(committed, searched)
+        d_slew, ck_slew = characterise.constraint_points()[7]
+        for table, checks in plans.items():
+            with self.subTest(table=table):
+                expected = ([characterise.Check(d_slew, ck_slew,
+                                                committed[("setup", "fall", "rise")][7], True,
+                                                "committed", 7)]
+                            if table == ("setup", "fall", "rise") else [])
+                self.assertEqual(checks, expected)
+
+    def test_committed_equal_to_the_searched_value_gives_none(self):
+        searched = searched_values()
+        for noise in (0.0, 1e-9, -1e-9):
+            with self.subTest(noise=noise):
+                committed = {table: [value + noise for value in values]
+                             for table, values in searched.items()}
+                plans = characterise.committed_checks(committed, searched)
+                self.assertEqual(plans, {table: [] for table in characterise.TABLES})
+
+
+class RaiseValues(unittest.TestCase):
+    """Raise rounds on stand-in decks: a midpoint passes from a set value of its own."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: raising the grid values around failing midpoints")
+
+    def raised(self, least, always=()):
+        """Run raise_values where each midpoint of one table passes from a least value, and
+        those of always never pass."""
+        table = characterise.TABLES[0]
+        rounds = []
+
+        def verify(corner, netlist, cell, delays, plans, jobs, counter, label):
+            rounds.append(label)
+            return [(name, check) for name, checks in plans.items() for check in checks
+                    if name == table and ((check.d_slew, check.ck_slew) in always or check.value
+                                          < least.get((check.d_slew, check.ck_slew), -1.0) - 1e-9)]
+
+        def search(corner, netlist, cell, delays, jobs, counter, points, label):
+            return {name: [least[point] for point in points[name]] for name in points}
+
+        searched = {name: [0.1] * 9 for name in characterise.TABLES}
+        with mock.patch.object(characterise, "verify", verify), \
+                mock.patch.object(characterise, "search", search), \
+                mock.patch("builtins.print"):
+            committed = characterise.raise_values(TYPICAL, None, CELL, {}, searched, 1,
+                                                  characterise.Counter())
+        return committed[table], committed, rounds
+
+    def test_edge_midpoint_raises_both_neighbours_by_the_steps_short(self):
+        values, committed, rounds = self.raised({(0.02, 0.135): 0.125})
+        self.assertEqual([round(v, 3) for v in values], [0.13, 0.13] + [0.1] * 7)
+        self.assertEqual(rounds, ["midpoints1", "midpoints2"])
+        self.assertTrue(all(committed[name] == [0.1] * 9 for name in characterise.TABLES[1:]))
+
+    def test_shared_neighbour_takes_the_larger_raise_in_either_order(self):
+        for order in ((0.125, 0.155), (0.155, 0.125)):
+            with self.subTest(order=order):
+                values, _, _ = self.raised({(0.02, 0.135): order[0], (0.135, 0.135): order[1]})
+                larger = {0.125: 3, 0.155: 6}
+                first, centre = larger[order[0]], larger[order[1]]
+                self.assertAlmostEqual(values[0], 0.1 + max(first, centre) * characterise.GRID)
+                self.assertAlmostEqual(values[1], 0.1 + max(first, centre) * characterise.GRID)
+                self.assertAlmostEqual(values[3], 0.1 + centre * characterise.GRID)
+                self.assertAlmostEqual(values[4], 0.1 + centre * characterise.GRID)
+
+    def test_midpoint_a_little_short_still_raises_one_step(self):
+        values, _, _ = self.raised({(0.02, 0.135): 0.1001})
+        self.assertAlmostEqual(values[0], 0.11)
+
+    def test_midpoint_that_never_passes_fails(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "still fails"):
+            self.raised({(0.02, 0.135): 0.125}, always={(0.02, 0.135)})
+
+
+class SearchRecord(unittest.TestCase):
+    corner = "typ_1p20V_25C"
+    other = "cup_detff17_1"
+
+    @classmethod
+    def setUpClass(cls):
+        print("characterise: search record of a corner")
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / characterise.record_name(self.corner)
+        self.searched = searched_values()
+        self.raised = {table: [round(value + 0.05, 2) for value in values]
+                       for table, values in self.searched.items()}
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def garbled(self, text):
+        self.path.write_text(text)
+        with self.assertRaises(characterise.CharacteriseError) as caught:
+            characterise.read_records(self.path)
+        return str(caught.exception)
+
+    def test_name(self):
+        self.assertEqual(characterise.record_name(self.corner),
+                         "cupwell_typ_1p20V_25C_search.toml")
+
+    def test_round_trip(self):
+        characterise.write_record(self.path, self.corner, CELL, self.searched)
+        self.assertEqual(characterise.read_record(self.path, CELL), self.searched)
+        self.assertEqual(list(characterise.read_records(self.path)), [CELL])
+        self.assertIn("setup_rise_rise = [0.1, 0.11, 0.12", self.path.read_text())
+
+    def test_two_cells_in_either_order_give_the_same_text(self):
+        texts = []
+        for order in ((CELL, self.other), (self.other, CELL)):
+            self.path.unlink(missing_ok=True)
+            for cell in order:
+                characterise.write_record(self.path, self.corner, cell,
+                                          self.searched if cell == CELL else self.raised)
+            texts.append(self.path.read_text())
+        self.assertEqual(texts[0], texts[1])
+        self.assertLess(texts[0].index(f"[{CELL}]"), texts[0].index(f"[{self.other}]"))
+        cells = characterise.read_records(self.path)
+        self.assertEqual(cells, {CELL: self.searched, self.other: self.raised})
+
+    def test_writing_a_cell_again_replaces_it(self):
+        characterise.write_record(self.path, self.corner, CELL, self.searched)
+        characterise.write_record(self.path, self.corner, self.other, self.searched)
+        characterise.write_record(self.path, self.corner, CELL, self.raised)
+        self.assertEqual(self.path.read_text().count(f"[{CELL}]"), 1)
+        self.assertEqual(characterise.read_records(self.path),
+                         {CELL: self.raised, self.other: self.searched})
+
+    def test_new_record_keeps_the_cells_of_its_start(self):
+        start = Path(self.folder.name) / "start.toml"
+        characterise.write_record(start, self.corner, self.other, self.searched)
+        before = start.read_text()
+        characterise.write_record(self.path, self.corner, CELL, self.raised, start)
+        self.assertEqual(characterise.read_records(self.path),
+                         {CELL: self.raised, self.other: self.searched})
+        self.assertEqual(start.read_text(), before)
+
+    def test_missing_file_or_cell_fails(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "no search record"):
+            characterise.read_records(self.path)
+        with self.assertRaisesRegex(characterise.CharacteriseError, "no search record"):
+            characterise.read_record(self.path, CELL)
+        characterise.write_record(self.path, self.corner, CELL, self.searched)
+        with self.assertRaisesRegex(characterise.CharacteriseError,
+                                    "no least searched values of nokit"):
+            characterise.read_record(self.path, "nokit")
+
+    def test_garbled_record_fails(self):
+        text = characterise.record_text(self.corner, {CELL: self.searched})
+        lines = text.splitlines(keepends=True)
+        table = next(k for k, line in enumerate(lines) if line.startswith("hold_fall_fall"))
+        short = lines[table].replace(", -0.88]", "]")
+        cases = {"unreadable": (text.replace("]\n", "\n", 1), "Expected ']'"),
+                 "cell not a table": ("nokit = 1\n", "nokit is not a table of constraints"),
+                 "missing table": ("".join(lines[:table] + lines[table + 1:]), "has tables"),
+                 "extra table": (text + "extra_rise_rise = [0, 0, 0, 0, 0, 0, 0, 0, 0]\n",
+                                 "has tables"),
+                 "short table": ("".join(lines[:table] + [short] + lines[table + 1:]),
+                                 "hold_fall_fall is not a list of 9 numbers"),
+                 "long table": (text.replace(", -0.88]", ", -0.88, -0.89]"),
+                                "hold_fall_fall is not a list of 9 numbers"),
+                 "not a number": (text.replace("-0.88]", '"-0.88"]'),
+                                  "hold_fall_fall is not a list of 9 numbers"),
+                 "not a list": ("".join(lines[:table] + ["hold_fall_fall = -0.8\n"]
+                                        + lines[table + 1:]),
+                                "hold_fall_fall is not a list of 9 numbers")}
+        for name, (garbled, message) in cases.items():
+            with self.subTest(case=name):
+                self.assertNotEqual(garbled, text)
+                self.assertIn(message, self.garbled(garbled))
+
+    def test_booleans_and_nan_fail(self):
+        text = characterise.record_text(self.corner, {CELL: self.searched})
+        for garbled in (text.replace("-0.88]", "true]"), text.replace("-0.88]", "nan]")):
+            with self.subTest(end=garbled[-30:]):
+                self.garbled(garbled)
+
+    def test_writing_a_short_table_fails(self):
+        short = {table: values[:8] for table, values in self.searched.items()}
+        with self.assertRaises(characterise.CharacteriseError):
+            characterise.write_record(self.path, self.corner, CELL, short)
 
 
 class DelayDeck(unittest.TestCase):
@@ -410,7 +842,9 @@ class Cell(unittest.TestCase):
                 deck = characterise.leakage_deck(TYPICAL, "cell.spice", cell, TUB)
                 self.assertIn(f"\nx3 ck3 d3 q3 vdd3 vnw3 vpw3 vss3 {cell}\n", deck)
                 deck = characterise.constraint_deck(TYPICAL, "cell.spice", cell,
-                                                    characterise.TABLES[0], [(0, 5)])
+                                                    characterise.TABLES[0],
+                                                    [characterise.Check(0.02, 0.02, 0.05, True,
+                                                                        "search", 0)])
                 self.assertIn(f"\nx1 ck d q vdd vnw vpw vss {cell}\n", deck)
 
     def test_unknown_or_missing_cell_fails(self):

@@ -13,6 +13,7 @@ from cupwell.spice import Corner
 CASES = Path(__file__).with_name("cases")
 PROBE = CASES / "liberty_probe.lib"
 CELL = "cup_detff13_1"
+OTHER = "cup_detff17_1"
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 WIDTH = 5.76
 HEIGHT = 3.78
@@ -67,11 +68,11 @@ def write_lef(folder, cell=CELL, size=f"SIZE {WIDTH} BY {HEIGHT} ;"):
     Path(folder, f"{cell}.lef").write_text(f"MACRO {cell}\n  CLASS CORE ;\n  {size}\nEND {cell}\n")
 
 
-def written(result, folder):
+def written(result, folder, cell=CELL, existing=None):
     """Write the Liberty of a result, with the cell size from a LEF in a folder."""
     original = liberty.cell_size
-    with mock.patch.object(liberty, "cell_size", lambda cell: original(cell, folder)):
-        text = liberty.library(result, CELL)
+    with mock.patch.object(liberty, "cell_size", lambda name: original(name, folder)):
+        text = liberty.library(result, cell, existing)
     path = Path(folder) / liberty.file_name(result.corner.name)
     path.write_text(text)
     return text, path
@@ -353,6 +354,97 @@ class WriterTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(LibertyError, "no LEF"):
                 written(self.result, folder)
+
+
+class CellsTest(unittest.TestCase):
+    """One corner's file holding two cells, each written on its own."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("liberty: a corner's file of several cells", flush=True)
+        cls.folder = tempfile.TemporaryDirectory()
+        for cell in (CELL, OTHER):
+            write_lef(cls.folder.name, cell)
+        cls.first = made_up_result()
+        cls.second = made_up_result([40.0, 50.0, 60.0, 200.0])
+        cls.second.constraints = {table: [exact(value + 10) for value in values]
+                                  for table, values in cls.second.constraints.items()}
+        cls.results = {CELL: cls.first, OTHER: cls.second}
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def write(self, order, existing=None):
+        text = existing
+        for cell in order:
+            text, path = written(self.results[cell], self.folder.name, cell, text)
+        return text, path
+
+    def leakage(self, text):
+        return {group.arguments[0]: float(group.attribute("cell_leakage_power"))
+                for group in liberty.parse(text).find("cell")}
+
+    def test_existing_cell_is_kept_in_name_order(self):
+        for order in ((CELL, OTHER), (OTHER, CELL)):
+            with self.subTest(order=order):
+                text, path = self.write(order)
+                self.assertEqual([group.arguments[0] for group in liberty.parse(text).find("cell")],
+                                 [CELL, OTHER])
+                self.assertEqual(self.leakage(text), {CELL: 40.0, OTHER: 87.5})
+                for cell, result in self.results.items():
+                    self.assertEqual(liberty.read_constraints(path, cell, TABLES),
+                                     result.constraints)
+
+    def test_either_order_gives_the_same_text(self):
+        self.assertEqual(self.write((CELL, OTHER))[0], self.write((OTHER, CELL))[0])
+
+    def test_writing_a_cell_again_replaces_its_group(self):
+        alone, _ = self.write((CELL,))
+        again, _ = written(self.second, self.folder.name, CELL, alone)
+        self.assertEqual(again, written(self.second, self.folder.name, CELL)[0])
+        self.assertEqual(self.leakage(again), {CELL: 87.5})
+        both, _ = self.write((CELL, OTHER))
+        again, _ = written(self.second, self.folder.name, CELL, both)
+        self.assertEqual(again.count(f"  cell ({CELL}) {{"), 1)
+        self.assertEqual(self.leakage(again), {CELL: 87.5, OTHER: 87.5})
+
+    def test_cell_blocks_are_whole_groups(self):
+        text, _ = self.write((CELL, OTHER))
+        blocks = liberty.cell_blocks(text)
+        self.assertEqual(list(blocks), [CELL, OTHER])
+        for cell, lines in blocks.items():
+            with self.subTest(cell=cell):
+                self.assertEqual(lines[0], f"  cell ({cell}) {{")
+                self.assertEqual(lines[-1], "  }")
+                self.assertEqual(lines.count("  }"), 1)
+        header = text[:text.index(f"  cell ({CELL})")] + "}\n"
+        self.assertEqual(liberty.cell_blocks(header), {})
+
+    def test_cut_text_fails(self):
+        text, _ = self.write((CELL, OTHER))
+        lines = text.rstrip("\n").split("\n")
+        last_end = len(lines) - 2
+        self.assertEqual(lines[last_end], "  }")
+        cases = {"inside a cell group": (text[:text.rindex("pin (D)")], "does not end"),
+                 "without the closing brace": (text.rstrip("\n")[:-1], "does not end"),
+                 "without the last cell's end": ("\n".join(lines[:last_end] + lines[last_end + 1:]),
+                                                 f"cell {OTHER} has no end")}
+        for name, (cut, message) in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaisesRegex(LibertyError, message):
+                    liberty.cell_blocks(cut)
+                with self.assertRaisesRegex(LibertyError, message):
+                    written(self.first, self.folder.name, CELL, cut)
+
+    def test_first_cell_without_its_end_fails(self):
+        text, _ = self.write((CELL, OTHER))
+        lines = text.split("\n")
+        start = lines.index(f"  cell ({CELL}) {{")
+        end = lines.index("  }", start)
+        cut = "\n".join(lines[:end] + lines[end + 1:])
+        with self.assertRaises(LibertyError):
+            liberty.cell_blocks(cut)
 
 
 if __name__ == "__main__":
