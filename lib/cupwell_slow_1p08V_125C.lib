@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.55, 0.45, 0.33", \
-            "0.54, 0.43, 0.33", \
-            "0.55, 0.44, 0.34" \
+            "0.59, 0.47, 0.36", \
+            "0.59, 0.47, 0.37", \
+            "0.59, 0.48, 0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.17, 0.08, 0.02", \
-            "0.28, 0.2, 0.14", \
-            "0.78, 0.71, 0.62" \
+            "0.19, 0.1, 0.02", \
+            "0.3, 0.22, 0.14", \
+            "0.81, 0.74, 0.62" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.41, 0.43, 0.97", \
-            "0.39, 0.41, 0.94", \
-            "0.38, 0.39, 0.89" \
+            "0.43, 0.44, 0.97", \
+            "0.42, 0.42, 0.95", \
+            "0.41, 0.4, 0.91" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.1, 0.17, 0.36", \
-            "0.22, 0.29, 0.52", \
-            "0.67, 0.74, 1.15" \
+            "0.1, 0.2, 0.39", \
+            "0.24, 0.34, 0.57", \
+            "0.71, 0.79, 1.2" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.03, 0.08, 0.07", \
-            "0.12, 0.18, 0.12", \
-            "0.51, 0.58, 0.36" \
+            "0.05, 0.11, 0.07", \
+            "0.19, 0.25, 0.12", \
+            "0.7, 0.73, 0.35" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, 0.04, 0.04", \
-            "-0.05, -0.06, -0.08", \
-            "-0.15, -0.26, -0.45" \
+            "0.02, 0.06, 0.06", \
+            "-0.03, -0.05, -0.07", \
+            "-0.1, -0.24, -0.44" \
           );
         }
       }
@@ -259,9 +259,9 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.12, 0.19, -0.43", \
-            "0.21, 0.25, -0.36", \
-            "0.72, 0.79, -0.07" \
+            "0.1, -0.02, -0.44", \
+            "0.25, 0.21, -0.37", \
+            "0.86, 0.92, -0.1" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -269,8 +269,8 @@ library (cupwell_slow_1p08V_125C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "-0.03, -0.13, -0.34", \
-            "-0.13, -0.26, -0.49", \
-            "-0.37, -0.65, -1.14" \
+            "-0.12, -0.26, -0.49", \
+            "-0.35, -0.65, -1.14" \
           );
         }
       }
@@ -405,6 +405,363 @@ library (cupwell_slow_1p08V_125C) {
             "0.017703, 0.017762, 0.017839, 0.01792, 0.017971", \
             "0.018698, 0.018725, 0.018779, 0.018859, 0.018924", \
             "0.02068, 0.020659, 0.020655, 0.020679, 0.02072" \
+          );
+        }
+      }
+    }
+  }
+  cell (cup_detff17_1) {
+    area : 62.093;
+    dont_use : true;
+    cell_leakage_power : 816.5;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!CK&!D&!Q";
+      value : 520.22;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!CK&!D&!Q";
+      value : 236.48;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!CK&D&Q";
+      value : 533.47;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!CK&D&Q";
+      value : 223.08;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "CK&!D&!Q";
+      value : 577.51;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "CK&!D&!Q";
+      value : 300.11;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "CK&D&Q";
+      value : 588.42;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "CK&D&Q";
+      value : 286.71;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      clocked_on_also : "!CK";
+      next_state : "D";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.007551;
+      rise_capacitance : 0.0075498;
+      fall_capacitance : 0.0075523;
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          values ("0.00078866, 0.00044144, 0.00030043, 0.00040447, 0.00084221");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          values ("0.0078775, 0.007502, 0.0074318, 0.0075762, 0.0080045");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.005597;
+      rise_capacitance : 0.0039327;
+      fall_capacitance : 0.0072613;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.57, 0.46, 0.36", \
+            "0.57, 0.45, 0.37", \
+            "0.57, 0.46, 0.37" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.21, 0.11, -0.03", \
+            "0.32, 0.23, 0.1", \
+            "0.82, 0.75, 0.61" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.49, 0.5, 1.02", \
+            "0.47, 0.48, 0.99", \
+            "0.47, 0.47, 0.95" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.11, 0.2, 0.4", \
+            "0.25, 0.35, 0.58", \
+            "0.69, 0.79, 1.21" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.06, 0.12, 0.06", \
+            "0.2, 0.26, 0.11", \
+            "0.7, 0.78, 0.3" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.03, 0.07, 0.11", \
+            "-0.03, -0.04, -0.03", \
+            "-0.1, -0.23, -0.41" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.09, -0.1, -0.88", \
+            "0.28, 0.08, -0.84", \
+            "0.92, 0.5, -0.76" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "-0.03, -0.14, -0.35", \
+            "-0.13, -0.27, -0.51", \
+            "-0.38, -0.67, -1.14" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("0.0024701"); }
+        fall_power (scalar) { values ("0.0068276"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.06;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.19795, 0.2454, 0.3315, 0.53452, 0.99923", \
+            "0.2327, 0.2798, 0.36488, 0.56674, 1.0319", \
+            "0.29928, 0.34554, 0.42969, 0.63071, 1.0958", \
+            "0.43116, 0.48019, 0.56607, 0.76688, 1.2309", \
+            "0.6053, 0.66005, 0.75187, 0.96024, 1.426" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.086086, 0.13423, 0.23306, 0.48866, 1.0894", \
+            "0.086075, 0.13416, 0.2331, 0.4886, 1.0893", \
+            "0.08662, 0.13451, 0.23316, 0.48829, 1.0891", \
+            "0.097111, 0.14219, 0.23695, 0.48754, 1.0884", \
+            "0.11295, 0.15602, 0.24837, 0.49395, 1.0883" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.39904, 0.47391, 0.59492, 0.83378, 1.2731", \
+            "0.43021, 0.5051, 0.62606, 0.86485, 1.3042", \
+            "0.4837, 0.55884, 0.67993, 0.91876, 1.3583", \
+            "0.6797, 0.7573, 0.88148, 1.1241, 1.5671", \
+            "1.0573, 1.1342, 1.2587, 1.5036, 1.9501" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.22494, 0.29233, 0.403, 0.62007, 1.0082", \
+            "0.22456, 0.29204, 0.40274, 0.61992, 1.0081", \
+            "0.22509, 0.29262, 0.40331, 0.62036, 1.0083", \
+            "0.23697, 0.30295, 0.4114, 0.62566, 1.0117", \
+            "0.26522, 0.32205, 0.42336, 0.63279, 1.0159" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.34561, 0.39213, 0.47636, 0.67623, 1.1391", \
+            "0.37935, 0.42585, 0.51005, 0.70993, 1.1729", \
+            "0.44712, 0.49361, 0.57778, 0.77756, 1.2406", \
+            "0.57315, 0.61968, 0.70367, 0.90308, 1.3658", \
+            "0.72104, 0.76768, 0.85157, 1.0505, 1.5125" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.087628, 0.13512, 0.2329, 0.48589, 1.0872", \
+            "0.087321, 0.13493, 0.23284, 0.4859, 1.0872", \
+            "0.087574, 0.13507, 0.23288, 0.48587, 1.0872", \
+            "0.088347, 0.13552, 0.2331, 0.48569, 1.0869", \
+            "0.089235, 0.13626, 0.23332, 0.48514, 1.0864" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.39537, 0.46219, 0.57437, 0.80171, 1.2288", \
+            "0.42775, 0.49413, 0.60603, 0.83334, 1.2604", \
+            "0.49581, 0.56193, 0.67369, 0.90138, 1.3289", \
+            "0.63392, 0.70233, 0.8172, 1.0491, 1.4811", \
+            "0.78677, 0.86121, 0.98614, 1.2301, 1.6713" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.19468, 0.26197, 0.37545, 0.59913, 0.99411", \
+            "0.19426, 0.26145, 0.37489, 0.59862, 0.9938", \
+            "0.19437, 0.2615, 0.37498, 0.59882, 0.99394", \
+            "0.20178, 0.26992, 0.38363, 0.6062, 0.99911", \
+            "0.21967, 0.29364, 0.41049, 0.63044, 1.0135" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.014913, 0.015439, 0.016293, 0.018039, 0.021553", \
+            "0.014637, 0.015151, 0.015973, 0.017685, 0.021217", \
+            "0.014887, 0.015376, 0.016172, 0.017861, 0.021401", \
+            "0.015986, 0.016486, 0.017291, 0.018978, 0.022519", \
+            "0.018065, 0.018587, 0.019422, 0.02115, 0.02473" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.019182, 0.019235, 0.019318, 0.019406, 0.019461", \
+            "0.018832, 0.018883, 0.018962, 0.019052, 0.019111", \
+            "0.018873, 0.018921, 0.018995, 0.019082, 0.019145", \
+            "0.019817, 0.019837, 0.019887, 0.019963, 0.020027", \
+            "0.021788, 0.02176, 0.021752, 0.021772, 0.021805" \
           );
         }
       }

@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "2.02, 1.91, 1.53", \
-            "1.97, 1.86, 1.49", \
-            "2.03, 1.92, 1.54" \
+            "2.05, 1.93, 1.55", \
+            "2, 1.88, 1.5", \
+            "2.06, 1.94, 1.56" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.12, 0.03, -0.1", \
-            "0.25, 0.15, 0.03", \
-            "0.78, 0.71, 0.55" \
+            "0.13, 0.03, -0.1", \
+            "0.27, 0.18, 0.04", \
+            "0.81, 0.73, 0.57" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.62, 1.58, 1.99", \
-            "1.59, 1.55, 1.95", \
-            "1.65, 1.61, 2.02" \
+            "1.64, 1.59, 1.99", \
+            "1.6, 1.55, 1.95", \
+            "1.66, 1.61, 2.02" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.09, 0.19, 0.53", \
-            "0.22, 0.32, 0.69", \
-            "0.71, 0.82, 1.34" \
+            "0.09, 0.21, 0.55", \
+            "0.24, 0.37, 0.74", \
+            "0.74, 0.88, 1.39" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.09, 0.18", \
-            "0.07, 0.17, 0.24", \
-            "0.31, 0.47, 0.45" \
+            "0.05, 0.12, 0.2", \
+            "0.15, 0.25, 0.26", \
+            "0.45, 0.58, 0.47" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, 0.07, 0.15", \
-            "-0.05, -0.04, 0.01", \
-            "-0.23, -0.33, -0.45" \
+            "0.02, 0.1, 0.17", \
+            "-0.04, -0.03, 0.02", \
+            "-0.19, -0.3, -0.45" \
           );
         }
       }
@@ -259,9 +259,9 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.13, 0.24, -0.92", \
-            "0.23, 0.34, -0.87", \
-            "0.5, 0.58, -0.71" \
+            "0.26, 0.99, -0.08", \
+            "0.35, 1.06, -0.01", \
+            "0.67, 1.4, 0.19" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -269,8 +269,8 @@ library (cupwell_slow_1p08V_m40C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "-0.03, -0.17, -0.51", \
-            "-0.16, -0.31, -0.67", \
-            "-0.53, -0.78, -1.33" \
+            "-0.15, -0.3, -0.67", \
+            "-0.5, -0.78, -1.33" \
           );
         }
       }
@@ -405,6 +405,363 @@ library (cupwell_slow_1p08V_m40C) {
             "0.017602, 0.017714, 0.017848, 0.017984, 0.018069", \
             "0.018508, 0.018593, 0.018708, 0.018852, 0.018967", \
             "0.020025, 0.020091, 0.02018, 0.02031, 0.020442" \
+          );
+        }
+      }
+    }
+  }
+  cell (cup_detff17_1) {
+    area : 62.093;
+    dont_use : true;
+    cell_leakage_power : 7.2781;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!CK&!D&!Q";
+      value : 9.191;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!CK&!D&!Q";
+      value : 0.012491;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!CK&D&Q";
+      value : 10.111;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!CK&D&Q";
+      value : 0.012284;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "CK&!D&!Q";
+      value : 4.8018;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "CK&!D&!Q";
+      value : 0.013471;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "CK&D&Q";
+      value : 4.9566;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "CK&D&Q";
+      value : 0.013265;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      clocked_on_also : "!CK";
+      next_state : "D";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.007548;
+      rise_capacitance : 0.0075552;
+      fall_capacitance : 0.0075408;
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          values ("0.00082195, 0.00049423, 0.00029969, 0.00016814, 0.00011056");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          values ("0.0078997, 0.0075606, 0.0074357, 0.0073535, 0.0073206");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0056791;
+      rise_capacitance : 0.0036414;
+      fall_capacitance : 0.0077169;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "2.11, 2, 1.61", \
+            "2.06, 1.94, 1.55", \
+            "2.1, 1.99, 1.6" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.16, 0.03, -0.15", \
+            "0.29, 0.18, -0.02", \
+            "0.83, 0.74, 0.53" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "1.98, 1.92, 2.27", \
+            "1.93, 1.87, 2.21", \
+            "1.97, 1.91, 2.25" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.1, 0.21, 0.56", \
+            "0.25, 0.37, 0.74", \
+            "0.76, 0.88, 1.39" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.05, 0.13, 0.21", \
+            "0.12, 0.23, 0.28", \
+            "0.37, 0.59, 0.53" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.03, 0.1, 0.22", \
+            "-0.04, -0.02, 0.07", \
+            "-0.17, -0.29, -0.39" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.3, 1.58, -0.34", \
+            "0.42, 1.7, -0.27", \
+            "0.84, 1.69, -0.73" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "-0.04, -0.17, -0.53", \
+            "-0.16, -0.31, -0.69", \
+            "-0.55, -0.8, -1.34" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("0.0024634"); }
+        fall_power (scalar) { values ("0.0075232"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.06;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.18458, 0.22481, 0.29871, 0.47441, 0.8745", \
+            "0.22682, 0.26624, 0.33876, 0.51323, 0.9135", \
+            "0.30356, 0.34235, 0.41427, 0.58826, 0.98892", \
+            "0.47751, 0.51661, 0.58836, 0.76178, 1.1619", \
+            "0.73454, 0.77698, 0.85168, 1.0283, 1.43" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.072933, 0.1127, 0.19625, 0.41019, 0.91309", \
+            "0.072751, 0.11304, 0.19635, 0.40998, 0.91308", \
+            "0.072312, 0.11209, 0.19617, 0.41022, 0.91304", \
+            "0.07588, 0.11496, 0.1971, 0.41036, 0.91303", \
+            "0.086059, 0.12297, 0.20267, 0.41366, 0.91338" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "1.2406, 1.6125, 2.2096, 3.3928, 5.5787", \
+            "1.2714, 1.6431, 2.2395, 3.4218, 5.6076", \
+            "1.3583, 1.7305, 2.3277, 3.5104, 5.6967", \
+            "1.6147, 1.9874, 2.588, 3.7757, 5.9656", \
+            "2.041, 2.4101, 3.0097, 4.2014, 6.3964" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.99369, 1.2981, 1.786, 2.7339, 4.415", \
+            "0.99316, 1.2975, 1.7862, 2.7331, 4.414", \
+            "0.99346, 1.2979, 1.7862, 2.7336, 4.4143", \
+            "0.99464, 1.299, 1.787, 2.734, 4.4145", \
+            "0.99484, 1.2993, 1.7882, 2.7349, 4.4149" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.33506, 0.37429, 0.44673, 0.62113, 1.0213", \
+            "0.37377, 0.41281, 0.48519, 0.65967, 1.0599", \
+            "0.45191, 0.49133, 0.56383, 0.73822, 1.1386", \
+            "0.6181, 0.657, 0.72908, 0.90298, 1.3031", \
+            "0.8342, 0.87342, 0.94543, 1.1191, 1.5192" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.074255, 0.11397, 0.19683, 0.40992, 0.91227", \
+            "0.074212, 0.11445, 0.19698, 0.40976, 0.91225", \
+            "0.073869, 0.11326, 0.19677, 0.41003, 0.91225", \
+            "0.074286, 0.11396, 0.19685, 0.40992, 0.91227", \
+            "0.074563, 0.11369, 0.19651, 0.41, 0.91218" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "1.154, 1.5185, 2.1097, 3.2787, 5.4427", \
+            "1.199, 1.5639, 2.1557, 3.3273, 5.494", \
+            "1.2712, 1.6343, 2.2236, 3.3943, 5.5617", \
+            "1.4676, 1.8318, 2.423, 3.5997, 5.7764", \
+            "1.7588, 2.1293, 2.7279, 3.9152, 6.1048" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.98153, 1.2897, 1.78, 2.7283, 4.4103", \
+            "0.98315, 1.2909, 1.781, 2.729, 4.4108", \
+            "0.98152, 1.2896, 1.78, 2.7284, 4.4107", \
+            "0.98636, 1.2934, 1.783, 2.7305, 4.4122", \
+            "0.9957, 1.2995, 1.7873, 2.7342, 4.4144" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.015794, 0.016257, 0.01701, 0.018591, 0.021827", \
+            "0.015632, 0.016062, 0.016764, 0.018298, 0.021547", \
+            "0.015781, 0.016184, 0.016869, 0.018392, 0.021659", \
+            "0.016826, 0.017225, 0.017902, 0.019408, 0.022667", \
+            "0.018551, 0.018997, 0.019714, 0.021252, 0.024542" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.019161, 0.019251, 0.019377, 0.019516, 0.019603", \
+            "0.018798, 0.018887, 0.01901, 0.019148, 0.019239", \
+            "0.018851, 0.018937, 0.019053, 0.019187, 0.019281", \
+            "0.019642, 0.01971, 0.019811, 0.019942, 0.02005", \
+            "0.021119, 0.021166, 0.021244, 0.021364, 0.021485" \
           );
         }
       }

@@ -193,18 +193,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.29, 0.2, 0.18", \
-            "0.28, 0.2, 0.2", \
-            "0.28, 0.19, 0.17" \
+            "0.31, 0.22, 0.2", \
+            "0.31, 0.22, 0.22", \
+            "0.3, 0.22, 0.19" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.09, 0.03, 0.02", \
-            "0.21, 0.14, 0.14", \
-            "0.61, 0.55, 0.55" \
+            "0.11, 0.03, 0.02", \
+            "0.24, 0.18, 0.16", \
+            "0.66, 0.59, 0.57" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.21, 0.29, 0.85", \
-            "0.2, 0.28, 0.83", \
-            "0.18, 0.24, 0.77" \
+            "0.22, 0.3, 0.86", \
+            "0.21, 0.29, 0.84", \
+            "0.19, 0.25, 0.78" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.13, 0.25", \
-            "0.18, 0.26, 0.42", \
-            "0.53, 0.61, 1.1" \
+            "0.06, 0.15, 0.27", \
+            "0.19, 0.34, 0.5", \
+            "0.58, 0.7, 1.18" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.05, 0.02", \
-            "0.1, 0.11, 0.05", \
-            "0.48, 0.39, 0.24" \
+            "0.06, 0.08, 0.02", \
+            "0.2, 0.19, 0.05", \
+            "0.7, 0.53, 0.24" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0, 0.02, 0", \
-            "-0.04, -0.07, -0.12", \
-            "-0.13, -0.28, -0.45" \
+            "0.01, 0.03, 0.01", \
+            "-0.03, -0.07, -0.11", \
+            "-0.09, -0.26, -0.45" \
           );
         }
       }
@@ -259,9 +259,9 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, -0.1, -0.59", \
-            "0.13, -0.02, -0.54", \
-            "0.57, 0.61, -0.36" \
+            "0.02, -0.1, -0.58", \
+            "0.23, 0.07, -0.54", \
+            "0.78, 0.74, -0.37" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -269,8 +269,8 @@ library (cupwell_typ_1p20V_25C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "-0.02, -0.1, -0.24", \
-            "-0.11, -0.24, -0.4", \
-            "-0.33, -0.58, -1.09" \
+            "-0.1, -0.24, -0.4", \
+            "-0.31, -0.58, -1.08" \
           );
         }
       }
@@ -405,6 +405,363 @@ library (cupwell_typ_1p20V_25C) {
             "0.022973, 0.023024, 0.023111, 0.023224, 0.023311", \
             "0.025481, 0.02546, 0.025457, 0.025489, 0.025538", \
             "0.030155, 0.030056, 0.029926, 0.029774, 0.029662" \
+          );
+        }
+      }
+    }
+  }
+  cell (cup_detff17_1) {
+    area : 62.093;
+    dont_use : true;
+    cell_leakage_power : 170.74;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!CK&!D&!Q";
+      value : 185.06;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!CK&!D&!Q";
+      value : 0.078429;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!CK&D&Q";
+      value : 198.59;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!CK&D&Q";
+      value : 0.062958;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "CK&!D&!Q";
+      value : 147.9;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "CK&!D&!Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "CK&!D&!Q";
+      value : 0.15198;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "CK&D&Q";
+      value : 151;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "CK&D&Q";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "CK&D&Q";
+      value : 0.13651;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      clocked_on_also : "!CK";
+      next_state : "D";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0077243;
+      rise_capacitance : 0.0077221;
+      fall_capacitance : 0.0077264;
+      internal_power () {
+        rise_power (energy_5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          values ("0.00079226, 0.00036083, 0.00035071, 0.00089002, 0.0022086");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          values ("0.0096653, 0.0093117, 0.0094192, 0.010032, 0.01136");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0057174;
+      rise_capacitance : 0.0039664;
+      fall_capacitance : 0.0074684;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.3, 0.21, 0.22", \
+            "0.3, 0.22, 0.23", \
+            "0.29, 0.21, 0.21" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.12, 0.03, -0.02", \
+            "0.25, 0.17, 0.13", \
+            "0.67, 0.59, 0.56" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.25, 0.33, 0.9", \
+            "0.24, 0.31, 0.87", \
+            "0.22, 0.27, 0.81" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.06, 0.16, 0.29", \
+            "0.2, 0.34, 0.5", \
+            "0.55, 0.7, 1.18" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.06, 0.08, -0.01", \
+            "0.24, 0.22, 0", \
+            "0.71, 0.51, 0.13" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0.02, 0.05, 0.06", \
+            "-0.03, -0.06, -0.08", \
+            "-0.09, -0.25, -0.42" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "0, -0.23, -0.85", \
+            "0.15, -0.2, -0.83", \
+            "0.65, -0.12, -0.77" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.25, 1.2");
+          index_2 ("0.02, 0.25, 1.2");
+          values ( \
+            "-0.02, -0.11, -0.25", \
+            "-0.11, -0.25, -0.41", \
+            "-0.35, -0.59, -1.09" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("0.0032624"); }
+        fall_power (scalar) { values ("0.0085534"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.06;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.11281, 0.13926, 0.18697, 0.29903, 0.55511", \
+            "0.14737, 0.17332, 0.22014, 0.33129, 0.58755", \
+            "0.20572, 0.23228, 0.27901, 0.38965, 0.64538", \
+            "0.30518, 0.33503, 0.38509, 0.49902, 0.75463", \
+            "0.43994, 0.47458, 0.52957, 0.64893, 0.9114" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.048671, 0.075137, 0.12993, 0.27198, 0.60685", \
+            "0.048698, 0.075224, 0.12987, 0.27184, 0.60675", \
+            "0.052738, 0.077892, 0.1309, 0.27154, 0.60645", \
+            "0.063568, 0.087447, 0.13828, 0.27457, 0.60607", \
+            "0.075236, 0.099099, 0.14739, 0.28123, 0.61029" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.22953, 0.26888, 0.33317, 0.46146, 0.7003", \
+            "0.255, 0.29439, 0.35867, 0.48688, 0.72567", \
+            "0.32364, 0.36408, 0.42947, 0.5589, 0.79885", \
+            "0.54532, 0.58523, 0.65078, 0.78152, 1.0235", \
+            "0.91895, 0.96486, 1.0337, 1.1654, 1.4092" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.11902, 0.15354, 0.21124, 0.32652, 0.53607", \
+            "0.11863, 0.1533, 0.2111, 0.32642, 0.536", \
+            "0.12287, 0.1571, 0.21419, 0.32852, 0.53726", \
+            "0.13501, 0.16583, 0.22045, 0.33246, 0.53965", \
+            "0.19604, 0.21906, 0.25885, 0.35112, 0.54776" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.20433, 0.23035, 0.27712, 0.38749, 0.64244", \
+            "0.23825, 0.26426, 0.31102, 0.42138, 0.67641", \
+            "0.29678, 0.32275, 0.36941, 0.4796, 0.73457", \
+            "0.38681, 0.41291, 0.45953, 0.56954, 0.824", \
+            "0.49105, 0.51761, 0.56458, 0.67469, 0.92833" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.049677, 0.075995, 0.13014, 0.27068, 0.60565", \
+            "0.049807, 0.076035, 0.13005, 0.27063, 0.60564", \
+            "0.049686, 0.076041, 0.13017, 0.27063, 0.60558", \
+            "0.050843, 0.076745, 0.13043, 0.27038, 0.6052", \
+            "0.052268, 0.078309, 0.13147, 0.27031, 0.60442" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.2295, 0.26489, 0.32486, 0.44754, 0.68027", \
+            "0.26291, 0.29803, 0.35783, 0.48056, 0.71337", \
+            "0.32531, 0.36104, 0.42163, 0.54561, 0.77979", \
+            "0.42517, 0.46511, 0.53199, 0.66136, 0.90049", \
+            "0.5349, 0.57505, 0.64158, 0.77582, 1.0285" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.10311, 0.13788, 0.19728, 0.31601, 0.52911", \
+            "0.10299, 0.13768, 0.19702, 0.31586, 0.529", \
+            "0.10497, 0.14003, 0.19949, 0.31799, 0.53046", \
+            "0.11859, 0.15601, 0.21559, 0.33061, 0.53759", \
+            "0.1232, 0.15947, 0.22016, 0.34166, 0.55827" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.01844, 0.019104, 0.0202, 0.02246, 0.027007", \
+            "0.018346, 0.018973, 0.020009, 0.022211, 0.026782", \
+            "0.019248, 0.019866, 0.020885, 0.023058, 0.027626", \
+            "0.021868, 0.022498, 0.023533, 0.025725, 0.03031", \
+            "0.026662, 0.027318, 0.028388, 0.030628, 0.035278" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.024143, 0.024203, 0.024307, 0.024431, 0.024516", \
+            "0.023777, 0.023833, 0.023931, 0.024054, 0.024145", \
+            "0.024395, 0.024437, 0.024517, 0.02463, 0.024722", \
+            "0.026896, 0.026864, 0.026854, 0.026878, 0.026918", \
+            "0.031541, 0.031429, 0.031293, 0.031145, 0.031032" \
           );
         }
       }

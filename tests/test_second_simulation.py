@@ -6,7 +6,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from cupwell import liberty, spice
+from cupwell import characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "cup_detff13_1"
@@ -19,7 +19,7 @@ ARC_EDGES = [(2, "rise", 0, None), (6, "fall", 1, ("falling_edge", "rise")),
              (10, "rise", 0, ("rising_edge", "fall")), (14, "fall", 0, None),
              (18, "rise", 1, ("rising_edge", "rise")), (22, "fall", 0, ("falling_edge", "fall"))]
 
-# Constraints checked at half their value: table, D sense, CK edge, D slew, CK slew
+# Constraints checked at their value and tighter: table, D sense, CK edge, D slew, CK slew
 CONSTRAINTS = [("setup_rising", "rise", "rise", 0.02, 0.02),
                ("setup_falling", "fall", "fall", 0.25, 0.25),
                ("hold_rising", "rise", "rise", 0.25, 0.02),
@@ -39,13 +39,13 @@ def ramp_pwl(start_level, moves, slew_ns):
     return "pwl(" + " ".join(points) + ")"
 
 
-def simulate(body, stop_ns):
+def simulate(body, stop_ns, load_pf=0.01):
     """Run one deck of the extracted cell at the typical corner and return its measures."""
     corner = spice.Corner("typ_1p20V_25C", "tt", VDD, 25.0)
     deck = "\n".join([f"* {CELL} second simulation", spice.header(corner),
                       f".include {NETLIST}", "vdd vdd 0 {vdd}", "vnw vnw 0 {vdd}",
                       "vss vss 0 0", "vpw vpw 0 0",
-                      f"x1 ck d q vdd vnw vpw vss {CELL}", "cload q 0 10f"] + body +
+                      f"x1 ck d q vdd vnw vpw vss {CELL}", f"cload q 0 {load_pf:g}p"] + body +
                      [f".tran 1p {stop_ns}n 0 5p", ".end"]) + "\n"
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, ".spiceinit").write_text(spice.spiceinit())
@@ -64,6 +64,23 @@ def table_value(pin, timing_type, table, first, second):
     index_1 = liberty.numbers(values.attribute("index_1")[0])
     index_2 = liberty.numbers(values.attribute("index_2")[0])
     return liberty.table_values(values)[index_1.index(first)][index_2.index(second)]
+
+
+def interpolated(pin, timing_type, table, first, second):
+    """Return a table's value by bilinear interpolation between its grid points."""
+    group = next(g for g in pin.find("timing") if dict(g.attributes)["timing_type"] == timing_type)
+    values = group.one(table)
+    index_1 = liberty.numbers(values.attribute("index_1")[0])
+    index_2 = liberty.numbers(values.attribute("index_2")[0])
+    rows = liberty.table_values(values)
+
+    # Find the grid interval around each index value
+    i = max(k for k in range(len(index_1) - 1) if index_1[k] <= first)
+    j = max(k for k in range(len(index_2) - 1) if index_2[k] <= second)
+    u = (first - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (second - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
+            + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
 
 
 class SecondSimulation(unittest.TestCase):
@@ -96,43 +113,60 @@ class SecondSimulation(unittest.TestCase):
                   f"Liberty {table * 1e3:.1f} ps")
             self.assertAlmostEqual(measures[name] * 1e9, table, delta=0.05 * table)
 
-    def test_setup_rising_holds_at_its_value_and_fails_at_half(self):
+    def test_setup_rising_holds_at_its_value_and_fails_tighter(self):
         self.check_constraint(*CONSTRAINTS[0])
 
-    def test_setup_falling_holds_at_its_value_and_fails_at_half(self):
+    def test_setup_falling_holds_at_its_value_and_fails_tighter(self):
         self.check_constraint(*CONSTRAINTS[1])
 
-    # Listed miss, pending row tests:second_simulation:hold. The value sits at the edge of the
-    # push-out, and the search's 20 ps step reads the delay there about 6 ps shorter than this
-    # 5 ps step does: here the value pushes CK-to-Q out by 11.4%, and 110 ps passes.
-    @unittest.expectedFailure
-    def test_hold_rising_holds_at_its_value_and_fails_at_half(self):
+    def test_hold_rising_holds_at_its_value_and_fails_tighter(self):
         self.check_constraint(*CONSTRAINTS[2])
 
-    # Listed miss, pending row tests:second_simulation:hold. The value pushes CK-to-Q out by
-    # 10.5% here, the falling-edge hold for a rising D of finding U1, and 70 ps passes.
-    @unittest.expectedFailure
-    def test_hold_falling_holds_at_its_value_and_fails_at_half(self):
+    def test_hold_falling_holds_at_its_value_and_fails_tighter(self):
         self.check_constraint(*CONSTRAINTS[3])
+
+    def test_setup_falling_passes_between_grid_points(self):
+        self.check_between("setup_falling", "fall", "fall", 0.135, 0.135)
+
+    def test_hold_falling_passes_between_grid_points(self):
+        self.check_between("hold_falling", "rise", "fall", 0.135, 0.725)
+
+    def check_between(self, timing_type, sense, edge, d_slew, ck_slew):
+        """Run a constraint at the value that linear interpolation of its table gives."""
+        data_pin = self.cell.one("pin", "D")
+        value = interpolated(data_pin, timing_type, f"{sense}_constraint", d_slew, ck_slew)
+        print(f"second simulation: {timing_type} {sense}_constraint interpolated at D "
+              f"{d_slew} ns and CK {ck_slew} ns is {value:.4f} ns")
+        reference = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, None)
+        at_value = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value)
+        print(f"second simulation: delay {reference[0] * 1e3:.0f} ps long, "
+              f"{'none' if at_value[0] is None else f'{at_value[0] * 1e3:.0f} ps'} at the value")
+        self.assertTrue(reference[1], f"{timing_type} with a long margin stores wrong")
+        self.assertTrue(at_value[1] and at_value[0] is not None
+                        and at_value[0] <= 1.1 * reference[0],
+                        f"{timing_type} fails at its interpolated value")
 
     def check_constraint(self, timing_type, sense, edge, d_slew, ck_slew):
         data_pin = self.cell.one("pin", "D")
         value = table_value(data_pin, timing_type, f"{sense}_constraint", d_slew, ck_slew)
         print(f"second simulation: {timing_type} {sense}_constraint at D {d_slew} ns and "
               f"CK {ck_slew} ns is {value:.3f} ns")
-        self.assertGreaterEqual(value, 0.05, "too small to test at half its value")
         reference = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, None)
         self.assertTrue(reference[1], f"{timing_type} with a long margin stores wrong")
         at_value = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value)
-        at_half = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value / 2)
+
+        # Take half the value, or 30 ps less where that is the larger cut
+        tighter = value - max(value / 2, 0.03)
+        at_tighter = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, tighter)
         limit = 1.1 * reference[0]
         print(f"second simulation: delay {reference[0] * 1e3:.0f} ps long, "
               f"{'none' if at_value[0] is None else f'{at_value[0] * 1e3:.0f} ps'} at the value, "
-              f"{'none' if at_half[0] is None else f'{at_half[0] * 1e3:.0f} ps'} at half")
+              f"{'none' if at_tighter[0] is None else f'{at_tighter[0] * 1e3:.0f} ps'} at "
+              f"{tighter:.3f} ns")
         self.assertTrue(at_value[1] and at_value[0] is not None and at_value[0] <= limit,
                         f"{timing_type} fails at its value")
-        self.assertFalse(at_half[1] and at_half[0] is not None and at_half[0] <= limit,
-                         f"{timing_type} still passes at half its value")
+        self.assertFalse(at_tighter[1] and at_tighter[0] is not None and at_tighter[0] <= limit,
+                         f"{timing_type} still passes at {tighter:.3f} ns")
 
     def run_constraint(self, timing_type, sense, edge, d_slew, ck_slew, value):
         """Return the CK-to-Q delay, ns, and whether the right level was stored."""
@@ -157,7 +191,7 @@ class SecondSimulation(unittest.TestCase):
                 f".meas tran delay trig v(ck) val=0.6 {edge}=1 td=5n "
                 f"targ v(q) val=0.6 {direction}=last td=5n",
                 ".meas tran final find v(q) at=9n"]
-        measures = simulate(body, 9.5)
+        measures = simulate(body, 9.5, characterise.CONSTRAINT_LOAD)
         self.assertIn("final", measures)
         delay = measures.get("delay")
         right = (measures["final"] > VDD / 2) == bool(stored)

@@ -15,46 +15,57 @@ NETLIST = CASES / "two_detff.v"
 CONSTRAINTS = CASES / "two_detff.sdc"
 TOP = "two_detff"
 CLOCK = "CK"
+CELLS = ["cup_detff13_1", "cup_detff17_1"]
 
 
 def liberty(corner):
     return ROOT / "lib" / f"cupwell_{corner}.lib"
 
 
-def run_sta(liberty_path, tool="sta"):
-    """Time the chain against one Liberty file and return OpenSTA's report."""
+def run_sta(liberty_path, tool="sta", cell=CELLS[0]):
+    """Time the chain of a cell against one Liberty file and return OpenSTA's report."""
     if shutil.which(tool) is None:
         raise StaError(f"{tool} is not on PATH")
     if not Path(liberty_path).is_file():
         raise StaError(f"no Liberty file {liberty_path}")
-    script = "\n".join([
-        f"read_liberty {{{liberty_path}}}",
-        f"read_verilog {{{NETLIST}}}",
-        f"link_design {TOP}",
-        f"read_sdc {{{CONSTRAINTS}}}",
-        "report_checks -path_delay max -from [all_registers -clock_pins]"
-        " -to [all_registers -data_pins] -group_path_count 8 -endpoint_path_count 8 -digits 3",
-        ""])
-    return sta.run(script, tool=tool, name=f"{TOP} on {Path(liberty_path).name}")
+    with tempfile.TemporaryDirectory() as folder:
+
+        # Put the cell in the chain's netlist
+        netlist = Path(folder) / NETLIST.name
+        netlist.write_text(NETLIST.read_text().replace(CELLS[0], cell))
+        script = "\n".join([
+            f"read_liberty {{{liberty_path}}}",
+            f"read_verilog {{{netlist}}}",
+            f"link_design {TOP}",
+            f"read_sdc {{{CONSTRAINTS}}}",
+            "report_checks -path_delay max -from [all_registers -clock_pins]"
+            " -to [all_registers -data_pins] -group_path_count 8 -endpoint_path_count 8"
+            " -digits 3",
+            ""])
+        return sta.run(script, tool=tool, name=f"{TOP} of {cell} on {Path(liberty_path).name}")
 
 
 class ChainTimingTest(unittest.TestCase):
     def check_corner(self, corner):
         path = liberty(corner)
-        print(f"sta: {corner}: OpenSTA on {path.name} and {NETLIST.name}", flush=True)
         self.assertTrue(path.is_file(), f"no Liberty file {path}")
-        paths = read_paths(run_sta(path))
-        print(f"sta: {corner}: {len(paths)} paths reported", flush=True)
-        for timing in paths:
-            self.assertEqual((timing.start, timing.end, timing.clock), ("first", "second", CLOCK))
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                print(f"sta: {corner}: OpenSTA on {path.name} and {NETLIST.name} of {cell}",
+                      flush=True)
+                paths = read_paths(run_sta(path, cell=cell))
+                print(f"sta: {corner}: {len(paths)} paths reported", flush=True)
+                for timing in paths:
+                    self.assertEqual((timing.start, timing.end, timing.clock),
+                                     ("first", "second", CLOCK))
 
-        # Check that the worst path of each launch edge is the half cycle to the other edge
-        worst = worst_by_launch(paths)
-        for edge in EDGES:
-            timing = worst[edge]
-            print(f"sta: {corner}: launched at {edge}, captured at {timing.capture}, "
-                  f"slack {timing.slack:.3f} ns", flush=True)
-            self.assertEqual(timing.capture, OPPOSITE[edge])
+                # Check that the worst path of each launch edge is the half cycle to the other
+                worst = worst_by_launch(paths)
+                for edge in EDGES:
+                    timing = worst[edge]
+                    print(f"sta: {corner}: {cell} launched at {edge}, captured at "
+                          f"{timing.capture}, slack {timing.slack:.3f} ns", flush=True)
+                    self.assertEqual(timing.capture, OPPOSITE[edge])
 
     def test_typical_corner(self):
         self.check_corner("typ_1p20V_25C")

@@ -748,5 +748,47 @@ class Bench(unittest.TestCase):
         self.assertEqual(standby.cross_check(library, bench), [])
 
 
+class SecondCellBench(unittest.TestCase):
+    """signoff's arcs check compares two or three states of a cell's leakage at a corner, so
+    every state of cup_detff17_1, which keeps them all, is compared here at each Liberty
+    corner."""
+
+    cell = "cup_detff17_1"
+    corners = list(characterise.TIMING)
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.states = {}
+        for corner in cls.corners:
+            print(f"standby: {cls.cell} at zero bias, {corner}")
+            setup = standby.standalone(corner, spice.extracted(cls.cell), cls.cell)
+            setup = dataclasses.replace(setup, folder=Path(cls.folder.name) / corner)
+            cls.states[corner], _ = standby.measure(setup, 2, runs=(("cup", "zero"),))
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_every_state_is_kept(self):
+        for corner in self.corners:
+            lost = [state.label() for state in self.states[corner] if state.lost]
+            print(f"standby: {self.cell} at {corner}, states lost {lost}")
+            self.assertEqual(lost, [], corner)
+
+    def test_committed_liberty_agrees_with_the_bench_in_every_state(self):
+        for corner in self.corners:
+            with self.subTest(corner=corner):
+                library = standby.liberty_totals(ROOT / "lib" / liberty.file_name(corner),
+                                                 self.cell)
+                bench = standby.bench_totals(self.states[corner])
+                found = standby.comparisons(library, bench)
+                for state, value, total, share in found:
+                    print(f"standby: {self.cell} at {corner}, CK={state[0]} Q={state[1]}: "
+                          f"Liberty {value:.5g} pW, bench {total:.5g} pW, {share * 100:+.3f}%")
+                self.assertEqual(sorted(state for state, *_ in found),
+                                 sorted(characterise.STATES))
+                self.assertEqual(standby.cross_check(library, bench), [])
+
 if __name__ == "__main__":
     unittest.main()

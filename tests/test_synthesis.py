@@ -14,6 +14,7 @@ LIBERTY = ROOT / "lib" / "cupwell_typ_1p20V_25C.lib"
 COUNTER = Path(__file__).with_name("cases") / "counter.v"
 TOP = "counter"
 CELL = "cup_detff13_1"
+CELLS = ["cup_detff13_1", "cup_detff17_1"]
 BITS = 4
 FLOPS = ("$_DFF", "$_SDFF", "$_ALDFF", "$_DLATCH")
 DONT_USE = re.compile(r"^[ \t]*dont_use[ \t]*:[ \t]*true[ \t]*;[ \t]*\n", re.M)
@@ -70,12 +71,17 @@ def synthesise(liberty, tool="yosys"):
         return cell_counts(netlist.read_text())
 
 
-def without_dont_use(text):
-    """Return the Liberty text with its one dont_use line removed."""
-    found = DONT_USE.findall(text)
+def without_dont_use(text, cell=CELL):
+    """Return the Liberty text with the one dont_use line of a cell's group removed."""
+    start = text.find(f"\n  cell ({cell}) {{\n")
+    end = text.find("\n  }\n", start + 1)
+    if start < 0 or end < 0:
+        raise SynthesisError(f"the Liberty has no whole group of {cell}")
+    group = text[start:end]
+    found = DONT_USE.findall(group)
     if len(found) != 1:
-        raise SynthesisError(f"the Liberty needs exactly one dont_use line, it has {len(found)}")
-    return DONT_USE.sub("", text)
+        raise SynthesisError(f"{cell} needs exactly one dont_use line, it has {len(found)}")
+    return text[:start] + DONT_USE.sub("", group) + text[end:]
 
 
 class CounterMappingTest(unittest.TestCase):
@@ -85,23 +91,25 @@ class CounterMappingTest(unittest.TestCase):
         # Map against the Liberty as written
         print(f"synthesis: yosys maps {COUNTER.name} against {LIBERTY.name}", flush=True)
         counts = synthesise(LIBERTY)
-        print(f"synthesis: {counts[CELL]} {CELL}, {unmapped_flops(counts)} flip-flops unmapped",
-              flush=True)
-        self.assertEqual(counts[CELL], 0)
+        for cell in CELLS:
+            print(f"synthesis: {counts[cell]} {cell}", flush=True)
+            self.assertEqual(counts[cell], 0)
+        print(f"synthesis: {unmapped_flops(counts)} flip-flops unmapped", flush=True)
         self.assertEqual(unmapped_flops(counts), BITS)
 
-        # Map again with dont_use removed. Yosys reads only clocked_on and takes the cell for a
-        # rising-edge flip-flop, which is the mapping that dont_use is there to stop.
-        with tempfile.TemporaryDirectory() as folder:
-            usable = Path(folder) / LIBERTY.name
-            usable.write_text(without_dont_use(LIBERTY.read_text()))
-            print(f"synthesis: yosys maps {COUNTER.name} against {LIBERTY.name} "
-                  "without dont_use", flush=True)
-            counts = synthesise(usable)
-        print(f"synthesis: {counts[CELL]} {CELL}, {unmapped_flops(counts)} flip-flops unmapped",
-              flush=True)
-        self.assertEqual(counts[CELL], BITS)
-        self.assertEqual(unmapped_flops(counts), 0)
+        # Map again with one cell's dont_use removed. Yosys reads only clocked_on and takes the
+        # cell for a rising-edge flip-flop, which is the mapping that dont_use is there to stop.
+        for cell in CELLS:
+            with self.subTest(cell=cell), tempfile.TemporaryDirectory() as folder:
+                usable = Path(folder) / LIBERTY.name
+                usable.write_text(without_dont_use(LIBERTY.read_text(), cell))
+                print(f"synthesis: yosys maps {COUNTER.name} against {LIBERTY.name} "
+                      f"without the dont_use of {cell}", flush=True)
+                counts = synthesise(usable)
+                print(f"synthesis: {counts[cell]} {cell}, {unmapped_flops(counts)} flip-flops "
+                      "unmapped", flush=True)
+                self.assertEqual(counts[cell], BITS)
+                self.assertEqual(unmapped_flops(counts), 0)
 
 
 class SynthesisRunTest(unittest.TestCase):
@@ -138,15 +146,20 @@ class SynthesisRunTest(unittest.TestCase):
         self.assertEqual((counts[CELL], unmapped_flops(counts)), (2, 1))
 
     def test_dont_use_line_must_be_single(self):
-        print("synthesis: dont_use removal on zero, one and two lines", flush=True)
+        print("synthesis: dont_use removal on zero, one and two lines of a cell", flush=True)
         text = LIBERTY.read_text()
-        stripped = without_dont_use(text)
-        self.assertNotIn("dont_use", stripped)
-        self.assertEqual(len(text.splitlines()) - len(stripped.splitlines()), 1)
-        for faulty in (stripped, text.replace("dont_use : true;", "dont_use : true;\n"
-                                              "    dont_use : true;")):
-            with self.assertRaisesRegex(SynthesisError, "exactly one dont_use"):
-                without_dont_use(faulty)
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                stripped = without_dont_use(text, cell)
+                self.assertEqual(stripped.count("dont_use"), text.count("dont_use") - 1)
+                self.assertEqual(len(text.splitlines()) - len(stripped.splitlines()), 1)
+                doubled = text.replace(f"  cell ({cell}) {{\n",
+                                       f"  cell ({cell}) {{\n    dont_use : true;\n")
+                for faulty in (stripped, doubled):
+                    with self.assertRaisesRegex(SynthesisError, "exactly one dont_use"):
+                        without_dont_use(faulty, cell)
+        with self.assertRaisesRegex(SynthesisError, "no whole group of nokit"):
+            without_dont_use(text, "nokit")
 
 
 if __name__ == "__main__":

@@ -16,9 +16,9 @@ module cup_detff13_1 (CK, D, Q);
   specify
     (posedge CK => (Q +: D)) = (0.229, 0.345);
     (negedge CK => (Q +: D)) = (0.291, 0.349);
-    $setuphold(posedge CK, posedge D, 0.290, 0.020);
-    $setuphold(posedge CK, negedge D, 0.090, 0.000);
-    $setuphold(negedge CK, posedge D, 0.210, 0.060);
+    $setuphold(posedge CK, posedge D, 0.310, 0.060);
+    $setuphold(posedge CK, negedge D, 0.110, 0.010);
+    $setuphold(negedge CK, posedge D, 0.220, 0.020);
     $setuphold(negedge CK, negedge D, 0.060, -0.020);
   endspecify
 endmodule
