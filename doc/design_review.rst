@@ -52,9 +52,9 @@ Review rows
      - Searched constraints needed about 17 times the planned runs.
      - Blocker
      - Table decks, confirmed constraints and a counted CI share.
-     - ``make lib`` runs 11 ngspice runs a corner, one deck a table, and confirms the
-       committed setup and hold with 8 decks. ``tests/test_characterise.py`` covers the
-       decks, the search and the share.
+     - ``make lib`` runs 15 ngspice runs a cell and corner, one deck a table, and confirms
+       the committed setup and hold with 8 decks and their references with 4.
+       ``tests/test_characterise.py`` covers the decks, the search and the share.
    * - R5
      - VDD and VSS were never joined between rows.
      - Serious
@@ -197,7 +197,7 @@ Review rows
      - signoff run, row chain_errors (0 at all six corners), from ``benches/chain.sp``.
        ``tests/test_chain_bench.py`` runs the bench on stand-in cells.
        ``make block`` times the routed block with OpenSTA at the three Liberty corners
-       and fails on a negative hold slack at either edge. The least is 0.103 ns.
+       and fails on a negative hold slack at either edge. The least is 0.045 ns.
    * - T2
      - Setup judged by the stored value alone let CK-to-Q grow without bound (3.52 ns
        against 0.20 ns at tt with 0 ps of setup).
@@ -206,7 +206,8 @@ Review rows
        tighter.
      - ``make lib`` confirms every committed value at the three corners and fails on a miss.
        ``tests/test_second_simulation.py`` checks four values with hand-written ``.meas``
-       decks, which pass at the value and fail at half of it.
+       decks, which pass at the value and fail at half of it (or 30 ps tighter where that is
+       more), and two midpoints, which pass at their interpolated value.
    * - T3
      - A reverse bias of 0.6 V put 1.80 V to 1.92 V across devices rated at 1.6 V.
      - Blocker
@@ -274,10 +275,15 @@ Review rows of the third plan
      - Constraint tables are optimistic between their grid points.
      - Serious
      - Every table shown safe at its grid points and at the midpoint of every grid interval.
-     - Not built yet, listed as plan:liberty:midpoints. ``tests/test_second_simulation.py``
-       already finds two typical hold values, both for a rising D, one 10 ps step short at
-       their grid points. They are listed misses of the test and the pending row
-       tests:second_simulation:hold.
+     - Every ``make`` runs all 16 midpoints of each constraint table of both DETFFs at the
+       three Liberty corners, at the value that interpolation gives there, and fails unless
+       each passes by the push-out rule at the lightest load, 1 fF. The search raised 28 to
+       38 of the 72 grid values of each cell and corner, by up to 1.19 ns at
+       slow_1p08V_m40C (README, Setup and hold). ``tests/test_second_simulation.py``
+       runs two typical midpoints in its own deck at a 5 ps step, one of each table that
+       U1 found optimistic at its falling edge, and the two hold values that it found one
+       step short now pass. ``tests/test_characterise.py`` checks a midpoint 10.1% over
+       its reference fails and 9.9% passes, and the raise on stand-in decks.
    * - U2
      - The keepers of cup_detff17_1 cost setup time for a rising D.
      - Serious
@@ -288,7 +294,8 @@ Review rows of the third plan
        detff17_write_errors_25f_mismatch (3 of 24 at slow_1p08V_125C) miss and are listed.
        The README gives the setup of both DETFFs from ``python3 -m cupwell.characterise
        --search`` (at most 70 ps more for a rising D at the falling edge) and the sizes tried.
-       The Liberty setup of cup_detff17_1 comes with its Liberty.
+       The Liberty of cup_detff17_1 gives its setup at each corner (README, Timing and
+       leakage).
    * - U3
      - Standby power left out the current drawn through the input pins.
      - Serious
@@ -324,7 +331,10 @@ Review rows of the third plan
      - Serious
      - 3 by 3 with midpoints, raised values confirmed by a pass, the least searched value
        kept in a committed record.
-     - Not built yet, listed as plan:liberty:midpoints.
+     - Every ``make`` confirms the least searched values of
+       ``lib/cupwell_CORNER_search.toml`` by a pass and a failure a step tighter, and each
+       raised value of the Liberty by a pass. Each cell and corner counted 45.9 to 50.3
+       core-seconds against the 60 of its share in ``make lib`` (README, Setup and hold).
    * - U8
      - The bench share is exceeded once a second DETFF lands.
      - Serious, a blocker at release 2
@@ -337,5 +347,7 @@ Review rows of the third plan
      - A Liberty file cannot be added to a locked corner that has one.
      - Serious
      - One Liberty file a corner holding every cell.
-     - Not built yet, listed as plan:liberty:one_file. The library has one DETFF, and each
-       corner's file holds it.
+     - signoff run, liberty, arcs and rebuilt pass with both DETFFs in each corner's one
+       file. The characteriser writes each cell's group into the corner's file, and
+       ``tests/test_liberty.py`` checks that two cells written in either order give the same
+       file. The standby-bias corner comes with its Liberty, listed as plan:liberty:corners.

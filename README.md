@@ -130,34 +130,85 @@ compares them with the rebuilt ones.
 
 ## Characterisation
 
-`make` also writes the Liberty of cup_detff13_1 into `build/lib/` at typ_1p20V_25C,
-slow_1p08V_125C and slow_1p08V_m40C, with zero well bias, and the cell's Verilog model with
-its specify block into `build/verilog/`. The characteriser (`python3 -m cupwell.characterise
---cell cup_detff13_1`) runs ngspice on the netlist that `signoff extract` writes, one thread a run and as many runs
-side by side as the machine has cores (`-j` sets the count). Every deck has a fixed seed and
-an explicit maximum step, and one deck holds a whole table.
+`make` also characterises cup_detff13_1 and cup_detff17_1 at typ_1p20V_25C,
+slow_1p08V_125C and slow_1p08V_m40C, with zero well bias. Each corner has one Liberty file
+in `build/lib/` that holds both cells, as the kit's library has, and the characteriser writes
+each cell's group into it. `make` also writes each cell's Verilog model with its specify
+block into `build/verilog/`. The characteriser (`python3 -m cupwell.characterise --cell
+CELL`) runs ngspice on the netlist that `signoff extract` writes, one thread a run and as
+many runs side by side as the machine has cores (`-j` sets the count). Every deck has a
+fixed seed and an explicit maximum step, and one deck holds a whole table.
 
 | Liberty figure | How it is measured |
 |---|---|
 | CK-to-Q delay and Q slew | 5 CK slews by 5 loads, for both edges of CK and both senses of Q, 50% and 20 to 80% |
-| Setup and hold | 3 D slews by 3 CK slews, both senses of D against both edges of CK |
+| Setup and hold | 3 D slews by 3 CK slews (0.02, 0.25 and 1.2 ns), both senses of D against both edges of CK |
 | Pin capacitance | charge over swing of CK and D at 0.1 ns slew |
 | Internal power | supply energy less the load's CV2, from the delay deck |
 | Leakage | each supply pin in each stored state and CK level, with D at the stored level |
 
+### Setup and hold
+
 Setup and hold are defined by push-out. A value is the least time on a 10 ps grid at which
 the cell stores the right value with a CK-to-Q delay at most 10% longer than with a long
-setup or hold. signoff does not simulate the constraints of a cell with clocked_on_also, so
-every `make` confirms each committed value with two transients, one at the value (which must
-pass) and one a grid step tighter (which must fail), and fails on a value that does not hold.
-The search itself runs only when you ask for it:
+setup. The definition uses the lightest load of the delay tables, 1 fF, where the delay is
+shortest and a 10% push-out is reached soonest. The long-setup delay is run in the
+constraint decks themselves, with their step, at each CK slew of the table and between its
+grid points. At the delay tables' CK slews it lies within 2.4% of the Liberty's delay.
+
+A constraint table is read by linear interpolation, so a value between grid points must be
+safe too. `make search` finds the least value at each grid point and then runs every
+midpoint of a grid interval, in D slew, in CK slew and in both (16 a table), at the value
+that interpolation gives there. Where a midpoint fails, its own least value is searched and
+the grid values around it are raised together by the steps that bring the interpolated
+value up to it, until every midpoint passes. The Liberty holds the raised values. The least
+searched values stay in `lib/cupwell_CORNER_search.toml`, which the same search writes.
 
 ```
-make search   # searches setup and hold again and copies the Liberty into lib/
+make search   # searches setup and hold again and copies the Liberty and search records into lib/
 ```
 
-Commit the files in `lib/` and the Verilog model in `cells/cup_detff13_1/` afterwards,
-because signoff compares them with the rebuilt ones.
+Commit the files in `lib/` and the Verilog models in `cells/*/` afterwards, because signoff
+compares them with the rebuilt ones. signoff does not simulate the constraints of a cell
+with clocked_on_also, so every `make` confirms the committed tables without searching. It
+fails on any run that does not give the verdict below.
+
+| Run of each table | Value | Verdict |
+|---|---|---|
+| each grid point | least searched value | pass |
+| each grid point | one 10 ps step tighter | fail |
+| each grid point that was raised | the Liberty's value | pass |
+| each of the 16 midpoints | the interpolated value | pass |
+
+`make search` on both cells at the three corners raised these grid values.
+
+| Cell | Corner | Grid values raised, of 72 | Largest raise | Table of the largest raise |
+|---|---|---|---|---|
+| cup_detff13_1 | typ_1p20V_25C | 38 | 100 ps | hold of a rising D at either edge |
+| cup_detff13_1 | slow_1p08V_125C | 33 | 110 ps | hold of a rising D at the falling edge |
+| cup_detff13_1 | slow_1p08V_m40C | 37 | 680 ps | hold of a rising D at the falling edge |
+| cup_detff17_1 | typ_1p20V_25C | 35 | 140 ps | hold of a rising D at the rising edge |
+| cup_detff17_1 | slow_1p08V_125C | 37 | 190 ps | hold of a rising D at the falling edge |
+| cup_detff17_1 | slow_1p08V_m40C | 28 | 1190 ps | hold of a rising D at the falling edge |
+
+At slow_1p08V_m40C the least hold of a rising D at the falling edge is -750 ps (cup_detff13_1)
+and -1520 ps (cup_detff17_1) at a 0.02 ns D slew and a 1.2 ns CK slew, because MN3 writes a 1
+so slowly that an earlier rise of D is not taken. At 0.25 ns of CK slew it is 320 and 400 ps.
+The midpoint between them, at 0.725 ns, needs more than the mean of the two, so both were
+raised together.
+
+The characteriser counts its ngspice runs and their transient iterations, and fails when a
+cell costs more than 60 core-seconds at a corner, the counted iterations times their mean
+cost on this machine.
+
+| Cell | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C |
+|---|---|---|---|
+| cup_detff13_1 | 45.9 | 46.0 | 50.3 |
+| cup_detff17_1 | 45.9 | 46.4 | 50.3 |
+
+Each cell and corner took 15 ngspice runs in `make lib`, counted in core-seconds as above.
+The search (`make search`) is not counted against the share. It took 155 to 242
+core-seconds a cell and corner.
 
 Each state for leakage is written by clock edges, and the clock then stays parked for 1 ms
 with a 10 us maximum step, so that the nodes held by charge settle. The figure is the DC
@@ -171,10 +222,6 @@ lines through the cell's fixture. The leakage decks set gmin to 1e-15 S, because
 across each of the diodes' junctions adds about 12 pA to VNW. At slow_1p08V_125C the diodes
 carry about 150 pA, a fifth of the cell's leakage there.
 
-The characteriser counts its ngspice runs and their transient iterations, and fails when a
-corner costs more than 60 core-seconds, the counted iterations times their mean cost on this
-machine.
-
 ## Routed block
 
 `make` also places and routes `shift32`, a 32-bit shift register of cup_detff13_1 in four
@@ -187,15 +234,15 @@ The block and its grid are described in [doc/block.rst](doc/block.rst). To see i
 | Block size | 109.44 x 35.28 um (3861 um2), core 99.84 x 23.52 um | `make block` |
 | Cells | 32 cup_detff13_1, 8 cup_tap, 216 cup_fill_1 | `make block` |
 | Utilisation (flip-flop width over row width) | 69.2% | `make block` |
-| Highest clock rate at which setup is met | typ_1p20V_25C 963.4 MHz, slow_1p08V_125C 529.1 MHz, slow_1p08V_m40C 147.8 MHz | `make block`, OpenSTA on the routed netlist and its SPEF |
-| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.103 and 0.117 ns, slow_1p08V_125C 0.183 and 0.190 ns, slow_1p08V_m40C 0.197 and 0.163 ns | `make block` |
+| Highest clock rate at which setup is met | typ_1p20V_25C 920.8 MHz, slow_1p08V_125C 503.5 MHz, slow_1p08V_m40C 146.3 MHz | `make block`, OpenSTA on the routed netlist and its SPEF |
+| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.045 and 0.121 ns, slow_1p08V_125C 0.134 and 0.170 ns, slow_1p08V_m40C 0.144 and 0.061 ns | `make block` |
 | Kit DRC and LVS of the block | no violation, 480 devices match | signoff run, routed |
 | Own KLayout LVS with a substrate tie | match with the NMOS bodies on VPW, and VPW joined to the tie when one right-hand cup_tap is removed | `tests/test_block_lvs.py` |
 | Place, route, merge and draw | 11.1 s with 2 threads, against a share of 5 minutes on 2 cores | `python3 -m cupwell.block -j 2`, printed by the run |
 
 Each setup path of the chain runs half a period, from one edge of CK to the other, so the
 highest rate is the inverse of the period less twice the worst setup slack at 10 ns. The cold
-corner sets the block's limit at 147.8 MHz, above the 100 MHz at which the cold corners are
+corner sets the block's limit at 146.3 MHz, above the 100 MHz at which the cold corners are
 run. A negative hold slack at any corner fails `make`, because a hold race in a chain of these
 cells loses data.
 
@@ -328,22 +375,10 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 | Function mismatches with Icarus on the Verilog model, 96 edges at each of the six function corners | 0 | | spec, row function_mismatches |
 | Chain errors at the six corners | 0 | 21 at typ_1p20V_25C with the first clock inverter and a link load of 0.7 fF (`signoff sim signoff/cupwell.toml chain --corner typ_1p20V_25C`) | spec, row chain_errors |
 | Chain errors over 24 mismatch samples | 0 at slow_1p08V_125C and fast_1p32V_m40C | 13 and 2 in samples 9 and 13 at slow_1p08V_125C before the resizing | spec, row chain_errors_mismatch |
-| cup_detff13_1 CK-to-Q at typ_1p20V_25C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 341 ps, Q fall 471 ps. Falling edge: Q rise 402 ps, Q fall 468 ps | sg13g2_dfrbpq_1, rising edge only: Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib, and the kit's typical Liberty, interpolated |
-| cup_detff13_1 CK-to-Q at slow_1p08V_125C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 584 ps, Q fall 834 ps. Falling edge: Q rise 680 ps, Q fall 812 ps | 970 and 1001 ps for a falling Q before the resizing (finding U5) | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
-| cup_detff13_1 CK-to-Q at slow_1p08V_m40C, 0.1 ns CK slew, 25 fF | rising edge: Q rise 529 ps, Q fall 3499 ps. Falling edge: Q rise 626 ps, Q fall 3286 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
-| cup_detff13_1 setup at typ_1p20V_25C, 0.02 ns slews | rising edge: D rise 290 ps, D fall 90 ps. Falling edge: D rise 210 ps, D fall 60 ps | sg13g2_dfrbpq_1, 0.0186 ns slews: 112 ps for either sense | `make search`, lib/cupwell_typ_1p20V_25C.lib |
-| cup_detff13_1 hold at typ_1p20V_25C, 0.02 ns slews | rising edge: D rise 20 ps, D fall 0 ps. Falling edge: D rise 60 ps, D fall -20 ps | sg13g2_dfrbpq_1: D rise -59 ps, D fall -34 ps | `make search`, lib/cupwell_typ_1p20V_25C.lib |
-| cup_detff13_1 setup at slow_1p08V_m40C, 0.02 ns slews | rising edge: D rise 2020 ps, D fall 120 ps. Falling edge: D rise 1620 ps, D fall 90 ps | | `make search`, lib/cupwell_slow_1p08V_m40C.lib |
-| cup_detff13_1 pin capacitance at typ_1p20V_25C | CK 6.10 fF. D 3.51 fF rising, 7.10 fF falling | sg13g2_dfrbpq_1: CLK 2.77 fF, D 1.42 fF | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
-| cup_detff13_1 leakage at typ_1p20V_25C, by state (CK, Q, with D = Q) | CK low: Q = 0 196.7 pW, Q = 1 192.7 pW. CK high: Q = 0 160.7 pW, Q = 1 146.3 pW. Mean 174.1 pW | sg13g2_dfrbpq_1 with RESET_B high: 474 to 594 pW by state, mean over all states 510.5 pW | `make lib`, lib/cupwell_typ_1p20V_25C.lib, sum of the four pin groups of each state |
-| cup_detff13_1 mean leakage at slow_1p08V_125C and slow_1p08V_m40C | 812.4 pW and 7.3 pW | | `make lib` |
-| Characterisation cost of each corner | 11 ngspice runs each, 34.7, 36.2 and 37.9 core-seconds at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C, against a share of 60 | | `make lib`, printed by the run |
-| Slack of the two-flop chain at a 4 ns period | typ_1p20V_25C 1.581 ns from a rising-edge launch and 1.508 ns from a falling-edge launch, slow_1p08V_125C 1.236 ns and 1.103 ns, slow_1p08V_m40C -0.934 ns and -0.906 ns | | OpenSTA in `tests/test_sta.py` |
 | cup_detff13_1 clock inverter | MICN 0.70 / 0.13 um, MICP 0.60 / 0.13 um | 0.15 / 0.13 um and 0.30 / 0.13 um before the chain bench | the schematic, matched by lvs |
 
 cup_detff17_1 runs through the same benches, as rows named detff17_ in
-`signoff/cup_detff17_1.toml`. Its Liberty and Verilog timing are not written yet, so its
-setup is the search of the study in Keepers and setup.
+`signoff/cup_detff17_1.toml`.
 
 | Figure | cup_detff17_1 | Run |
 |---|---|---|
@@ -356,6 +391,41 @@ setup is the search of the study in Keepers and setup.
 | Chain errors at the six corners, and over 24 mismatch samples at slow_1p08V_125C and fast_1p32V_m40C | 0 | spec, rows detff17_chain_errors and detff17_chain_errors_mismatch |
 | Function mismatches with Icarus on the Verilog model, 96 edges at each of the six function corners | 0 | spec, row detff17_function_mismatches |
 | Logic against the Verilog model | pass | signoff run, logic |
+
+### Timing and leakage
+
+Both DETFFs have the same Liberty groups, at the three Liberty corners. The kit's flip-flop
+takes D only at the rising edge of CLK, and its figures come from the kit's typical Liberty,
+interpolated where its grid differs. Delays are at a 0.1 ns CK slew and 25 fF on Q, and setup
+and hold at 0.02 ns slews of D and CK. Leakage is the sum of the four pin groups of a state,
+with D at the stored level.
+
+| Figure | cup_detff13_1 | cup_detff17_1 | sg13g2_dfrbpq_1 | Run |
+|---|---|---|---|---|
+| CK-to-Q at typ_1p20V_25C, rising edge | Q rise 341 ps, Q fall 471 ps | Q rise 331 ps, Q fall 487 ps | Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
+| CK-to-Q at typ_1p20V_25C, falling edge | Q rise 402 ps, Q fall 468 ps | Q rise 421 ps, Q fall 481 ps | no falling-edge arc | `make lib` |
+| CK-to-Q at slow_1p08V_125C, rising edge | Q rise 584 ps, Q fall 834 ps | Q rise 567 ps, Q fall 865 ps | | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
+| CK-to-Q at slow_1p08V_125C, falling edge | Q rise 680 ps, Q fall 812 ps | Q rise 710 ps, Q fall 833 ps | | `make lib` |
+| CK-to-Q at slow_1p08V_m40C, rising edge | Q rise 529 ps, Q fall 3499 ps | Q rise 513 ps, Q fall 3422 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
+| CK-to-Q at slow_1p08V_m40C, falling edge | Q rise 626 ps, Q fall 3286 ps | Q rise 660 ps, Q fall 3327 ps | | `make lib` |
+| Setup at typ_1p20V_25C | rising edge D rise 310 ps, D fall 110 ps. Falling edge 220 ps, 60 ps | rising edge 300 ps, 120 ps. Falling edge 250 ps, 60 ps | 112 ps for either sense, at 0.0186 ns slews | `make search` |
+| Hold at typ_1p20V_25C | rising edge D rise 60 ps, D fall 10 ps. Falling edge 20 ps, -20 ps | rising edge 60 ps, 20 ps. Falling edge 0 ps, -20 ps | D rise -59 ps, D fall -34 ps | `make search` |
+| Setup at slow_1p08V_125C | rising edge 590 ps, 190 ps. Falling edge 430 ps, 100 ps | rising edge 570 ps, 210 ps. Falling edge 490 ps, 110 ps | | `make search` |
+| Hold at slow_1p08V_125C | rising edge 50 ps, 20 ps. Falling edge 100 ps, -30 ps | rising edge 60 ps, 30 ps. Falling edge 90 ps, -30 ps | | `make search` |
+| Setup at slow_1p08V_m40C | rising edge 2050 ps, 130 ps. Falling edge 1640 ps, 90 ps | rising edge 2110 ps, 160 ps. Falling edge 1980 ps, 100 ps | | `make search` |
+| Hold at slow_1p08V_m40C | rising edge 50 ps, 20 ps. Falling edge 260 ps, -30 ps | rising edge 50 ps, 30 ps. Falling edge 300 ps, -40 ps | | `make search` |
+| Pin capacitance at typ_1p20V_25C | CK 6.10 fF. D 3.51 fF rising, 7.10 fF falling | CK 7.72 fF. D 3.97 fF rising, 7.47 fF falling | CLK 2.77 fF, D 1.42 fF | `make lib` |
+| Leakage at typ_1p20V_25C, CK low | Q = 0 196.7 pW, Q = 1 192.7 pW | Q = 0 185.1 pW, Q = 1 198.7 pW | 474 to 594 pW by state, with RESET_B high | `make lib` |
+| Leakage at typ_1p20V_25C, CK high | Q = 0 160.7 pW, Q = 1 146.3 pW | Q = 0 148.1 pW, Q = 1 151.1 pW | | `make lib` |
+| Mean leakage over the states | typ_1p20V_25C 174.1 pW, slow_1p08V_125C 812.4 pW, slow_1p08V_m40C 7.3 pW | 170.7 pW, 816.5 pW, 7.3 pW | 510.5 pW at typ_1p20V_25C | `make lib` |
+| Slack of the two-flop chain at a 4 ns period, launched at the rising and at the falling edge | typ_1p20V_25C 1.578 and 1.485 ns, slow_1p08V_125C 1.216 and 1.056 ns, slow_1p08V_m40C -0.966 and -0.942 ns | 1.550 and 1.471 ns, 1.179 and 1.037 ns, -0.939 and -0.938 ns | | OpenSTA in `tests/test_sta.py` |
+
+signoff run's arcs check compares two or three leakage states of each cell at each corner
+with ngspice, within a factor of 1.35, and leaves out a state that a DC operating point
+loses. For cup_detff13_1 those are both stored 0s at slow_1p08V_m40C. cup_detff17_1 loses no
+state at any corner, so none of its states is left out, and `tests/test_standby.py` compares
+all four states of its Liberty at each of the three corners with the standby bench. They
+agree within 0.004%, against a limit of 1%.
 
 Each flip-flop path of the chain runs over half a period, from one edge of CK to the other.
 At slow_1p08V_m40C, a falling Q is slow, because the NMOS output switches pass a weak high
