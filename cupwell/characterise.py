@@ -854,11 +854,13 @@ def describe(miss):
 
 def settle(corner, netlist, cell, delays, searched, jobs, counter):
     """Move searched values a step at a time until a pass and a fail a step tighter agree."""
-    for round_number in range(SETTLE_ROUNDS):
+    for round_number in range(SETTLE_ROUNDS + 1):
         misses = verify(corner, netlist, cell, delays, least_checks(searched), jobs, counter,
                         f"settle{round_number + 1}")
         if not misses:
             return searched
+        if round_number == SETTLE_ROUNDS:
+            break
         for table, check in misses:
             print(f"characterise: {describe((table, check))}, moved one step", flush=True)
             move = 1 if check.must_pass else -1
@@ -872,11 +874,13 @@ def raise_values(corner, netlist, cell, delays, searched, jobs, counter):
     return them. A failing midpoint's own least value is searched, and the grid values around
     it are raised together by the steps that bring its interpolated value up to that."""
     committed = {table: list(values) for table, values in searched.items()}
-    for round_number in range(RAISE_ROUNDS):
+    for round_number in range(RAISE_ROUNDS + 1):
         misses = verify(corner, netlist, cell, delays, midpoint_checks(committed), jobs, counter,
                         f"midpoints{round_number + 1}")
         if not misses:
             return committed
+        if round_number == RAISE_ROUNDS:
+            break
         points = {table: [(check.d_slew, check.ck_slew) for missed, check in misses
                           if missed == table] for table in TABLES}
         needed = search(corner, netlist, cell, delays, jobs, counter, points,
@@ -963,12 +967,11 @@ def read_record(path, cell):
     return cells[cell]
 
 
-def write_record(path, corner_name, cell, searched, start=None):
+def write_record(path, corner_name, cell, searched):
     """Write a cell's least searched values into a corner's record, keeping the other cells
-    of the record at path, or of start where path does not exist yet."""
+    of the record at path."""
     path = Path(path)
-    source = path if path.is_file() else start
-    cells = read_records(source) if source and Path(source).is_file() else {}
+    cells = read_records(path) if path.is_file() else {}
     cells[cell] = checked({table: list(values) for table, values in searched.items()},
                           f"least searched values of {cell}")
     path.write_text(record_text(corner_name, cells))
@@ -1058,7 +1061,7 @@ def main(arguments=None):
         print(f"characterise: wrote {shown(path)}")
         if options.search:
             record = out / record_name(name)
-            write_record(record, name, options.cell, searched, COMMITTED / record_name(name))
+            write_record(record, name, options.cell, searched)
             print(f"characterise: wrote {shown(record)}")
 
         # Report the counted runs against the corner's share

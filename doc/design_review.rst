@@ -206,8 +206,9 @@ Review rows
        tighter.
      - ``make lib`` confirms every committed value at the three corners and fails on a miss.
        ``tests/test_second_simulation.py`` checks four values with hand-written ``.meas``
-       decks, which pass at the value and fail at half of it (or 30 ps tighter where that is
-       more), and two midpoints, which pass at their interpolated value.
+       decks, which pass at the Liberty's value and fail at half the least searched value
+       (or 30 ps below it where that is more), and two midpoints, which pass at their
+       interpolated value.
    * - T3
      - A reverse bias of 0.6 V put 1.80 V to 1.92 V across devices rated at 1.6 V.
      - Blocker

@@ -456,20 +456,22 @@ class RaiseValues(unittest.TestCase):
     def setUpClass(cls):
         print("characterise: raising the grid values around failing midpoints")
 
-    def raised(self, least, always=()):
-        """Run raise_values where each midpoint of one table passes from a least value, and
-        those of always never pass."""
+    def raised(self, least, always=(), failing_rounds=0):
+        """Run raise_values where each midpoint of one table passes from a least value, those
+        of always never pass, and every midpoint fails in the first failing_rounds checks."""
         table = characterise.TABLES[0]
         rounds = []
 
         def verify(corner, netlist, cell, delays, plans, jobs, counter, label):
             rounds.append(label)
+            early = len(rounds) <= failing_rounds
             return [(name, check) for name, checks in plans.items() for check in checks
-                    if name == table and ((check.d_slew, check.ck_slew) in always or check.value
-                                          < least.get((check.d_slew, check.ck_slew), -1.0) - 1e-9)]
+                    if name == table and (early or (check.d_slew, check.ck_slew) in always
+                                          or check.value < least.get((check.d_slew, check.ck_slew),
+                                                                     -1.0) - 1e-9)]
 
         def search(corner, netlist, cell, delays, jobs, counter, points, label):
-            return {name: [least[point] for point in points[name]] for name in points}
+            return {name: [least.get(point, 0.0) for point in points[name]] for name in points}
 
         searched = {name: [0.1] * 9 for name in characterise.TABLES}
         with mock.patch.object(characterise, "verify", verify), \
@@ -499,6 +501,13 @@ class RaiseValues(unittest.TestCase):
     def test_midpoint_a_little_short_still_raises_one_step(self):
         values, _, _ = self.raised({(0.02, 0.135): 0.1001})
         self.assertAlmostEqual(values[0], 0.11)
+
+    def test_last_raise_is_checked(self):
+        least = {(0.02, 0.135): 0.1}
+        _, _, rounds = self.raised(least, failing_rounds=characterise.RAISE_ROUNDS)
+        self.assertEqual(len(rounds), characterise.RAISE_ROUNDS + 1)
+        with self.assertRaisesRegex(characterise.CharacteriseError, "still fails"):
+            self.raised(least, failing_rounds=characterise.RAISE_ROUNDS + 1)
 
     def test_midpoint_that_never_passes_fails(self):
         with self.assertRaisesRegex(characterise.CharacteriseError, "still fails"):
@@ -560,14 +569,9 @@ class SearchRecord(unittest.TestCase):
         self.assertEqual(characterise.read_records(self.path),
                          {CELL: self.raised, self.other: self.searched})
 
-    def test_new_record_keeps_the_cells_of_its_start(self):
-        start = Path(self.folder.name) / "start.toml"
-        characterise.write_record(start, self.corner, self.other, self.searched)
-        before = start.read_text()
-        characterise.write_record(self.path, self.corner, CELL, self.raised, start)
-        self.assertEqual(characterise.read_records(self.path),
-                         {CELL: self.raised, self.other: self.searched})
-        self.assertEqual(start.read_text(), before)
+    def test_new_record_holds_only_its_cell(self):
+        characterise.write_record(self.path, self.corner, CELL, self.raised)
+        self.assertEqual(characterise.read_records(self.path), {CELL: self.raised})
 
     def test_missing_file_or_cell_fails(self):
         with self.assertRaisesRegex(characterise.CharacteriseError, "no search record"):

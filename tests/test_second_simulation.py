@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = "cup_detff13_1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 TYPICAL = ROOT / "lib" / "cupwell_typ_1p20V_25C.lib"
+RECORD = ROOT / "lib" / "cupwell_typ_1p20V_25C_search.toml"
 VDD = 1.2
 
 # Clock edges of the arc deck, ns: edge, D taken, arc measured
@@ -19,7 +20,8 @@ ARC_EDGES = [(2, "rise", 0, None), (6, "fall", 1, ("falling_edge", "rise")),
              (10, "rise", 0, ("rising_edge", "fall")), (14, "fall", 0, None),
              (18, "rise", 1, ("rising_edge", "rise")), (22, "fall", 0, ("falling_edge", "fall"))]
 
-# Constraints checked at their value and tighter: table, D sense, CK edge, D slew, CK slew
+# Constraints checked at their value and below the least searched one: table, D sense, CK edge,
+# D slew, CK slew
 CONSTRAINTS = [("setup_rising", "rise", "rise", 0.02, 0.02),
                ("setup_falling", "fall", "fall", 0.25, 0.25),
                ("hold_rising", "rise", "rise", 0.25, 0.02),
@@ -155,8 +157,13 @@ class SecondSimulation(unittest.TestCase):
         self.assertTrue(reference[1], f"{timing_type} with a long margin stores wrong")
         at_value = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, value)
 
-        # Take half the value, or 30 ps less where that is the larger cut
-        tighter = value - max(value / 2, 0.03)
+        # Cut the least searched value by half, or by 30 ps where that is more, because a
+        # value raised for its midpoints can pass well below itself
+        kind, edge_name = timing_type.split("_")
+        table = (kind, sense, "rise" if edge_name == "rising" else "fall")
+        least = characterise.read_record(RECORD, CELL)[table][
+            characterise.constraint_points().index((d_slew, ck_slew))]
+        tighter = least - max(least / 2, 0.03)
         at_tighter = self.run_constraint(timing_type, sense, edge, d_slew, ck_slew, tighter)
         limit = 1.1 * reference[0]
         print(f"second simulation: delay {reference[0] * 1e3:.0f} ps long, "

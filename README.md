@@ -88,11 +88,13 @@ extracted netlist, with `python3 -m cupwell.characterise --cell cup_detff17_1 --
 typ_1p20V_25C and slow_1p08V_125C, the write bench and the standby bench. The probes are not
 part of the project.
 
-Setup for a rising D at 0.02 ns slews, in ps, as rising edge and falling edge.
+Setup for a rising D at 0.02 ns slews, in ps, as rising edge and falling edge. These
+searches judged the push-out at 10 fF and took their reference from the delay table. The
+present values of both cells are in Timing and leakage.
 
 | Sizes | typ_1p20V_25C | slow_1p08V_125C | Other results |
 |---|---|---|---|
-| cup_detff13_1, no keepers | 290, 210 | 550, 410 | committed Liberty |
+| cup_detff13_1, no keepers | 290, 210 | 550, 410 | its Liberty at the time |
 | the device table | 280, 240 | 540, 470 | standby ratio 0.593 at typ_1p20V_25C, the misses listed below |
 | MG1 and MG2 at L = 0.30 um | 280, 240 | 540, 470 | one site wider, one write mismatch sample at slow_1p08V_m40C still fails |
 | MG1 and MG2 at L = 0.50 um | not searched | not searched | one write mismatch sample at slow_1p08V_m40C and 5 of 24 at 25 fF fail |
