@@ -1065,9 +1065,10 @@ def main(arguments=None):
             print(f"characterise: wrote {shown(record)}")
 
         # Report the counted runs against the corner's share
+        share = "a search has no share" if options.search else f"share {CORNER_SHARE:.0f}"
         print(f"characterise: {options.cell} at {name} took {counter.runs} ngspice runs, "
               f"{counter.cell_iterations} cell-iterations, counted as "
-              f"{counter.core_seconds():.1f} core-seconds (share {CORNER_SHARE:.0f}); "
+              f"{counter.core_seconds():.1f} core-seconds ({share}); "
               f"the runs took {counter.seconds:.1f} s of wall time in all")
         if not options.search and over_share(counter):
             print(f"characterise: {options.cell} at {name} exceeds its share of "
