@@ -543,5 +543,5 @@ leak_1p32V_125C in each standby bench.
 
 Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
 the check of cup_detff13_1's rows alone. In `.ci/run` on 2 cores of this machine (a clean
-clone, `taskset -c 0,1`), signoff's report gave the spec check 1027 s of wall time, and the
-whole of `.ci/run` took 1259 s.
+clone, `taskset -c 0,1`), with both DETFFs characterised, signoff's report gave the spec
+check 906 s of wall time, and the whole of `.ci/run` took 1223 s.
