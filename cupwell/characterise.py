@@ -689,13 +689,8 @@ def references(corner, netlist, cell, jobs, counter):
     fine = between(CONSTRAINT_SLEWS)
     plans = {table: [Check(CONSTRAINT_SLEWS[0], ck_slew, reach, True, "reference")
                      for ck_slew in fine] for table in reference_tables()}
-    runs = [constraint_run(RUNS / cell / corner.name / f"reference_{'_'.join(table)}", corner,
-                           netlist, cell, table, checks,
-                           f"{corner.name}, reference {'_'.join(table)}")
-            for table, checks in plans.items()]
-    spice.run_all(runs, jobs, "characterise")
-    counter.add(runs)
-    return read_references(corner, plans, runs)
+    runs = run_decks(corner, netlist, cell, plans, jobs, counter, "reference", "reference")
+    return read_references(corner, plans, [runs[table] for table in plans])
 
 
 def read_references(corner, plans, runs):
@@ -763,8 +758,9 @@ def search(corner, netlist, cell, delays, jobs, counter, points=None, label="sea
             for table in TABLES}
 
 
-def run_plans(corner, netlist, cell, delays, plans, jobs, counter, folder, label):
-    """Run the checks of each table in a deck of its own and return each table's verdicts."""
+def run_decks(corner, netlist, cell, plans, jobs, counter, folder, label):
+    """Run the checks of each table that has any in a deck of its own, and return the runs by
+    table."""
     tables = [table for table, checks in plans.items() if checks]
     runs = [constraint_run(RUNS / cell / corner.name / f"{folder}_{'_'.join(table)}", corner,
                            netlist, cell, table, plans[table],
@@ -772,10 +768,14 @@ def run_plans(corner, netlist, cell, delays, plans, jobs, counter, folder, label
             for table in tables]
     spice.run_all(runs, jobs, "characterise")
     counter.add(runs)
-    verdicts = {table: [] for table in plans}
-    for table, run in zip(tables, runs):
-        verdicts[table] = judge(run, corner, table, plans[table], delays)
-    return verdicts
+    return dict(zip(tables, runs))
+
+
+def run_plans(corner, netlist, cell, delays, plans, jobs, counter, folder, label):
+    """Run the checks of each table in a deck of its own and return each table's verdicts."""
+    runs = run_decks(corner, netlist, cell, plans, jobs, counter, folder, label)
+    return {table: judge(runs[table], corner, table, checks, delays) if checks else []
+            for table, checks in plans.items()}
 
 
 def boundary(verdicts, corner, table, point):

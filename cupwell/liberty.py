@@ -215,7 +215,7 @@ CELL_START = re.compile(r"^  cell \((\S+)\) \{$")
 def cell_blocks(text):
     """Return the cell groups of a Liberty text that this writer wrote, by cell name."""
     lines = text.rstrip("\n").split("\n")
-    if not lines or lines[-1] != "}":
+    if lines[-1] != "}":
         raise LibertyError("the Liberty text does not end with its library group")
     blocks = {}
     index = 0

@@ -60,21 +60,28 @@ def simulate(body, stop_ns, load_pf=0.01):
     return spice.parse_measures(result.stdout)
 
 
-def table_value(pin, timing_type, table, first, second):
+def lookup(pin, timing_type, table):
+    """Return a table's two indices and its rows."""
     group = next(g for g in pin.find("timing") if dict(g.attributes)["timing_type"] == timing_type)
     values = group.one(table)
-    index_1 = liberty.numbers(values.attribute("index_1")[0])
-    index_2 = liberty.numbers(values.attribute("index_2")[0])
-    return liberty.table_values(values)[index_1.index(first)][index_2.index(second)]
+    return (liberty.numbers(values.attribute("index_1")[0]),
+            liberty.numbers(values.attribute("index_2")[0]), liberty.table_values(values))
+
+
+def table_value(pin, timing_type, table, first, second):
+    index_1, index_2, rows = lookup(pin, timing_type, table)
+    return rows[index_1.index(first)][index_2.index(second)]
+
+
+def in_time(result, limit):
+    """Return whether a run stored the right level with its delay within a limit."""
+    delay, right = result
+    return right and delay is not None and delay <= limit
 
 
 def interpolated(pin, timing_type, table, first, second):
     """Return a table's value by bilinear interpolation between its grid points."""
-    group = next(g for g in pin.find("timing") if dict(g.attributes)["timing_type"] == timing_type)
-    values = group.one(table)
-    index_1 = liberty.numbers(values.attribute("index_1")[0])
-    index_2 = liberty.numbers(values.attribute("index_2")[0])
-    rows = liberty.table_values(values)
+    index_1, index_2, rows = lookup(pin, timing_type, table)
 
     # Find the grid interval around each index value
     i = max(k for k in range(len(index_1) - 1) if index_1[k] <= first)
@@ -144,8 +151,7 @@ class SecondSimulation(unittest.TestCase):
         print(f"second simulation: delay {reference[0] * 1e3:.0f} ps long, "
               f"{'none' if at_value[0] is None else f'{at_value[0] * 1e3:.0f} ps'} at the value")
         self.assertTrue(reference[1], f"{timing_type} with a long margin stores wrong")
-        self.assertTrue(at_value[1] and at_value[0] is not None
-                        and at_value[0] <= 1.1 * reference[0],
+        self.assertTrue(in_time(at_value, 1.1 * reference[0]),
                         f"{timing_type} fails at its interpolated value")
 
     def check_constraint(self, timing_type, sense, edge, d_slew, ck_slew):
@@ -170,9 +176,8 @@ class SecondSimulation(unittest.TestCase):
               f"{'none' if at_value[0] is None else f'{at_value[0] * 1e3:.0f} ps'} at the value, "
               f"{'none' if at_tighter[0] is None else f'{at_tighter[0] * 1e3:.0f} ps'} at "
               f"{tighter:.3f} ns")
-        self.assertTrue(at_value[1] and at_value[0] is not None and at_value[0] <= limit,
-                        f"{timing_type} fails at its value")
-        self.assertFalse(at_tighter[1] and at_tighter[0] is not None and at_tighter[0] <= limit,
+        self.assertTrue(in_time(at_value, limit), f"{timing_type} fails at its value")
+        self.assertFalse(in_time(at_tighter, limit),
                          f"{timing_type} still passes at {tighter:.3f} ns")
 
     def run_constraint(self, timing_type, sense, edge, d_slew, ck_slew, value):
