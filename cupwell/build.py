@@ -8,7 +8,7 @@ from cupwell.layout import LayoutError, site_lef
 from cupwell.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["cup_tap", "cup_detff13_1", "cup_detff17_1", "cup_fill_1"]
+CELLS = ["cup_tap", "cup_inv_1", "cup_tie", "cup_detff13_1", "cup_detff17_1", "cup_fill_1"]
 
 
 def generator(cell_name):

@@ -30,6 +30,13 @@ METAL1_SPACE = 0.18
 METAL2_SPACE = 0.21
 SUPPLIES = {"VSS", "VDD"}
 
+# Least Metal1 area of a track wire (M1.d), um2
+METAL1_AREA = 0.09
+
+# Magic's GDS reader takes PMOS diffusion in NWell over nBuLay narrower than 2.28 um for a
+# PNP, so a cell with a PMOS is at least this wide to extract on its own
+LEAST_PMOS_CELL_WIDTH = 2.28
+
 # Least distance from a supply strap to a strip contact
 STRIP_CLEARANCE = STRIP_PAD_LEFT + METAL1_SPACE + CONTACT / 2
 GRID_STEP = 0.005
@@ -284,6 +291,12 @@ class ChannelCell:
         for net, pieces in self.wires.items():
             left = min(piece[0] for piece in pieces)
             right = max(piece[1] for piece in pieces)
+
+            # Lengthen a short wire about its middle to the least area
+            shortfall = METAL1_AREA / CONTACT - (right - left)
+            if shortfall > 0:
+                left = snap(left - shortfall / 2 - GRID_STEP / 2)
+                right = snap(right + shortfall / 2 + GRID_STEP / 2)
             spans[net] = (left, right)
             y = TRACKS[self.tracks[net]]
             self.cell.add("m1", (left, y - CONTACT / 2, right, y + CONTACT / 2))
@@ -331,6 +344,8 @@ class ChannelCell:
         """Place the columns margin from each side edge, in as few sites as fit, and route."""
         last = self.place(margin)
         sites = math.ceil((last + margin) / self.template.site_width - 1e-6)
+        if any(column.pmos for column in self.columns):
+            sites = max(sites, math.ceil(LEAST_PMOS_CELL_WIDTH / self.template.site_width))
         self.cell = Cell(self.name, sites, self.ports, self.template)
         self.cell.rails_and_wells()
         self.cell.guard_strips()

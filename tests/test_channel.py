@@ -60,9 +60,24 @@ class NetlistTest(unittest.TestCase):
 
 class ChannelTest(unittest.TestCase):
     def test_inverter_builds_in_whole_sites(self):
+        # Its columns fit in 4 sites, but a PMOS needs the 2.28 um that Magic extracts as one
         cell = inverter().build(margin=0.485)
-        self.assertEqual(cell.sites, 4)
+        self.assertEqual(cell.sites, 5)
         self.assertIn("A", [port.name for port in cell.ports])
+
+    def test_cell_without_pmos_keeps_its_sites(self):
+        columns = [Column(contact("VSS")), Column(gate("MN")), Column(contact("Y"))]
+        cell = inverter(columns).build(margin=0.485)
+        self.assertEqual(cell.sites, 4)
+
+    def test_short_track_wire_reaches_least_area(self):
+        # The input's wire is one poly contact pad long, under the 0.09 um2 of M1.d
+        cell = inverter().build(margin=0.485)
+        wires = {box for layer, box in cell.shapes if layer == "m1" and abs(box[1] - 2.68) < 1e-6}
+        self.assertEqual(len(wires), 1)
+        left, bottom, right, top = wires.pop()
+        self.assertGreaterEqual((right - left) * (top - bottom), 0.09 - 1e-9)
+        self.assertLess((right - left) * (top - bottom), 0.09 + 0.005)
 
     def test_contact_beside_the_nmos_row_fails(self):
         # A gate contact on the lowest track sits too near a 0.83 um NMOS (Cnt.e)
