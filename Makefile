@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-# Flip-flops that are extracted, characterised and modelled
+# Flip-flops and gates that are extracted, characterised and modelled
 DETFFS = cup_detff13_1 cup_detff17_1
+GATES = cup_inv_1 cup_tie
 
 .PHONY: all layout lef extract lib search verilog block test unit signoff clean
 
@@ -18,7 +19,7 @@ lef: layout
 	cp build/lef/*.lef lef/
 
 extract: layout
-	for cell in $(DETFFS); do \
+	for cell in $(DETFFS) $(GATES); do \
 	  $(SIGNOFF) extract signoff/cupwell.toml $$cell || exit 1; \
 	done
 
@@ -29,6 +30,9 @@ lib: extract
 	for cell in $(DETFFS); do \
 	  $(PYTHON) -m cupwell.characterise --cell $$cell -j $(JOBS) || exit 1; \
 	done
+	for cell in $(GATES); do \
+	  $(PYTHON) -m cupwell.gates --cell $$cell -j $(JOBS) || exit 1; \
+	done
 
 # Search setup and hold again, only when asked, and commit what it writes
 search: extract
@@ -36,10 +40,13 @@ search: extract
 	for cell in $(DETFFS); do \
 	  $(PYTHON) -m cupwell.characterise --cell $$cell --search -j $(JOBS) || exit 1; \
 	done
+	for cell in $(GATES); do \
+	  $(PYTHON) -m cupwell.gates --cell $$cell -j $(JOBS) || exit 1; \
+	done
 	cp build/lib/*.lib build/lib/*_search.toml lib/
 
 verilog:
-	for cell in $(DETFFS); do \
+	for cell in $(DETFFS) $(GATES); do \
 	  $(PYTHON) -m cupwell.verilog --cell $$cell || exit 1; \
 	done
 

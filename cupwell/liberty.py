@@ -233,15 +233,39 @@ def cell_blocks(text):
     return blocks
 
 
-def library(result, cell, existing=None):
-    """Return the Liberty text of one corner with a cell's group, keeping the other cells of an
-    existing text of the same corner, in the order of their names."""
-    blocks = cell_blocks(existing) if existing else {}
-    blocks[cell] = cell_lines(result, cell)
-    lines = header_lines(result)
+def merged(header, cell, group, existing=None):
+    """Return the Liberty text of one corner from its header lines and a cell's group lines,
+    keeping the other cells of an existing text of the same corner, in the order of their
+    names."""
+    blocks = existing_blocks(existing) if existing else {}
+    blocks[cell] = group
+    lines = list(header)
     for name in sorted(blocks):
         lines += blocks[name]
     return "\n".join(lines + ["}"]) + "\n"
+
+
+def existing_blocks(text):
+    """Return the cell groups of an existing text, and fail unless it reads as a Liberty
+    library whose cells are exactly those groups."""
+    blocks = cell_blocks(text)
+    try:
+        top = parse(text)
+    except LibertyError as error:
+        raise LibertyError(f"the existing Liberty text does not read: {error}") from error
+    if top.kind != "library":
+        raise LibertyError(f"the existing Liberty text is a {top.kind} group, not a library")
+    names = [group.arguments[0] if group.arguments else "" for group in top.find("cell")]
+    if sorted(names) != sorted(blocks):
+        raise LibertyError(f"the existing Liberty text has the cells {', '.join(names)}, but "
+                           f"this writer's groups {', '.join(blocks)}")
+    return blocks
+
+
+def library(result, cell, existing=None):
+    """Return the Liberty text of one corner with a flip-flop's group, keeping the other cells
+    of an existing text of the same corner."""
+    return merged(header_lines(result), cell, cell_lines(result, cell), existing)
 
 
 def header_lines(result):
@@ -310,24 +334,12 @@ def header_lines(result):
 def cell_lines(result, cell):
     """Return the lines of one cell group."""
     width, height = cell_size(cell)
-    totals = [sum(result.leakage[(state, supply)] for supply in result.supplies) for state in result.states]
     lines = [f"  cell ({cell}) {{",
               f"    area : {number(width * height)};",
               "    dont_use : true;",
-              f"    cell_leakage_power : {number(sum(totals) / len(totals))};",
-              "    pg_pin (VDD) {", '      voltage_name : "VDD";', "      pg_type : primary_power;",
-              "    }",
-              "    pg_pin (VSS) {", '      voltage_name : "VSS";', "      pg_type : primary_ground;",
-              "    }",
-              "    pg_pin (VNW) {", '      voltage_name : "VNW";', "      pg_type : nwell;",
-              "      physical_connection : device_layer;", "    }",
-              "    pg_pin (VPW) {", '      voltage_name : "VPW";', "      pg_type : pwell;",
-              "      physical_connection : device_layer;", "    }"]
-    for state in result.states:
-        for supply in result.supplies:
-            lines += ["    leakage_power () {", f'      related_pg_pin : "{supply}";',
-                      f'      when : "{when(state)}";',
-                      f"      value : {number(result.leakage[(state, supply)])};", "    }"]
+              f"    cell_leakage_power : {number(mean_leakage(result))};"]
+    lines += pg_pin_lines()
+    lines += leakage_lines(result, when)
     lines += ['    ff (IQ, IQN) {', '      clocked_on : "CK";', '      clocked_on_also : "!CK";',
               '      next_state : "D";', "    }"]
 
@@ -366,17 +378,67 @@ def cell_lines(result, cell):
     for arc in ("rising_edge", "falling_edge"):
         lines += ["      timing () {", '        related_pin : "CK";',
                   "        timing_sense : non_unate;", f"        timing_type : {arc};"]
-        for quantity, direction in (("cell", "rise"), ("transition", "rise"),
-                                    ("cell", "fall"), ("transition", "fall")):
-            kind = f"cell_{direction}" if quantity == "cell" else f"{direction}_transition"
-            lines += table(kind, "delay_5x5", result.slews, result.loads,
-                           result.tables[(arc, quantity, direction)], 8)
+        lines += delay_table_lines(result, lambda quantity, direction:
+                                   result.tables[(arc, quantity, direction)])
         lines += ["      }"]
-    lines += ["      internal_power () {", '        related_pin : "CK";']
-    lines += table("rise_power", "energy_5x5", result.slews, result.loads, result.output_power["rise"], 8)
-    lines += table("fall_power", "energy_5x5", result.slews, result.loads, result.output_power["fall"], 8)
-    lines += ["      }", "    }", "  }"]
+    lines += output_power_lines(result, "CK")
+    lines += ["    }", "  }"]
     return lines
+
+
+def delay_table_lines(result, values):
+    """Return the delay and slew tables of one arc, given the values of each quantity and
+    direction."""
+    lines = []
+    for quantity, direction in (("cell", "rise"), ("transition", "rise"),
+                                ("cell", "fall"), ("transition", "fall")):
+        kind = f"cell_{direction}" if quantity == "cell" else f"{direction}_transition"
+        lines += table(kind, "delay_5x5", result.slews, result.loads, values(quantity, direction),
+                       8)
+    return lines
+
+
+def output_power_lines(result, related):
+    """Return the output energy of a result against the pin that moves the output."""
+    lines = ["      internal_power () {", f'        related_pin : "{related}";']
+    for direction in ("rise", "fall"):
+        lines += table(f"{direction}_power", "energy_5x5", result.slews, result.loads,
+                       result.output_power[direction], 8)
+    return lines + ["      }"]
+
+
+def pg_pin_lines():
+    """Return the supply pins of a cell, the wells with their well types."""
+    return ["    pg_pin (VDD) {", '      voltage_name : "VDD";', "      pg_type : primary_power;",
+            "    }",
+            "    pg_pin (VSS) {", '      voltage_name : "VSS";', "      pg_type : primary_ground;",
+            "    }",
+            "    pg_pin (VNW) {", '      voltage_name : "VNW";', "      pg_type : nwell;",
+            "      physical_connection : device_layer;", "    }",
+            "    pg_pin (VPW) {", '      voltage_name : "VPW";', "      pg_type : pwell;",
+            "      physical_connection : device_layer;", "    }"]
+
+
+def leakage_lines(result, condition):
+    """Return one leakage group for each state and supply pin, each with the condition of its
+    state where condition gives one."""
+    lines = []
+    for state in result.states:
+        for supply in result.supplies:
+            lines += ["    leakage_power () {", f'      related_pg_pin : "{supply}";']
+            if condition(state):
+                lines.append(f'      when : "{condition(state)}";')
+            lines += [f"      value : {number(result.leakage[(state, supply)])};", "    }"]
+    return lines
+
+
+def mean_leakage(result):
+    """Return the mean over the states of each state's sum over the supplies."""
+    totals = [sum(result.leakage[(state, supply)] for supply in result.supplies)
+              for state in result.states]
+    if not totals:
+        raise LibertyError("no leakage state to write")
+    return sum(totals) / len(totals)
 
 
 def capacitance_lines(result, pin):
@@ -385,3 +447,47 @@ def capacitance_lines(result, pin):
     return [f"      capacitance : {number((rise + fall) / 2)};",
             f"      rise_capacitance : {number(rise)};",
             f"      fall_capacitance : {number(fall)};"]
+
+
+def condition(inputs, state):
+    """Return the when of a state of a combinational cell, or an empty text where it has no
+    input."""
+    return "&".join(("" if level else "!") + pin for pin, level in zip(inputs, state))
+
+
+def gate_lines(result, cell):
+    """Return the lines of a combinational or tie cell's group."""
+    gate = result.gate
+    width, height = cell_size(cell)
+    lines = [f"  cell ({cell}) {{",
+             f"    area : {number(width * height)};",
+             f"    cell_leakage_power : {number(mean_leakage(result))};"]
+    lines += pg_pin_lines()
+    lines += leakage_lines(result, lambda state: condition(gate.inputs, state))
+    for pin in gate.ports:
+
+        # Input pin
+        if pin not in gate.functions:
+            lines += [f"    pin ({pin}) {{", "      direction : input;",
+                      '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+            lines += capacitance_lines(result, pin)
+            lines += ["    }"]
+            continue
+
+        # Output pin, with its arc where it has one
+        lines += [f"    pin ({pin}) {{", "      direction : output;",
+                  f'      function : "{gate.functions[pin]}";']
+        arc = gate.arc if gate.arc and gate.arc[1] == pin else None
+        if arc:
+            lines.append(f"      max_capacitance : {number(result.loads[-1])};")
+        lines += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+        if arc:
+            related, _, sense = arc
+            lines += ["      timing () {", f'        related_pin : "{related}";',
+                      f"        timing_sense : {sense};", "        timing_type : combinational;"]
+            lines += delay_table_lines(result, lambda quantity, direction:
+                                       result.tables[(quantity, direction)])
+            lines += ["      }"] + output_power_lines(result, related)
+        lines += ["    }"]
+    lines += ["  }"]
+    return lines

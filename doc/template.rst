@@ -13,15 +13,21 @@ Row and site
 The row is 14 tracks of 0.42 um, so a cell is 5.88 um high. Rows alternate between the N
 and FS orientations, so that neighbouring rows share a VDD or a VSS edge.
 
-================  ======================  =====================================
-Item              Value                   Notes
-================  ======================  =====================================
-Site              CupSite, 0.48 x 5.88 um  CLASS CORE, SYMMETRY X Y
-Cell width        whole sites
-Edge inset        0.12 um                 devices, poly and Metal1 other than
-                                          the continuous bands
-Signal pins       Metal1, y 1.47 to 4.47  each crosses a line x = 0.24 + 0.48 n
-================  ======================  =====================================
+A cell that holds PMOS diffusion is at least 2.40 um wide. Magic's GDS reader for the kit
+takes p+ diffusion in an NWell over nBuLay narrower than 2.28 um for the vertical PNP
+pnpMPA, so a narrower cell extracts a PNP in place of its PMOS and fails LVS on its own,
+although it would extract correctly inside a row. A 4-site cup_inv_1 failed signoff's lvs
+this way, and the 5-site cell passes.
+
+================  ========================  =====================================
+Item              Value                     Notes
+================  ========================  =====================================
+Site              CupSite, 0.48 x 5.88 um   CLASS CORE, SYMMETRY X Y
+Cell width        whole sites               at least 5 with PMOS diffusion
+Edge inset        0.12 um                   devices, poly and Metal1 other than
+                                            the continuous bands
+Signal pins       Metal1, y 1.47 to 4.47    each crosses a line x = 0.24 + 0.48 n
+================  ========================  =====================================
 
 Bands
 -----
@@ -94,16 +100,16 @@ Taps and row ends
 never placed inside a row, because its outer edge has no Activ and its n+ strip stops short
 of that edge.
 
-======================================  ==========  ======================
-cup_tap feature                         Value       Rule
-======================================  ==========  ======================
+======================================  ==================  ======================
+cup_tap feature                         Value               Rule
+======================================  ==================  ======================
 NWell strip, in from the outer edge     0.40 um
-NWell strip width                       0.84 um     nmosi.d
-p+ strip gap to the NWell strip         0.40 um     nmosi.c (0.39)
-n+ strip inset from the outer NWell     0.24 um     NW.e
+NWell strip width                       0.84 um             nmosi.d
+p+ strip gap to the NWell strip         0.40 um             nmosi.c (0.39)
+n+ strip inset from the outer NWell     0.24 um             NW.e
 nBuLay                                  to the outer edge   nmosi.b
 Width                                   5 sites (2.40 um)
-======================================  ==========  ======================
+======================================  ==================  ======================
 
 You declare ``cup_tap`` to signoff as the endcap and never as the tap. With a tap declared,
 signoff would treat every row cell as tapless and would tie a floating body to the

@@ -767,4 +767,205 @@ library (cupwell_slow_1p08V_125C) {
       }
     }
   }
+  cell (cup_inv_1) {
+    area : 14.112;
+    cell_leakage_power : 383.9;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!A";
+      value : 131.93;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!A";
+      value : 82.585;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "A";
+      value : 349.02;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "A";
+      value : 204.26;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0028793;
+      rise_capacitance : 0.0028793;
+      fall_capacitance : 0.0028794;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.06;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.026753, 0.040356, 0.066657, 0.13119, 0.28104", \
+            "0.055658, 0.075255, 0.1025, 0.1677, 0.31856", \
+            "0.08394, 0.11877, 0.16397, 0.23618, 0.38741", \
+            "0.11859, 0.17649, 0.2541, 0.37556, 0.54825", \
+            "0.15019, 0.23314, 0.34831, 0.53412, 0.79552" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.018126, 0.036649, 0.073752, 0.16637, 0.38261", \
+            "0.034797, 0.046679, 0.076356, 0.1664, 0.38274", \
+            "0.063743, 0.082963, 0.10857, 0.17727, 0.38282", \
+            "0.11192, 0.14605, 0.1893, 0.25734, 0.41341", \
+            "0.1744, 0.22642, 0.29458, 0.3981, 0.54661" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.024907, 0.036473, 0.05877, 0.11355, 0.24107", \
+            "0.053985, 0.071825, 0.095738, 0.15106, 0.27916", \
+            "0.084084, 0.11593, 0.15713, 0.22163, 0.34988", \
+            "0.12458, 0.17822, 0.24944, 0.36031, 0.51541", \
+            "0.16672, 0.24471, 0.35164, 0.52221, 0.76077" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.014415, 0.029193, 0.058759, 0.13269, 0.30514", \
+            "0.03058, 0.039978, 0.062197, 0.13263, 0.30518", \
+            "0.05825, 0.074396, 0.095502, 0.14567, 0.30526", \
+            "0.10579, 0.13527, 0.17171, 0.22772, 0.34182", \
+            "0.16838, 0.21506, 0.27379, 0.36067, 0.48155" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.0031038, 0.0032027, 0.0032726, 0.0033152, 0.0033325", \
+            "0.0029987, 0.0030445, 0.0031174, 0.0032109, 0.0032839", \
+            "0.0031029, 0.0030822, 0.0030892, 0.0031407, 0.0032205", \
+            "0.0035289, 0.0034071, 0.0033023, 0.0032238, 0.0032125", \
+            "0.0044283, 0.0041693, 0.0039083, 0.0036323, 0.0034269" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "-0.00031922, -0.00022101, -0.00015816, -0.00012427, -0.00010794", \
+            "-0.00044884, -0.00039098, -0.00030593, -0.00021086, -0.00014762", \
+            "-0.00034295, -0.00035982, -0.00034371, -0.00027949, -0.00020004", \
+            "0.00010569, -1.4956e-05, -0.00012068, -0.0001954, -0.00019821", \
+            "0.0010384, 0.00079061, 0.00052824, 0.00024312, 3.2802e-05" \
+          );
+        }
+      }
+    }
+  }
+  cell (cup_tie) {
+    area : 14.112;
+    cell_leakage_power : 91.559;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      value : 8.8046;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      value : 82.755;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+  }
 }

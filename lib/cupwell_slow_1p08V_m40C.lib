@@ -767,4 +767,205 @@ library (cupwell_slow_1p08V_m40C) {
       }
     }
   }
+  cell (cup_inv_1) {
+    area : 14.112;
+    cell_leakage_power : 1.2822;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!A";
+      value : 2.5145;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!A";
+      value : 0.011665;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "A";
+      value : 0.024794;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "A";
+      value : 0.013539;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0028923;
+      rise_capacitance : 0.0028922;
+      fall_capacitance : 0.0028923;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.06;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.027259, 0.040264, 0.065393, 0.12705, 0.27007", \
+            "0.06381, 0.08096, 0.10634, 0.16874, 0.31314", \
+            "0.10893, 0.14073, 0.18078, 0.2466, 0.39143", \
+            "0.17852, 0.23665, 0.30888, 0.41745, 0.57399", \
+            "0.25808, 0.35169, 0.46779, 0.6406, 0.87385" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.016862, 0.034325, 0.069269, 0.15657, 0.3603", \
+            "0.029583, 0.040847, 0.070422, 0.15662, 0.36032", \
+            "0.056812, 0.072609, 0.094646, 0.16262, 0.36035", \
+            "0.10845, 0.13474, 0.16904, 0.22559, 0.37875", \
+            "0.18104, 0.22281, 0.27468, 0.35608, 0.48316" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.025499, 0.036354, 0.057271, 0.10872, 0.22818", \
+            "0.063024, 0.078376, 0.099946, 0.15201, 0.27239", \
+            "0.11069, 0.13982, 0.17597, 0.23296, 0.35378", \
+            "0.18659, 0.24156, 0.30839, 0.40694, 0.54334", \
+            "0.2757, 0.3668, 0.47714, 0.63704, 0.84837" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.013232, 0.026918, 0.054331, 0.12284, 0.28271", \
+            "0.025266, 0.033745, 0.055828, 0.12287, 0.28268", \
+            "0.050711, 0.063643, 0.080764, 0.13031, 0.28262", \
+            "0.10061, 0.12256, 0.15033, 0.19482, 0.30454", \
+            "0.17277, 0.2084, 0.25123, 0.31649, 0.41249" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.0031209, 0.003212, 0.0032736, 0.0033099, 0.0033253", \
+            "0.0029752, 0.0030427, 0.0031228, 0.0032133, 0.0032801", \
+            "0.0029288, 0.0029721, 0.0030297, 0.0031159, 0.0032084", \
+            "0.0029161, 0.0029366, 0.0029707, 0.0030306, 0.0031146", \
+            "0.0029452, 0.0029437, 0.0029551, 0.0029887, 0.0030491" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "-0.00032049, -0.00022986, -0.00017695, -0.00015049, -0.00013642", \
+            "-0.00049147, -0.00040985, -0.0003177, -0.00022754, -0.0001724", \
+            "-0.00054775, -0.00049633, -0.00042587, -0.00032526, -0.00023389", \
+            "-0.00056538, -0.00054076, -0.00049965, -0.00042621, -0.00032716", \
+            "-0.0005387, -0.00053764, -0.000522, -0.00047994, -0.00040513" \
+          );
+        }
+      }
+    }
+  }
+  cell (cup_tie) {
+    area : 14.112;
+    cell_leakage_power : 1.7006;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      value : 1.6889;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      value : 0.011665;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+  }
 }

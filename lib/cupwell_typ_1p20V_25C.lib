@@ -767,4 +767,205 @@ library (cupwell_typ_1p20V_25C) {
       }
     }
   }
+  cell (cup_inv_1) {
+    area : 14.112;
+    cell_leakage_power : 45.773;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "!A";
+      value : 37.481;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "!A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "!A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "!A";
+      value : 0.015831;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      when : "A";
+      value : 53.892;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      when : "A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      when : "A";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      when : "A";
+      value : 0.15643;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0029977;
+      rise_capacitance : 0.0029976;
+      fall_capacitance : 0.0029978;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.06;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.019683, 0.028357, 0.045232, 0.086617, 0.18252", \
+            "0.040292, 0.057147, 0.079357, 0.12124, 0.2177", \
+            "0.057696, 0.085857, 0.12396, 0.18463, 0.28321", \
+            "0.078048, 0.1216, 0.1829, 0.28399, 0.42982", \
+            "0.095148, 0.15519, 0.24144, 0.38841, 0.60704" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.012087, 0.023506, 0.047472, 0.1075, 0.24737", \
+            "0.029765, 0.040061, 0.056261, 0.10847, 0.24749", \
+            "0.052069, 0.06976, 0.092944, 0.13384, 0.25173", \
+            "0.089112, 0.11806, 0.15727, 0.21922, 0.31577", \
+            "0.139, 0.18035, 0.23793, 0.33152, 0.4655" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.018303, 0.025244, 0.03865, 0.071502, 0.14767", \
+            "0.039571, 0.054487, 0.073942, 0.10796, 0.18464", \
+            "0.059527, 0.085062, 0.11906, 0.17242, 0.25342", \
+            "0.08599, 0.12665, 0.1827, 0.27327, 0.4018", \
+            "0.11354, 0.17056, 0.25114, 0.38548, 0.58087" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.0093007, 0.017473, 0.035306, 0.079873, 0.18389", \
+            "0.025736, 0.033782, 0.045226, 0.081776, 0.18384", \
+            "0.047301, 0.061663, 0.079939, 0.10974, 0.19105", \
+            "0.084127, 0.1088, 0.14083, 0.18971, 0.26059", \
+            "0.13442, 0.17105, 0.2198, 0.29601, 0.4014" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.0038116, 0.0039379, 0.0040499, 0.0041405, 0.0041846", \
+            "0.0038324, 0.0038336, 0.003876, 0.0039756, 0.0040845", \
+            "0.0042542, 0.0041359, 0.0040436, 0.0039985, 0.0040356", \
+            "0.00553, 0.0052168, 0.0048954, 0.0045527, 0.0043034", \
+            "0.0079837, 0.0074391, 0.0068056, 0.0060309, 0.0052972" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "-0.0005976, -0.00046022, -0.00035232, -0.00028156, -0.0002426", \
+            "-0.00062949, -0.00060925, -0.00054098, -0.00042616, -0.00032668", \
+            "-0.00023161, -0.00034166, -0.0004161, -0.00042858, -0.00036991", \
+            "0.0010245, 0.00070663, 0.0003877, 6.6701e-05, -0.00014147", \
+            "0.003465, 0.0029056, 0.0022555, 0.0014782, 0.00077724" \
+          );
+        }
+      }
+    }
+  }
+  cell (cup_tie) {
+    area : 14.112;
+    cell_leakage_power : 31.898;
+    pg_pin (VDD) {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : "VNW";
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : "VPW";
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      related_pg_pin : "VDD";
+      value : 31.881;
+    }
+    leakage_power () {
+      related_pg_pin : "VSS";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VPW";
+      value : 0;
+    }
+    leakage_power () {
+      related_pg_pin : "VNW";
+      value : 0.016192;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+    }
+  }
 }

@@ -1,15 +1,17 @@
 """Liberty reader and writer tests."""
 
+import itertools
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
 
-from cupwell import liberty
+from cupwell import gates, liberty, spice
 from cupwell.characterise import TABLES, Result
 from cupwell.liberty import LibertyError
 from cupwell.spice import Corner
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).with_name("cases")
 PROBE = CASES / "liberty_probe.lib"
 CELL = "cup_detff13_1"
@@ -64,15 +66,45 @@ def made_up_result(leakage_sums=LEAKAGE_SUMS, constraint_slews=None):
     return result
 
 
+def made_up_gate_result(cell="cup_inv_1", leakage_sums=(10.0, 30.0), capacitance=(0.003, 0.004)):
+    """Return a result of a combinational or tie cell whose every table entry is distinct."""
+    result = gates.Result(CORNER, gates.GATES[cell])
+    result.states = gates.states_of(result.gate)
+    count = len(result.supplies)
+    for state, total in zip(result.states, leakage_sums):
+        for j, supply in enumerate(result.supplies):
+            result.leakage[(state, supply)] = exact(total / count + (j - (count - 1) / 2) / 100)
+    if result.gate.arc:
+        slews, loads = len(result.slews), len(result.loads)
+        for number, key in enumerate(GATE_TABLES, start=1):
+            result.tables[key] = [[exact(number / 10 + s / 100 + l / 1000) for l in range(loads)]
+                                  for s in range(slews)]
+        for k, direction in enumerate(("rise", "fall")):
+            result.output_power[direction] = [[exact(0.002 * (k + 1) + s / 1e4 + l / 1e5)
+                                               for l in range(loads)] for s in range(slews)]
+        pin = result.gate.arc[0]
+        result.capacitance[(pin, "rise")], result.capacitance[(pin, "fall")] = capacitance
+    return result
+
+
+GATE_TABLES = [(quantity, direction) for direction in ("rise", "fall")
+               for quantity in ("cell", "transition")]
+
+
 def write_lef(folder, cell=CELL, size=f"SIZE {WIDTH} BY {HEIGHT} ;"):
     Path(folder, f"{cell}.lef").write_text(f"MACRO {cell}\n  CLASS CORE ;\n  {size}\nEND {cell}\n")
 
 
 def written(result, folder, cell=CELL, existing=None):
-    """Write the Liberty of a result, with the cell size from a LEF in a folder."""
+    """Write the Liberty of a flip-flop's or a gate's result, with the cell size from a LEF in a
+    folder."""
     original = liberty.cell_size
     with mock.patch.object(liberty, "cell_size", lambda name: original(name, folder)):
-        text = liberty.library(result, cell, existing)
+        if isinstance(result, gates.Result):
+            text = liberty.merged(liberty.header_lines(result), cell,
+                                  liberty.gate_lines(result, cell), existing)
+        else:
+            text = liberty.library(result, cell, existing)
     path = Path(folder) / liberty.file_name(result.corner.name)
     path.write_text(text)
     return text, path
@@ -445,6 +477,347 @@ class CellsTest(unittest.TestCase):
         cut = "\n".join(lines[:end] + lines[end + 1:])
         with self.assertRaises(LibertyError):
             liberty.cell_blocks(cut)
+
+
+def pin_timing(pin, related):
+    groups = [group for group in pin.find("timing") if group.attribute("related_pin") == related]
+    if len(groups) != 1:
+        raise AssertionError(f"{len(groups)} timing groups from {related}")
+    return groups[0]
+
+
+class GateWriterTest(unittest.TestCase):
+    """Groups of a combinational and a tie cell, written and read back."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("liberty: writing made-up groups of cup_inv_1 and cup_tie", flush=True)
+        cls.folder = tempfile.TemporaryDirectory()
+        for cell in ("cup_inv_1", "cup_tie"):
+            write_lef(cls.folder.name, cell)
+        cls.inverter = made_up_gate_result("cup_inv_1")
+        cls.tie = made_up_gate_result("cup_tie", leakage_sums=(25.0,))
+        text, _ = written(cls.inverter, cls.folder.name, "cup_inv_1")
+        cls.text, cls.path = written(cls.tie, cls.folder.name, "cup_tie", text)
+        cls.library = liberty.read(cls.path)
+        cls.cell = cls.library.one("cell", "cup_inv_1")
+        cls.tie_cell = cls.library.one("cell", "cup_tie")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_area_and_no_dont_use(self):
+        for group in (self.cell, self.tie_cell):
+            with self.subTest(cell=group.arguments[0]):
+                self.assertAlmostEqual(float(group.attribute("area")), WIDTH * HEIGHT, places=3)
+                self.assertNotIn("dont_use", dict(group.attributes))
+
+    def test_supply_pins_are_the_flip_flops(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_lef(folder)
+            flip_flop = liberty.parse(written(made_up_result(), folder)[0]).one("cell", CELL)
+        for group in (self.cell, self.tie_cell):
+            with self.subTest(cell=group.arguments[0]):
+                self.assertEqual(group.find("pg_pin"), flip_flop.find("pg_pin"))
+
+    def test_inverter_pins(self):
+        self.assertEqual([pin.arguments[0] for pin in self.cell.find("pin")], ["A", "Y"])
+        pin = self.cell.one("pin", "A")
+        self.assertEqual(pin.attribute("direction"), "input")
+        self.assertAlmostEqual(float(pin.attribute("rise_capacitance")), 0.003)
+        self.assertAlmostEqual(float(pin.attribute("fall_capacitance")), 0.004)
+        self.assertAlmostEqual(float(pin.attribute("capacitance")), 0.0035)
+        output = self.cell.one("pin", "Y")
+        self.assertEqual(output.attribute("direction"), "output")
+        self.assertEqual(output.attribute("function"), "!A")
+        self.assertEqual(float(output.attribute("max_capacitance")), self.inverter.loads[-1])
+
+    def test_capacitance_is_the_mean_in_either_order(self):
+        for pair in ((0.003, 0.004), (0.004, 0.003)):
+            with self.subTest(pair=pair):
+                with tempfile.TemporaryDirectory() as folder:
+                    write_lef(folder, "cup_inv_1")
+                    text, _ = written(made_up_gate_result(capacitance=pair), folder, "cup_inv_1")
+                pin = liberty.parse(text).one("cell", "cup_inv_1").one("pin", "A")
+                self.assertAlmostEqual(float(pin.attribute("capacitance")), 0.0035)
+                self.assertAlmostEqual(float(pin.attribute("rise_capacitance")), pair[0])
+
+    def test_arc_tables_read_back(self):
+        arc = pin_timing(self.cell.one("pin", "Y"), "A")
+        self.assertEqual(arc.attribute("timing_sense"), "negative_unate")
+        self.assertEqual(arc.attribute("timing_type"), "combinational")
+        for quantity, direction in GATE_TABLES:
+            kind = f"cell_{direction}" if quantity == "cell" else f"{direction}_transition"
+            with self.subTest(kind=kind):
+                table = arc.one(kind)
+                self.assertEqual(table.arguments, ["delay_5x5"])
+                self.assertEqual(liberty.table_values(table),
+                                 self.inverter.tables[(quantity, direction)])
+                self.assertEqual(liberty.numbers(table.attribute("index_1")[0]),
+                                 self.inverter.slews)
+                self.assertEqual(liberty.numbers(table.attribute("index_2")[0]),
+                                 self.inverter.loads)
+
+    def test_output_energy_reads_back(self):
+        power = self.cell.one("pin", "Y").one("internal_power")
+        self.assertEqual(power.attribute("related_pin"), "A")
+        for direction in ("rise", "fall"):
+            with self.subTest(direction=direction):
+                table = power.one(f"{direction}_power")
+                self.assertEqual(table.arguments, ["energy_5x5"])
+                self.assertEqual(liberty.table_values(table),
+                                 self.inverter.output_power[direction])
+
+    def test_inverter_leakage_per_state_and_supply(self):
+        found = {}
+        for group in self.cell.find("leakage_power"):
+            attributes = dict(group.attributes)
+            key = (attributes["when"], attributes["related_pg_pin"])
+            self.assertNotIn(key, found)
+            found[key] = float(attributes["value"])
+        self.assertEqual(len(found), 8)
+        for state, when in (((0,), "!A"), ((1,), "A")):
+            for supply in self.inverter.supplies:
+                with self.subTest(when=when, supply=supply):
+                    self.assertAlmostEqual(found[(when, supply)],
+                                           self.inverter.leakage[(state, supply)], places=6)
+
+    def test_cell_leakage_is_the_mean_in_either_order(self):
+        for sums in ((10.0, 30.0), (30.0, 10.0)):
+            with self.subTest(sums=sums):
+                with tempfile.TemporaryDirectory() as folder:
+                    write_lef(folder, "cup_inv_1")
+                    text, _ = written(made_up_gate_result(leakage_sums=sums), folder, "cup_inv_1")
+                cell = liberty.parse(text).one("cell", "cup_inv_1")
+                self.assertAlmostEqual(float(cell.attribute("cell_leakage_power")), 20.0, places=6)
+
+    def test_tie_pins_and_leakage(self):
+        pins = {pin.arguments[0]: pin for pin in self.tie_cell.find("pin")}
+        self.assertEqual(list(pins), ["HI", "LO"])
+        for name, function in (("HI", "1"), ("LO", "0")):
+            with self.subTest(pin=name):
+                self.assertEqual(pins[name].attribute("direction"), "output")
+                self.assertEqual(pins[name].attribute("function"), function)
+                self.assertEqual(pins[name].find("timing"), [])
+        groups = self.tie_cell.find("leakage_power")
+        self.assertEqual([dict(group.attributes)["related_pg_pin"] for group in groups],
+                         self.tie.supplies)
+        for group in groups:
+            self.assertNotIn("when", dict(group.attributes))
+        self.assertAlmostEqual(float(self.tie_cell.attribute("cell_leakage_power")), 25.0,
+                               places=6)
+
+    def test_result_without_leakage_fails(self):
+        result = made_up_gate_result()
+        result.states = []
+        with tempfile.TemporaryDirectory() as folder:
+            write_lef(folder, "cup_inv_1")
+            with self.assertRaisesRegex(LibertyError, "no leakage state"):
+                written(result, folder, "cup_inv_1")
+
+
+class MergeTest(unittest.TestCase):
+    """Flip-flops and gates merged into one corner's file in any order."""
+
+    CELLS = [CELL, OTHER, "cup_inv_1", "cup_tie"]
+
+    @classmethod
+    def setUpClass(cls):
+        print("liberty: flip-flops and gates merged in each order", flush=True)
+        cls.folder = tempfile.TemporaryDirectory()
+        for cell in cls.CELLS:
+            write_lef(cls.folder.name, cell)
+        cls.results = {CELL: made_up_result(), OTHER: made_up_result([40.0, 50.0, 60.0, 200.0]),
+                       "cup_inv_1": made_up_gate_result(), "cup_tie": made_up_gate_result(
+                           "cup_tie", leakage_sums=(25.0,))}
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def write(self, order, existing=None):
+        text = existing
+        for cell in order:
+            text, _ = written(self.results[cell], self.folder.name, cell, text)
+        return text
+
+    def test_every_order_gives_the_same_text(self):
+        first = self.write(self.CELLS)
+        for order in itertools.permutations(self.CELLS):
+            with self.subTest(order=order):
+                self.assertEqual(self.write(order), first)
+        self.assertEqual([group.arguments[0] for group in liberty.parse(first).find("cell")],
+                         sorted(self.CELLS))
+
+    def test_gate_and_flip_flop_headers_are_equal(self):
+        self.assertEqual(liberty.header_lines(self.results["cup_inv_1"]),
+                         liberty.header_lines(self.results[CELL]))
+
+    def test_writing_a_gate_keeps_the_flip_flop_groups(self):
+        flip_flops = self.write((CELL, OTHER))
+        both = self.write(("cup_inv_1",), flip_flops)
+        blocks = liberty.cell_blocks(both)
+        for cell, lines in liberty.cell_blocks(flip_flops).items():
+            with self.subTest(cell=cell):
+                self.assertEqual(blocks[cell], lines)
+        self.assertEqual(self.write(("cup_inv_1",), both), both)
+
+    def test_garbled_existing_text_fails(self):
+        text = self.write(self.CELLS)
+        cases = {"no Liberty at all": ("garbage\n}\n", "does not read"),
+                 "a garbled attribute": (text.replace("    area : ", "    area :: ", 1),
+                                         "does not read"),
+                 "a cell group that this writer did not write": (
+                     text.replace("  cell (cup_tie) {", "    cell (nokit) {\n    }\n"
+                                  "  cell (cup_tie) {", 1), "has the cells"),
+                 "a pin group that is not a library": (
+                     "pin (A) {\n  cell (cup_tie) {\n  }\n}\n", "not a library")}
+        for name, (garbled, message) in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaisesRegex(LibertyError, message):
+                    written(self.results["cup_inv_1"], self.folder.name, "cup_inv_1", garbled)
+
+    def test_existing_text_cut_inside_a_gate_group_fails(self):
+        text = self.write(self.CELLS)
+        cut = text[:text.index("    pin (LO)")]
+        for cell in (CELL, "cup_inv_1"):
+            with self.subTest(writer=cell):
+                with self.assertRaisesRegex(LibertyError, "does not end"):
+                    written(self.results[cell], self.folder.name, cell, cut)
+
+
+# Read-back of committed groups
+
+def gate_result(library, corner, cell):
+    """Return the result of a combinational or tie cell that its group in a library gives."""
+    result = gates.Result(corner, gates.GATES[cell])
+    result.states = gates.states_of(result.gate)
+    group = library.one("cell", cell)
+    whens = {liberty.condition(result.gate.inputs, state): state for state in result.states}
+    for leakage in group.find("leakage_power"):
+        attributes = dict(leakage.attributes)
+        result.leakage[(whens[attributes.get("when", "")], attributes["related_pg_pin"])] = float(
+            attributes["value"])
+    if result.gate.arc:
+        related, output, _ = result.gate.arc
+        arc = pin_timing(group.one("pin", output), related)
+        for quantity, direction in GATE_TABLES:
+            kind = f"cell_{direction}" if quantity == "cell" else f"{direction}_transition"
+            result.tables[(quantity, direction)] = liberty.table_values(arc.one(kind))
+        power = group.one("pin", output).one("internal_power")
+        for direction in ("rise", "fall"):
+            result.output_power[direction] = liberty.table_values(power.one(f"{direction}_power"))
+            result.capacitance[(related, direction)] = float(
+                group.one("pin", related).attribute(f"{direction}_capacitance"))
+    return result
+
+
+def flip_flop_result(library, corner, cell):
+    """Return the result of a flip-flop that its group in a library gives."""
+    result = Result(corner)
+    group = library.one("cell", cell)
+    whens = {liberty.when(state): state for state in result.states}
+    for leakage in group.find("leakage_power"):
+        attributes = dict(leakage.attributes)
+        result.leakage[(whens[attributes["when"]], attributes["related_pg_pin"])] = float(
+            attributes["value"])
+    output = group.one("pin", "Q")
+    for arc in ("rising_edge", "falling_edge"):
+        for direction in ("rise", "fall"):
+            result.tables[(arc, "cell", direction)] = liberty.table_values(
+                timing(output, arc).one(f"cell_{direction}"))
+            result.tables[(arc, "transition", direction)] = liberty.table_values(
+                timing(output, arc).one(f"{direction}_transition"))
+    for direction in ("rise", "fall"):
+        result.output_power[direction] = liberty.table_values(
+            output.one("internal_power").one(f"{direction}_power"))
+        result.clock_power[direction] = liberty.table_values(
+            group.one("pin", "CK").one("internal_power").one(f"{direction}_power"))[0]
+        result.data_power[direction] = liberty.table_values(
+            group.one("pin", "D").one("internal_power").one(f"{direction}_power"))[0][0]
+        for pin in ("CK", "D"):
+            result.capacitance[(pin, direction)] = float(
+                group.one("pin", pin).attribute(f"{direction}_capacitance"))
+    for kind, sense, edge in TABLES:
+        rows = liberty.table_values(timing(group.one("pin", "D"), liberty.TIMING_TYPES[
+            (kind, edge)]).one(f"{sense}_constraint"))
+        result.constraints[(kind, sense, edge)] = [value for values in rows for value in values]
+    return result
+
+
+# Lines whose figure the writer derives from others, so that a read-back may round it apart
+DERIVED = ("    cell_leakage_power : ", "      capacitance : ")
+
+
+def differing_lines(text, again):
+    """Return the lines of two texts that differ, less derived figures within one unit of
+    their last printed digit."""
+    lines, others = text.split("\n"), again.split("\n")
+    if len(lines) != len(others):
+        return [f"{len(lines)} lines against {len(others)}"]
+    found = []
+    for line, other in zip(lines, others):
+        if line == other:
+            continue
+        prefix = next((start for start in DERIVED if line.startswith(start)
+                       and other.startswith(start)), None)
+        if prefix is None:
+            found.append(f"{line!r} against {other!r}")
+            continue
+        value = float(line[len(prefix):].rstrip(";"))
+        if abs(float(other[len(prefix):].rstrip(";")) - value) > 1.01e-4 * abs(value):
+            found.append(f"{line!r} against {other!r}")
+    return found
+
+
+class CommittedTest(unittest.TestCase):
+    """Each group of the committed Liberty, read back and written again."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("liberty: committed groups read back and written again", flush=True)
+        cls.corners = spice.corners()
+        cls.files = sorted((ROOT / "lib").glob("cupwell_*C.lib"))
+
+    def rewritten(self, path, cell):
+        text = path.read_text()
+        library = liberty.parse(text)
+        corner = self.corners[library.arguments[0][len("cupwell_"):]]
+        original = liberty.cell_size
+        with mock.patch.object(liberty, "cell_size", lambda name: original(name, ROOT / "lef")):
+            if cell in gates.GATES:
+                result = gate_result(library, corner, cell)
+                return text, liberty.merged(liberty.header_lines(result), cell,
+                                            liberty.gate_lines(result, cell), text)
+            return text, liberty.library(flip_flop_result(library, corner, cell), cell, text)
+
+    def test_every_corner_is_committed(self):
+        self.assertEqual([path.name for path in self.files],
+                         sorted(liberty.file_name(name) for name in gates.TIMING))
+
+    def test_each_group_is_written_again_unchanged(self):
+        for path in self.files:
+            cells = list(liberty.cell_blocks(path.read_text()))
+            self.assertIn(CELL, cells)
+            self.assertIn(OTHER, cells)
+            for cell in cells:
+                with self.subTest(file=path.name, cell=cell):
+                    text, again = self.rewritten(path, cell)
+                    self.assertEqual(differing_lines(text, again), [])
+
+    def test_a_changed_figure_is_seen(self):
+        path = self.files[0]
+        text, again = self.rewritten(path, CELL)
+        index = again.index("      value : ")
+        changed = again[:index] + "      value : 1" + again[index + len("      value : "):]
+        self.assertEqual(len(differing_lines(text, changed)), 1)
+        line = next(line for line in again.split("\n") if line.startswith(DERIVED[0]))
+        value = float(line[len(DERIVED[0]):].rstrip(";"))
+        for factor, count in ((1.00009, 0), (1.0002, 1)):
+            with self.subTest(factor=factor):
+                moved = again.replace(line, f"{DERIVED[0]}{liberty.number(value * factor)};")
+                self.assertEqual(len(differing_lines(text, moved)), count)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 from cupwell import row
 from cupwell.layout import LayoutError
 
-CELLS = ["cup_detff13_1"]
+CELLS = ["cup_detff13_1", "cup_detff17_1", "cup_inv_1", "cup_tie"]
 
 
 def merged_with_substrate(ports):

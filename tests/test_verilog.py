@@ -7,7 +7,11 @@ from pathlib import Path
 
 from cupwell import verilog
 from cupwell.liberty import LibertyError
-from tests.test_liberty import CELL, made_up_result, write_lef, written
+from tests.test_liberty import CELL, made_up_gate_result, made_up_result, write_lef, written
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).with_name("cases")
+SCHEMATICS = {cell: ROOT / "cells" / cell / f"{cell}.cdl" for cell in ("cup_inv_1", "cup_tie")}
 
 # Entries nearest 0.1 ns and 0.01 pF: slew 0.1 of the delay grid, load 0.01 and slew 0.12
 CONSTRAINT_SLEWS = [0.02, 0.12, 0.5]
@@ -121,6 +125,103 @@ class ModelTest(unittest.TestCase):
             with self.assertRaises(SystemExit) as stop:
                 verilog.main([str(self.path), "--out", out])
             self.assertNotEqual(stop.exception.code, 0)
+
+
+class GateModelTest(unittest.TestCase):
+    """Models of the inverter and the tie cell from a made-up Liberty."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("verilog: models of cup_inv_1 and cup_tie from a made-up Liberty", flush=True)
+        cls.folder = tempfile.TemporaryDirectory()
+        for cell in SCHEMATICS:
+            write_lef(cls.folder.name, cell)
+        cls.inverter = made_up_gate_result("cup_inv_1")
+        text, _ = written(cls.inverter, cls.folder.name, "cup_inv_1")
+        cls.text, cls.path = written(made_up_gate_result("cup_tie", leakage_sums=(25.0,)),
+                                     cls.folder.name, "cup_tie", text)
+        cls.models = {cell: verilog.model(cls.path, cell, schematic)
+                      for cell, schematic in SCHEMATICS.items()}
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def liberty_with(self, old, new, name):
+        self.assertIn(old, self.text)
+        path = Path(self.folder.name) / name
+        path.write_text(self.text.replace(old, new))
+        return path
+
+    def test_says_generated(self):
+        for cell, model in self.models.items():
+            with self.subTest(cell=cell):
+                head = model.splitlines()[:2]
+                self.assertEqual(head[0], f"// {cell} behavioural model")
+                self.assertIn("Written by python3 -m cupwell.verilog", head[1])
+                self.assertIn(f"{self.path.name}, do not edit.", head[1])
+
+    def test_inverter_model(self):
+        model = self.models["cup_inv_1"]
+        self.assertIn("module cup_inv_1 (A, Y);\n  input A;\n  output Y;\n", model)
+        self.assertIn("\n  assign Y = ~A;\n", model)
+        self.assertIn("// Delays at a 0.1 ns A slew and 0.01 pF.", model)
+
+    def test_inverter_path_takes_the_flip_flops_entry(self):
+        rise, fall = (self.inverter.tables[("cell", direction)][SLEW_INDEX][LOAD_INDEX]
+                      for direction in ("rise", "fall"))
+        self.assertNotEqual(f"{rise:.3f}", f"{fall:.3f}")
+        specify = self.models["cup_inv_1"].split("  specify\n")[1].split("  endspecify")[0]
+        self.assertEqual(specify, f"    (A => Y) = ({rise:.3f}, {fall:.3f});\n")
+
+    def test_tie_model(self):
+        model = self.models["cup_tie"]
+        self.assertIn("module cup_tie (HI, LO);\n  output HI;\n  output LO;\n", model)
+        self.assertIn("\n  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n", model)
+        self.assertNotIn("specify", model)
+        self.assertNotIn("Delays", model)
+
+    def test_ports_take_the_schematics_order(self):
+        model = verilog.model(self.path, "cup_inv_1", CASES / "gates_inverter_swapped.cdl")
+        self.assertIn("module cup_inv_1 (Y, A);\n  input A;\n  output Y;\n", model)
+
+    def test_schematic_missing_or_unlike_the_liberty_fails(self):
+        with self.assertRaisesRegex(LibertyError, "schematic of cup_inv_1: .*missing"):
+            verilog.model(self.path, "cup_inv_1", CASES / "no_such.cdl")
+        with self.assertRaisesRegex(LibertyError, "schematic's signal ports A, B, Y"):
+            verilog.model(self.path, "cup_inv_1", CASES / "gates_inverter_extra_port.cdl")
+        with self.assertRaisesRegex(LibertyError, "no subcircuit cup_tie"):
+            verilog.model(self.path, "cup_tie", SCHEMATICS["cup_inv_1"])
+
+    def test_function_of_no_input_or_garbled_fails(self):
+        cases = {"names the output": ('function : "!A";', 'function : "!Y";', "names Y"),
+                 "garbled": ('function : "!A";', "function : \"A'\";", "not one this writer"),
+                 "empty": ('function : "1";', 'function : "";', "not one this writer")}
+        for name, (old, new, message) in cases.items():
+            with self.subTest(case=name):
+                path = self.liberty_with(old, new, f"function_{name.replace(' ', '_')}.lib")
+                cell = "cup_tie" if old.endswith('"1";') else "cup_inv_1"
+                with self.assertRaisesRegex(LibertyError, message):
+                    verilog.model(path, cell, SCHEMATICS[cell])
+
+    def test_arc_from_no_input_or_without_a_table_fails(self):
+        path = self.liberty_with('related_pin : "A";\n        timing_sense',
+                                 'related_pin : "Y";\n        timing_sense', "arc_from_y.lib")
+        with self.assertRaisesRegex(LibertyError, "an arc from Y, not an input"):
+            verilog.model(path, "cup_inv_1", SCHEMATICS["cup_inv_1"])
+        path = self.liberty_with("        cell_fall (delay_5x5)", "        cell_drop (delay_5x5)",
+                                 "no_cell_fall.lib")
+        with self.assertRaisesRegex(LibertyError, "0 cell_fall groups"):
+            verilog.model(path, "cup_inv_1", SCHEMATICS["cup_inv_1"])
+
+    def test_main_writes_each_cell(self):
+        print("verilog: --cell cup_inv_1 and --cell cup_tie write their files", flush=True)
+        with tempfile.TemporaryDirectory() as out:
+            for cell, model in self.models.items():
+                with self.subTest(cell=cell):
+                    self.assertEqual(verilog.main([str(self.path), "--cell", cell, "--out", out]),
+                                     0)
+                    self.assertEqual((Path(out) / f"{cell}.v").read_text(), model)
 
 
 class NearestTest(unittest.TestCase):

@@ -18,6 +18,8 @@ beam spills.
 | Cell | Function | Transistors | Size (um) |
 |---|---|---|---|
 | cup_tap | well ties and tub closure at each row end | 0 | 2.40 x 5.88 |
+| cup_inv_1 | Y = !A | 2 | 2.40 x 5.88 |
+| cup_tie | constant outputs HI and LO | 4 | 2.40 x 5.88 |
 | cup_detff13_1 | Q takes D at each edge of CK | 13 + 2 | 8.64 x 5.88 |
 | cup_detff17_1 | as cup_detff13_1, with a static hold of each stored level | 17 + 2 | 10.56 x 5.88 |
 | cup_fill_1 | filler of one site, with its own contacts on both guard strips | 0 | 0.48 x 5.88 |
@@ -78,6 +80,24 @@ stage and clock inverter at the right. The cell is four sites wider than cup_det
 | cup_detff13_1 | 50.80 um2 (8.64 x 5.88 um) | 13 + 2 | signoff run, lvs, figure cup_detff13_1.area_um2 |
 | cup_detff17_1 | 62.09 um2 (10.56 x 5.88 um) | 17 + 2 | signoff run, lvs, figure cup_detff17_1.area_um2 |
 | sg13g2_dfrbpq_1 | 48.99 um2 (12.96 x 3.78 um), single-edge with reset | | the kit's LEF |
+
+### cup_inv_1 and cup_tie
+
+cup_inv_1 is a drive-1 inverter with the device sizes of the kit's sg13g2_inv_1, so that
+it drives the thesis bench as the kit's inverter drives sg13g2_dfrbpq_1. cup_tie gives a
+constant 1 on HI and a constant 0 on LO for inputs that a design ties off. No gate is tied
+straight to a rail, and each output is driven through its own transistor, as in the kit's
+tie cells. Both cells are five sites wide, the least width at which Magic extracts a PMOS
+of this template in a lone cell (doc/template.rst).
+
+| Device | Cell | Kind | W / L (um) | Function |
+|---|---|---|---|---|
+| MN | cup_inv_1 | sg13_lv_nmos | 0.74 / 0.13 | pulls Y low |
+| MP | cup_inv_1 | sg13_lv_pmos | 1.12 / 0.13 | pulls Y high |
+| MND | cup_tie | sg13_lv_nmos | 0.30 / 0.13 | diode to VSS that holds N1, the gate of MPHI, low |
+| MPHI | cup_tie | sg13_lv_pmos | 1.12 / 0.13 | drives HI to VDD |
+| MPD | cup_tie | sg13_lv_pmos | 0.30 / 0.13 | diode to VDD that holds N3, the gate of MNLO, high |
+| MNLO | cup_tie | sg13_lv_nmos | 0.74 / 0.13 | drives LO to VSS |
 
 ### Keepers and setup
 
