@@ -152,10 +152,10 @@ compares them with the rebuilt ones.
 
 ## Characterisation
 
-`make` also characterises cup_detff13_1 and cup_detff17_1 at typ_1p20V_25C,
-slow_1p08V_125C and slow_1p08V_m40C, with zero well bias. Each corner has one Liberty file
-in `build/lib/` that holds both cells, as the kit's library has, and the characteriser writes
-each cell's group into it. `make` also writes each cell's Verilog model with its specify
+`make` also characterises cup_detff13_1, cup_detff17_1, cup_inv_1 and cup_tie at
+typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C, with zero well bias. Each corner has one
+Liberty file in `build/lib/` that holds every cell, as the kit's library has, and each
+characteriser run writes its cell's group into it. `make` also writes each cell's Verilog model with its specify
 block into `build/verilog/`. The characteriser (`python3 -m cupwell.characterise --cell
 CELL`) runs ngspice on the netlist that `signoff extract` writes, one thread a run and as
 many runs side by side as the machine has cores (`-j` sets the count). Every deck has a
@@ -168,6 +168,34 @@ fixed seed and an explicit maximum step, and one deck holds a whole table.
 | Pin capacitance | charge over swing of CK and D at 0.1 ns slew |
 | Internal power | supply energy less the load's CV2, from the delay deck |
 | Leakage | each supply pin in each stored state and CK level, with D at the stored level |
+
+cup_inv_1 and cup_tie are characterised by `python3 -m cupwell.gates --cell CELL`. The
+inverter gets the same 5 by 5 delay, slew and energy tables from A to Y, the capacitance
+of A, and its leakage with A low and A high. The tie has no arc, so its Liberty group holds
+its constant functions and its leakage. Neither cell is dont_use, so synthesis may map onto
+them. Every leakage run adds the tub's isolbox diodes, as the flip-flops' runs do. The table
+compares cup_inv_1 with the kit's sg13g2_inv_1, whose devices have the same sizes, at a
+0.1 ns input slew and 25 fF, read from `lib/` (written by `make lib`) and from the kit's
+Liberty, interpolated between grid points.
+
+| Corner | Cell | A capacitance | Y rise, fall | Leakage (mean of states) |
+|---|---|---|---|---|
+| typ_1p20V_25C | cup_inv_1 | 3.00 fF | 121.2 ps, 108.0 ps | 45.8 pW |
+| typ_1p20V_25C | sg13g2_inv_1 | 2.87 fF | 133.5 ps, 123.2 ps | 63.0 pW |
+| slow_1p08V_125C | cup_inv_1 | 2.88 fF | 167.7 ps, 151.1 ps | 383.9 pW |
+| slow_1p08V_125C | sg13g2_inv_1 | 2.70 fF | 181.1 ps, 170.1 ps | 306.5 pW |
+| slow_1p08V_m40C | cup_inv_1 | 2.89 fF | 168.7 ps, 152.0 ps | 1.28 pW |
+
+The kit has no Liberty at slow_1p08V_m40C. At 125 C the tub's junctions add to the
+inverter's leakage, which the kit's cell, with no isolated well, does not have. cup_tie
+leaks 31.9, 91.6 and 1.70 pW at the three corners. signoff's arcs check simulates the
+inverter's figures again, but none of the tie's, so `tests/test_tie_leakage.py` compares the
+tie's leakage at typ_1p20V_25C and slow_1p08V_125C with a 10 ms transient from power-up,
+within 5% of its total (equal to the Liberty within 0.01 pW in the last run).
+
+The gates' runs are counted as the flip-flops' are. cup_inv_1 took 4.0, 3.8 and 3.8
+core-seconds at the three corners in `make lib`, against a share of 15 for each cell and
+corner, and cup_tie one operating point of under 0.2 s at each corner.
 
 ### Setup and hold
 
