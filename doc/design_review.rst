@@ -348,7 +348,8 @@ Review rows of the third plan
      - A Liberty file cannot be added to a locked corner that has one.
      - Serious
      - One Liberty file a corner holding every cell.
-     - signoff run, liberty, arcs and rebuilt pass with both DETFFs in each corner's one
-       file. The characteriser writes each cell's group into the corner's file, and
-       ``tests/test_liberty.py`` checks that two cells written in either order give the same
+     - signoff run, liberty, arcs, logic and rebuilt pass with both DETFFs, cup_inv_1 and
+       cup_tie in each corner's one file. Both characterisers (``cupwell.characterise`` and
+       ``cupwell.gates``) write each cell's group into the corner's file, and
+       ``tests/test_liberty.py`` checks that cells written in either order give the same
        file. The standby-bias corner comes with its Liberty, listed as plan:liberty:corners.
