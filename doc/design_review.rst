@@ -320,6 +320,10 @@ Review rows of the third plan
        write_errors_25f_mismatch (no failing sample of 24 at slow_1p08V_125C). MI3N and
        MI3P are doubled and MN2 and MN4 narrowed. The same sizes clear the chain mismatch
        row at slow_1p08V_125C, whose two failing samples came from this stage.
+       The thesis bench, with cup_inv_1 driving D and CK, reads no wrong edge at
+       typ_1p20V_25C and slow_1p08V_125C for either DETFF (rows thesis_errors and
+       detff17_thesis_errors), but its least D-to-Q at slow_1p08V_125C is longer than the
+       1 ns bit time, so a chain whose every Q drives 25 fF would not run at 500 MHz there.
    * - U6
      - cup_detff13_1 missed the 0.6 standby limit with D at the other level.
      - Serious

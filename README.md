@@ -540,6 +540,65 @@ failing write sample at 0.9 times the period on the wider inverter, with either 
 pull-up, because the first latch now closes sooner after a rising CK. The cell keeps the
 thesis's 13 transistors.
 
+### Thesis bench
+
+The thesis bench repeats the comparison of section 4 and tables 1 and 2 of the thesis on
+the extracted layouts (`python3 -m cupwell.thesis`, benches thesis and thesis_detff17 in
+`signoff/thesis.toml`). cup_inv_1 drives D and CK of the DETFF from ideal sources with
+100 ps edges, CK runs at 500 MHz with 50% duty, and Q carries 25 fF. The thesis's figure of
+its bench is not in the text copy, so only Q is loaded. Data power is the power of the
+inverter that drives D, clock power that of the inverter that drives CK, and internal power
+that of the flip-flop, each read from its own supply sources and averaged over one pattern
+after one pattern of warm-up. The total is read from the shared supplies. sg13g2_dfrbpq_1,
+driven by the kit's sg13g2_inv_1, runs at 1 GHz with the same bits, so both take one bit a
+nanosecond. The D-to-Q delay is the least delay from D at the flip-flop's pin to Q over the
+D arrival times before an edge (80 ps steps, then 20 ps steps around the least), for each
+edge and each sense of D, and the table gives the largest of these. The PDP is the total
+power at 11001100 times that delay.
+
+| Flip-flop | Corner | Transistors | D-to-Q (ps) | 00000000 (uW) | 11111111 (uW) | 11001100 (uW) | 10101010 (uW) | PDP (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| cup_detff13_1 | typ_1p20V_25C | 13 + 2 | 605 | 9.74 | 9.89 | 34.04 | 55.95 | 20.6 |
+| cup_detff17_1 | typ_1p20V_25C | 17 + 2 | 652 | 12.26 | 12.38 | 37.23 | 59.17 | 24.3 |
+| sg13g2_dfrbpq_1, 1 GHz | typ_1p20V_25C | 32 | 387 | 29.77 | 29.83 | 54.66 | 79.53 | 21.2 |
+| cup_detff13_1 | slow_1p08V_125C | 13 + 2 | 1126 | 7.89 | 8.00 | 27.42 | 36.17 | 30.9 |
+| cup_detff17_1 | slow_1p08V_125C | 17 + 2 | 1192 | 9.94 | 10.03 | 29.94 | 35.96 | 35.7 |
+| sg13g2_dfrbpq_1, 1 GHz | slow_1p08V_125C | 32 | 631 | 24.05 | 24.09 | 44.18 | 64.26 | 27.9 |
+| Thesis, figure 5 design, 180 nm | 25 C | 13 | 160 | 12.87 | 12.66 | 36.64 | 57.36 | 5.86 |
+
+Every figure of the cupwell cells and the kit's flip-flop comes from `signoff run
+signoff/cupwell.toml` (spec, the command log of benches thesis and thesis_detff17 at each
+corner). The last row is the thesis's, in 180 nm, as context only, because its bench drives
+CKB from outside and its loads are not known beyond Q. Q was right after all 64 edges of
+every run (rows thesis_errors and detff17_thesis_errors).
+
+| Power at 11001100 (uW) | Corner | Data | Clock | Internal | Total over sg13g2_dfrbpq_1's |
+|---|---|---|---|---|---|
+| cup_detff13_1 | typ_1p20V_25C | 3.02 | 6.03 | 24.99 | 0.623 |
+| cup_detff17_1 | typ_1p20V_25C | 3.46 | 7.23 | 26.54 | 0.681 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | 1.52 | 7.93 | 45.21 | |
+| cup_detff13_1 | slow_1p08V_125C | 2.40 | 4.89 | 20.13 | 0.621 |
+| cup_detff17_1 | slow_1p08V_125C | 2.80 | 5.89 | 21.25 | 0.678 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | 1.23 | 6.39 | 36.56 | |
+
+The goal for the total power at 11001100 is 0.6 of sg13g2_dfrbpq_1's (stretch rows
+thesis_power_ratio and detff17_thesis_power_ratio, which are printed and gate nothing), and
+neither DETFF meets it yet. The DETFFs draw less clock and internal power, because they
+clock at half the rate, but about twice the data power, because D loads the data inverter
+with two switches (D is 3.5 to 7.1 fF against 1.4 fF for the kit's D). At slow_1p08V_125C
+the least D-to-Q of both DETFFs is longer than the 1 ns bit time, because 25 fF takes most
+of the half period (finding U5). The thesis bench itself has no error there, because its D
+moves half a bit before each edge, but a chain of DETFFs that each drive 25 fF would not run
+at 500 MHz at that corner.
+
+Two own checks cover the figures that signoff does not simulate again
+(`tests/test_thesis.py`). A power run of cup_detff13_1 at 11001100 must give data, clock
+and internal power that add up to the total of the shared supplies within 1%, as every run
+of the bench must too. Its clock power (6.03 uW) must lie within 25% of a hand calculation
+from CK's Liberty capacitance (6.10 fF), the driving inverter's output capacitance (1.95 fF,
+from a small-signal AC run of the lone cup_inv_1 with A low and high), VDD and the clock
+rate, which gives 5.80 uW. Twice or half the power, or the data power in its place, fails.
+
 ### Output stage
 
 With 25 fF on Q, the first sizes took the whole 1.0 ns half period at slow_1p08V_125C
@@ -590,6 +649,11 @@ leak_1p32V_125C in each standby bench.
 | cup_detff17_1 | 1192 core-seconds, 19.9 core-minutes, listed in `signoff/pending` | 15 core-minutes |
 
 Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
-the check of cup_detff13_1's rows alone. In `.ci/run` on 2 cores of this machine (a clean
-clone, `taskset -c 0,1`), with both DETFFs characterised, signoff's report gave the spec
-check 906 s of wall time, and the whole of `.ci/run` took 1223 s.
+the check of cup_detff13_1's rows alone. The thesis bench prints the wall time of its
+ngspice runs, one thread each, and in `signoff run` it took 38.9 and 36.1 core-seconds for
+cup_detff13_1 at typ_1p20V_25C and slow_1p08V_125C, and 36.1 and 40.6 for cup_detff17_1,
+each with its runs of sg13g2_dfrbpq_1, or 2.5 core-minutes in all against the plan's 15 for
+the thesis bench, the bias sweep, energy per bit and charge injection together. In `.ci/run`
+on 2 cores of this machine (a clean clone, `taskset -c 0,1`), with both DETFFs
+characterised, signoff's report gave the spec check 906 s of wall time, and the whole of
+`.ci/run` took 1223 s.
