@@ -56,6 +56,33 @@ class Run:
     log: str = ""
 
 
+@dataclass
+class Given:
+    """What signoff gives a command bench: its corner, model header, netlist and run folder."""
+    corner: Corner
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def from_signoff(environment=None):
+    """Return what signoff gives a command bench through its environment, or None outside it."""
+    environment = os.environ if environment is None else environment
+    name = environment.get("SIGNOFF_CORNER")
+    if not name:
+        return None
+    try:
+        corner = Corner(name, environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
+                        float(environment["SIGNOFF_TEMP"]))
+        given = Given(corner, Path(environment["SIGNOFF_HEADER"]),
+                      Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"]))
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"signoff gave no usable {error}") from error
+    if not given.header.is_file():
+        raise SpiceError(f"no header {given.header}")
+    return given
+
+
 def extracted(cell):
     """Return the netlist of a cell that signoff extract writes."""
     return ROOT / "build" / "extracted" / f"{cell}.spice"

@@ -1,7 +1,6 @@
 """Standby bench."""
 
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -489,21 +488,14 @@ class Setup:
 
 def from_signoff(cell):
     """Return the setup that signoff gives through its environment, or None outside it."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        return None
     try:
-        corner = spice.Corner(name, os.environ["SIGNOFF_PROCESS"],
-                              float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise StandbyError(f"signoff gave no usable {error}") from error
-    if not header.is_file():
-        raise StandbyError(f"no header {header}")
-    return Setup(corner, f".include {header}", read_cell(netlist, cell), kit_cell(),
-                 isolation.cell_tub(cell), folder)
+        given = spice.from_signoff()
+    except spice.SpiceError as error:
+        raise StandbyError(str(error)) from error
+    if given is None:
+        return None
+    return Setup(given.corner, f".include {given.header}", read_cell(given.netlist, cell),
+                 kit_cell(), isolation.cell_tub(cell), given.folder)
 
 
 def standalone(corner_name, netlist, cell):

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,22 +87,15 @@ def read_cells(paths):
 
 def from_signoff(flop):
     """Return the setup that signoff gives through its environment, or None outside it."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        return None
     try:
-        corner = spice.Corner(name, os.environ["SIGNOFF_PROCESS"],
-                              float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise ThesisError(f"signoff gave no usable {error}") from error
-    if not header.is_file():
-        raise ThesisError(f"no header {header}")
+        given = spice.from_signoff()
+    except spice.SpiceError as error:
+        raise ThesisError(str(error)) from error
+    if given is None:
+        return None
     names = [flop, DRIVER, KIT_CELL, KIT_DRIVER]
-    return Setup(corner, f".include {header}", [netlist],
-                 read_cells({name: netlist for name in names}), tubs(flop), folder)
+    return Setup(given.corner, f".include {given.header}", [given.netlist],
+                 read_cells({name: given.netlist for name in names}), tubs(flop), given.folder)
 
 
 def standalone(corner_name, flop):
