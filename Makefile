@@ -8,6 +8,9 @@ JOBS ?= $(shell nproc)
 DETFFS = cup_detff13_1 cup_detff17_1
 GATES = cup_inv_1 cup_tie
 
+# Kit cells that the thesis bench runs beside the DETFFs
+KIT_CELLS = sg13g2_dfrbpq_1 sg13g2_inv_1
+
 .PHONY: all layout lef extract lib search verilog block test unit signoff clean
 
 all: layout lib verilog block
@@ -19,7 +22,7 @@ lef: layout
 	cp build/lef/*.lef lef/
 
 extract: layout
-	for cell in $(DETFFS) $(GATES); do \
+	for cell in $(DETFFS) $(GATES) $(KIT_CELLS); do \
 	  $(SIGNOFF) extract signoff/cupwell.toml $$cell || exit 1; \
 	done
 
