@@ -133,6 +133,10 @@ def spiceinit():
         if not path.is_file():
             raise SpiceError(f"missing device model {path}")
         lines.append(f"osdi '{path}'")
+
+    # This ngspice build runs two OpenMP threads whatever OMP_NUM_THREADS says, so that parallel
+    # runs oversubscribe the cores, unless the run itself asks for one
+    lines.append("set num_threads=1")
     return "\n".join(lines) + "\n"
 
 

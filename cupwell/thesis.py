@@ -58,10 +58,6 @@ class ThesisError(RuntimeError):
     pass
 
 
-def report(text):
-    print(f"thesis: {text}", file=sys.stderr, flush=True)
-
-
 # Cells and setup
 
 @dataclass
@@ -190,9 +186,7 @@ def deck_head(setup, title):
 
 
 def control_lines():
-    """Open the control block. Set one thread, because ngspice's OpenMP build runs two by
-    default whatever OMP_NUM_THREADS says."""
-    return [".control", "set num_threads=1", "set filetype=binary"]
+    return [".control", "set filetype=binary"]
 
 
 # Sources
@@ -483,7 +477,9 @@ def measure_delay(time, clock, data, output, edge, sense, vdd, where):
         raise ThesisError(f"{where}: {error}") from error
     new = sense == "rise"
     if (before > level) == new:
-        raise ThesisError(f"{where}: Q takes the new level of D before the measured edge")
+        raise ThesisError(f"{where}: Q is already at the new level of D at the measured edge, "
+                          "so either it took D early or the edge before did not set the old "
+                          "level")
     if (after > level) != new:
         return None
     changed = waveform.crossing(time, output, level, sense, taken)

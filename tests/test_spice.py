@@ -42,5 +42,15 @@ class FromSignoffTest(unittest.TestCase):
                 spice.from_signoff(environment(folder, SIGNOFF_HEADER=str(Path(folder) / "nokit")))
 
 
+class SpiceinitTest(unittest.TestCase):
+    def test_one_thread_a_run(self):
+        # Without it, a run of the thesis power deck took 153% of a core with OMP_NUM_THREADS=1
+        print("spice: .spiceinit sets one thread", flush=True)
+        lines = spice.spiceinit().splitlines()
+        self.assertEqual(lines[-1], "set num_threads=1")
+        self.assertEqual(len([line for line in lines if line.startswith("osdi ")]),
+                         len(spice.OSDI))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -118,7 +118,7 @@ class Search(unittest.TestCase):
         found = thesis.least(grid([None, None, 0.55, 0.6, 0.7]), "case")
         self.assertEqual((found.arrival, found.delay), (0.04, 0.55))
 
-    def test_wrong_store_at_the_end_leaves_the_end_undecided(self):
+    def test_least_on_first_arrival_fails_beside_a_later_wrong_store(self):
         print("thesis: a least at the first arrival that stores, with no arrival before it",
               flush=True)
         with self.assertRaisesRegex(thesis.ThesisError, "end of the searched window"):
@@ -183,7 +183,7 @@ class DelayMeasure(unittest.TestCase):
     def test_early_output_fails(self):
         print("thesis: Q that takes D before the measured edge", flush=True)
         time, clock, data, output = delay_waves("fall", "fall", 0.5, 0.2)
-        with self.assertRaisesRegex(thesis.ThesisError, "before the measured edge"):
+        with self.assertRaisesRegex(thesis.ThesisError, "already at the new level"):
             thesis.measure_delay(time, clock, data, output, "fall", "fall", VDD, "case")
 
     def test_missing_crossing_or_cut_run_fails(self):
@@ -290,7 +290,7 @@ def driver_capacitance(folder):
         lines += [f"va{index} a{index} 0 {input_level}",
                   f"vy{index} y{index} 0 dc {output_level} ac 1",
                   f"x{index} a{index} y{index} vdd vnw vpw vss {thesis.DRIVER}"]
-    lines += [".control", "set num_threads=1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
+    lines += [".control", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
     lines += [f"let cy{index} = -imag(i(vy{index}))/(2*pi*{AC_FREQUENCY:g})" for index in (0, 1)]
     lines += ["print cy0 cy1", ".endc", ".end"]
     (folder / ".spiceinit").write_text(spice.spiceinit())
