@@ -650,10 +650,11 @@ leak_1p32V_125C in each standby bench.
 
 Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
 the check of cup_detff13_1's rows alone. The thesis bench prints the wall time of its
-ngspice runs, one thread each, and in `signoff run` it took 38.9 and 36.1 core-seconds for
-cup_detff13_1 at typ_1p20V_25C and slow_1p08V_125C, and 36.1 and 40.6 for cup_detff17_1,
-each with its runs of sg13g2_dfrbpq_1, or 2.5 core-minutes in all against the plan's 15 for
-the thesis bench, the bias sweep, energy per bit and charge injection together. In `.ci/run`
-on 2 cores of this machine (a clean clone, `taskset -c 0,1`), with both DETFFs
-characterised, signoff's report gave the spec check 906 s of wall time, and the whole of
-`.ci/run` took 1223 s.
+ngspice runs, one thread each, and in `signoff run` on 8 cores it took 38.7 and 39.9
+core-seconds for cup_detff13_1 at typ_1p20V_25C and slow_1p08V_125C, and 39.9 and 41.5 for
+cup_detff17_1, each with its runs of sg13g2_dfrbpq_1, or 2.7 core-minutes in all against the
+plan's 15 for the thesis bench, the bias sweep, energy per bit and charge injection
+together. In `.ci/run` on 2 cores of this machine (a clean clone at the commit that added
+the kit cells to `make extract`, `taskset -c 0,1`), with four cells characterised and the
+thesis bench, signoff's report gave the spec check 873 s of wall time, and the whole of
+`.ci/run` took 1194 s.
