@@ -636,17 +636,24 @@ edited sizes, with the write bench at 10 fF and 25 fF and the chain bench, nomin
 
 The spec check of `signoff run` runs every bench of both DETFFs, the write, chain, function,
 standby and hold benches with their mismatch samples. Measured with `/usr/bin/time` around
-`signoff run signoff/cupwell.toml --only spec` on this machine, it took 2036 core-seconds of
+`signoff run signoff/cupwell.toml --only spec` on this machine while ngspice still ran two
+threads a run, it took 2036 core-seconds of
 user and system time, in 262 s of wall time on 8 cores. The same check on a copy of the
 configuration without `signoff/cup_detff17_1.toml` took 833 core-seconds in 108 s. The
-standby bench prints the time of each cell's runs, one thread a run, and the runs of
+standby bench prints the time of each cell's runs, and the runs of
 sg13g2_dfrbpq_1 took 3.7, 3.4 and 3.9 s at typ_1p20V_25C, slow_1p08V_125C and
 leak_1p32V_125C in each standby bench.
 
-| DETFF | Bench cost | Share (Budgets) |
-|---|---|---|
-| cup_detff13_1 | 822 core-seconds, 13.7 core-minutes | 15 core-minutes |
-| cup_detff17_1 | 1192 core-seconds, 19.9 core-minutes, listed in `signoff/pending` | 15 core-minutes |
+| DETFF | Bench cost, two threads a run | Bench cost, one thread a run (two measurements) | Share (Budgets) |
+|---|---|---|---|
+| cup_detff13_1 | 822 core-seconds, 13.7 core-minutes | 938 and 876 core-seconds, 15.6 and 14.6 core-minutes, listed in `signoff/pending` | 15 core-minutes |
+| cup_detff17_1 | 1192 core-seconds, 19.9 core-minutes | 745 and 988 core-seconds, 12.4 and 16.5 core-minutes, listed in `signoff/pending` | 15 core-minutes |
+
+The one-thread measurements were made after `.spiceinit` began to set one thread for every
+project run, with the thesis bench left out of the configuration, as two pairs of `signoff
+run signoff/cupwell.toml --only spec` on copies of the project (both DETFFs: 1706 and 1886
+core-seconds, cup_detff13_1's rows alone: 960 and 898). The two pairs spread by more than
+either cell's margin to its share, so neither cell is shown to be within it.
 
 Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
 the check of cup_detff13_1's rows alone. The thesis bench prints the wall time of its
