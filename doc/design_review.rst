@@ -279,8 +279,8 @@ Review rows of the third plan
      - Every table shown safe at its grid points and at the midpoint of every grid interval.
      - Every ``make`` runs all 16 midpoints of each constraint table of both DETFFs at the
        three Liberty corners, at the value that interpolation gives there, and fails unless
-       each passes by the push-out rule at the lightest load, 1 fF. The search raised 28 to
-       38 of the 72 grid values of each cell and corner, by up to 1.19 ns at
+       each passes by the push-out rule at the lightest load, 1 fF. The search raised 23 to
+       30 of the 72 grid values of each cell and corner, by up to 3.4 ns at
        slow_1p08V_m40C (README, Setup and hold). ``tests/test_second_simulation.py``
        runs two typical midpoints in its own deck at a 5 ps step, one of each table that
        U1 found optimistic at its falling edge, and the two hold values that it found one
@@ -292,8 +292,8 @@ Review rows of the third plan
      - Sizes chosen with the write and chain benches, the penalty stated.
      - signoff run, rows detff17_write_errors, detff17_write_errors_25f, detff17_chain_errors
        and detff17_chain_errors_mismatch pass on the extracted cup_detff17_1.
-       detff17_write_errors_mismatch (1 of 48 samples at slow_1p08V_m40C) and
-       detff17_write_errors_25f_mismatch (3 of 24 at slow_1p08V_125C) miss and are listed.
+       detff17_write_errors_25f_mismatch_cold (2 of 48 samples at slow_1p08V_m40C) and
+       detff17_write_errors_25f_mismatch (1 of 24 at slow_1p08V_125C) miss and are listed.
        The README gives the setup of both DETFFs from ``python3 -m cupwell.characterise
        --search`` (at most 70 ps more for a rising D at the falling edge) and the sizes tried.
        The Liberty of cup_detff17_1 gives its setup at each corner (README, Timing and
@@ -323,10 +323,9 @@ Review rows of the third plan
      - The cells cannot drive the thesis's 25 fF at 500 MHz at the slow corner.
      - Serious
      - A 25 fF case of the write bench, and the output stage sized against it.
-     - signoff run, rows write_errors_25f (0 at all six corners) and
-       write_errors_25f_mismatch (no failing sample of 24 at slow_1p08V_125C). MI3N and
-       MI3P are doubled and MN2 and MN4 narrowed. The same sizes clear the chain mismatch
-       row at slow_1p08V_125C, whose two failing samples came from this stage.
+     - signoff run, rows write_errors_25f, write_errors_25f_mismatch (160 samples at the
+       slow corners) and write_errors_25f_mismatch_sf, and their cup_detff17_1 rows. MI3N
+       is doubled at L = 0.15 um. Their misses are listed.
        The thesis bench, with cup_inv_1 driving D and CK, reads no wrong edge at
        typ_1p20V_25C and slow_1p08V_125C for either DETFF (rows thesis_errors and
        detff17_thesis_errors), but its least D-to-Q at slow_1p08V_125C is longer than the
@@ -336,7 +335,7 @@ Review rows of the third plan
      - Serious
      - The limit judges every condition, D at either level.
      - signoff run, row standby_ratio_to_kit judges the largest of all eight conditions
-       with the pins counted, 0.583 at typ_1p20V_25C after MN1 and MN3 were narrowed to
+       with the pins counted, 0.591 at typ_1p20V_25C after MN1 and MN3 were narrowed to
        0.55 um. The stored 0 that is lost with D at the other level is listed (D1).
    * - U7
      - Raising constraint values breaks the confirmation, and a denser grid breaks the share.
@@ -345,7 +344,7 @@ Review rows of the third plan
        kept in a committed record.
      - Every ``make`` confirms the least searched values of
        ``lib/cupwell_CORNER_search.toml`` by a pass and a failure a step tighter, and each
-       raised value of the Liberty by a pass. Each cell and corner counted 45.3 to 49.9
+       raised value of the Liberty by a pass. Each cell and corner counted 45.5 to 50.0
        core-seconds against the 60 of its share in ``make lib`` (README, Setup and hold).
        A midpoint between 0.25 and 1.2 ns of slew now raises only the value at 1.2 ns,
        because raising both had put 1.58 ns of cold hold at 0.25 ns of CK slew into
@@ -355,9 +354,10 @@ Review rows of the third plan
      - The bench share is exceeded once a second DETFF lands.
      - Serious, a blocker at release 2
      - 15 core-minutes a DETFF on 4 of the machine's 8 cores, the kit cell counted once.
-     - The benches of cup_detff13_1 measured 13.7 core-minutes and those of cup_detff17_1
-       19.9 core-minutes in signoff run's spec check, given in the README beside the share.
-       cup_detff17_1's excess is listed as budget:benches:cup_detff17_1. The counted CI steps
+     - The benches of cup_detff13_1 measured 27.8 core-minutes and those of cup_detff17_1
+       23.8 core-minutes in signoff run's spec check, given in the README beside the share.
+       Both excesses are listed as budget:benches:cup_detff13_1 and
+       budget:benches:cup_detff17_1. The counted CI steps
        are listed as plan:budget:ci_steps.
    * - U9
      - A Liberty file cannot be added to a locked corner that has one.

@@ -56,7 +56,7 @@ library (cupwell_slow_1p08V_125C) {
   cell (cup_detff13_1) {
     area : 50.803;
     dont_use : true;
-    cell_leakage_power : 812.37;
+    cell_leakage_power : 924.74;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -78,7 +78,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 592.19;
+      value : 598.9;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -98,7 +98,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 500.41;
+      value : 717.94;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -118,7 +118,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 649.73;
+      value : 656.44;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -138,7 +138,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 555.6;
+      value : 774.12;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -165,17 +165,17 @@ library (cupwell_slow_1p08V_125C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0059384;
-      rise_capacitance : 0.0059444;
-      fall_capacitance : 0.0059323;
+      capacitance : 0.0059105;
+      rise_capacitance : 0.0059165;
+      fall_capacitance : 0.0059045;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00057824, 0.0003374, 0.00024829, 0.00040194, 0.00089496");
+          values ("0.00056621, 0.00032714, 0.00023847, 0.00039228, 0.00088705");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.006497, 0.006187, 0.0061266, 0.0062735, 0.0067225");
+          values ("0.0063316, 0.0060234, 0.0059773, 0.0061345, 0.0065934");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0051882;
-      rise_capacitance : 0.003482;
-      fall_capacitance : 0.0068944;
+      capacitance : 0.005213;
+      rise_capacitance : 0.0034986;
+      fall_capacitance : 0.0069273;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.59, 0.47, 0.36", \
-            "0.58, 0.46, 0.35", \
-            "0.6, 0.49, 0.4" \
+            "0.57, 0.46, 0.42", \
+            "0.55, 0.44, 0.41", \
+            "0.58, 0.47, 0.44" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.19, 0.1, 0.02", \
-            "0.3, 0.21, 0.14", \
-            "0.81, 0.75, 0.62" \
+            "0.18, 0.09, 0.02", \
+            "0.3, 0.2, 0.14", \
+            "0.82, 0.75, 0.61" \
           );
         }
       }
@@ -215,9 +215,9 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.43, 0.44, 0.97", \
-            "0.41, 0.42, 0.94", \
-            "0.42, 0.4, 0.92" \
+            "0.41, 0.43, 0.97", \
+            "0.4, 0.41, 0.94", \
+            "0.41, 0.41, 0.93" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -226,7 +226,7 @@ library (cupwell_slow_1p08V_125C) {
           values ( \
             "0.1, 0.17, 0.42", \
             "0.22, 0.29, 0.58", \
-            "0.73, 0.78, 1.35" \
+            "0.72, 0.78, 1.35" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.05, 0.11, 0.07", \
-            "0.16, 0.22, 0.12", \
-            "0.75, 0.78, 0.35" \
+            "0.05, 0.1, 0.06", \
+            "0.16, 0.21, 0.1", \
+            "0.68, 0.69, 0.29" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.06, 0.07", \
-            "-0.03, -0.05, -0.07", \
-            "-0.1, -0.24, -0.44" \
+            "0.02, 0.05, 0.07", \
+            "-0.04, -0.06, -0.07", \
+            "-0.13, -0.26, -0.43" \
           );
         }
       }
@@ -259,9 +259,9 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.1, -0.02, -0.44", \
-            "0.18, 0.11, -0.37", \
-            "0.94, 1.01, -0.1" \
+            "0.09, -0.03, -0.46", \
+            "0.18, 0.1, -0.39", \
+            "0.94, 1.02, -0.12" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -270,13 +270,13 @@ library (cupwell_slow_1p08V_125C) {
           values ( \
             "-0.03, -0.13, -0.34", \
             "-0.12, -0.26, -0.49", \
-            "-0.35, -0.65, -1.14" \
+            "-0.36, -0.65, -1.14" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0019465"); }
-        fall_power (scalar) { values ("0.0061857"); }
+        rise_power (scalar) { values ("0.0019433"); }
+        fall_power (scalar) { values ("0.0062201"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21551, 0.26192, 0.34766, 0.55204, 1.0159", \
-            "0.2502, 0.29623, 0.38102, 0.58436, 1.049", \
-            "0.31605, 0.36123, 0.44507, 0.64726, 1.1124", \
-            "0.45187, 0.49844, 0.58287, 0.78377, 1.2489", \
-            "0.63291, 0.68381, 0.7728, 0.97892, 1.4455" \
+            "0.21763, 0.26143, 0.34328, 0.53956, 0.98557", \
+            "0.25137, 0.29496, 0.37607, 0.57139, 1.018", \
+            "0.31281, 0.35563, 0.43576, 0.62968, 1.0768", \
+            "0.42707, 0.47097, 0.55153, 0.74372, 1.1901", \
+            "0.5557, 0.60297, 0.68623, 0.88146, 1.3267" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.09625, 0.14517, 0.24507, 0.5017, 1.1004", \
-            "0.096367, 0.1452, 0.24491, 0.50158, 1.1005", \
-            "0.09637, 0.14514, 0.24467, 0.50132, 1.1007", \
-            "0.10397, 0.15052, 0.24699, 0.50066, 1.1006", \
-            "0.11786, 0.16217, 0.25643, 0.50443, 1.1005" \
+            "0.099219, 0.14736, 0.24654, 0.50128, 1.0951", \
+            "0.098986, 0.14749, 0.24648, 0.50121, 1.0952", \
+            "0.099281, 0.14775, 0.24638, 0.50086, 1.0953", \
+            "0.10873, 0.15448, 0.24973, 0.50029, 1.0948", \
+            "0.12715, 0.16953, 0.26091, 0.50517, 1.0956" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.3765, 0.44828, 0.56604, 0.8005, 1.2352", \
-            "0.41013, 0.48182, 0.59941, 0.83388, 1.2687", \
-            "0.48025, 0.55283, 0.67127, 0.90691, 1.3432", \
-            "0.69531, 0.76958, 0.89099, 1.1309, 1.5715", \
-            "1.0752, 1.1483, 1.2694, 1.5114, 1.956" \
+            "0.36101, 0.42717, 0.53683, 0.75671, 1.1666", \
+            "0.39554, 0.4616, 0.57109, 0.79104, 1.2011", \
+            "0.4686, 0.53553, 0.64589, 0.86702, 1.2785", \
+            "0.68084, 0.74905, 0.86187, 1.0867, 1.5022", \
+            "1.0555, 1.1226, 1.235, 1.4615, 1.8807" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.2448, 0.31084, 0.42005, 0.63587, 1.0235", \
-            "0.24469, 0.31072, 0.41995, 0.63587, 1.0235", \
-            "0.24884, 0.31421, 0.42265, 0.63761, 1.0247", \
-            "0.25865, 0.32222, 0.42865, 0.64163, 1.0271", \
-            "0.28546, 0.34037, 0.43981, 0.64802, 1.031" \
+            "0.2486, 0.31235, 0.42038, 0.63952, 1.0439", \
+            "0.24869, 0.31238, 0.42041, 0.63956, 1.044", \
+            "0.25318, 0.31617, 0.42332, 0.6415, 1.0452", \
+            "0.2634, 0.3246, 0.42969, 0.64577, 1.0479", \
+            "0.29717, 0.34854, 0.44412, 0.6539, 1.0527" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.31395, 0.35972, 0.44405, 0.64536, 1.1101", \
-            "0.34891, 0.39466, 0.47898, 0.68032, 1.1451", \
-            "0.41405, 0.45974, 0.54393, 0.74511, 1.21", \
-            "0.52192, 0.56767, 0.65179, 0.85266, 1.3174", \
-            "0.6456, 0.69126, 0.77516, 0.97587, 1.4401" \
+            "0.31286, 0.35627, 0.43695, 0.62999, 1.076", \
+            "0.34788, 0.39127, 0.47196, 0.66502, 1.111", \
+            "0.41273, 0.45607, 0.53665, 0.72959, 1.1758", \
+            "0.51864, 0.562, 0.64241, 0.83514, 1.281", \
+            "0.63913, 0.6824, 0.76254, 0.95502, 1.4002" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.096456, 0.14506, 0.24436, 0.49867, 1.0993", \
-            "0.096345, 0.14498, 0.24434, 0.49865, 1.0993", \
-            "0.096358, 0.14499, 0.24434, 0.49864, 1.0993", \
-            "0.096807, 0.14502, 0.24457, 0.4985, 1.0991", \
-            "0.097751, 0.14611, 0.24495, 0.49839, 1.0989" \
+            "0.099287, 0.14749, 0.24578, 0.49739, 1.0928", \
+            "0.09932, 0.14738, 0.24574, 0.49739, 1.0928", \
+            "0.09934, 0.14738, 0.24574, 0.49738, 1.0928", \
+            "0.099552, 0.14772, 0.24603, 0.49719, 1.0926", \
+            "0.10082, 0.14849, 0.24644, 0.49711, 1.0924" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.39042, 0.45195, 0.55764, 0.77712, 1.1972", \
-            "0.42525, 0.48659, 0.59236, 0.81207, 1.2321", \
-            "0.49177, 0.5531, 0.65923, 0.87981, 1.3005", \
-            "0.6159, 0.68029, 0.79044, 1.0165, 1.4429", \
-            "0.75051, 0.81975, 0.93789, 1.1766, 1.6128" \
+            "0.37876, 0.4342, 0.53084, 0.73482, 1.1293", \
+            "0.41351, 0.46876, 0.56548, 0.76959, 1.164", \
+            "0.47979, 0.53505, 0.63212, 0.83707, 1.2321", \
+            "0.60174, 0.65978, 0.76079, 0.9711, 1.3716", \
+            "0.73392, 0.79615, 0.90401, 1.1266, 1.5367" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20764, 0.27374, 0.3864, 0.61026, 1.0066", \
-            "0.20739, 0.27352, 0.3862, 0.61016, 1.0066", \
-            "0.20798, 0.2741, 0.38694, 0.61093, 1.0072", \
-            "0.21783, 0.28456, 0.39751, 0.62003, 1.0137", \
-            "0.23173, 0.30331, 0.42072, 0.64308, 1.0295" \
+            "0.20839, 0.27164, 0.38246, 0.60965, 1.0237", \
+            "0.20814, 0.27133, 0.3822, 0.60949, 1.0236", \
+            "0.20867, 0.27193, 0.38292, 0.61026, 1.0242", \
+            "0.21879, 0.28259, 0.39385, 0.62001, 1.0313", \
+            "0.23202, 0.30042, 0.41651, 0.64293, 1.0486" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.014262, 0.014763, 0.015596, 0.017325, 0.020835", \
-            "0.014116, 0.014606, 0.015409, 0.017113, 0.020647", \
-            "0.014477, 0.014943, 0.01572, 0.017401, 0.020953", \
-            "0.01571, 0.01618, 0.016958, 0.01863, 0.022179", \
-            "0.017875, 0.018363, 0.019163, 0.020861, 0.024436" \
+            "0.01294, 0.01322, 0.013682, 0.014587, 0.016242", \
+            "0.012742, 0.013016, 0.013458, 0.014341, 0.016011", \
+            "0.012897, 0.01315, 0.013564, 0.014421, 0.016104", \
+            "0.013561, 0.013804, 0.014204, 0.015036, 0.016708", \
+            "0.014833, 0.015069, 0.015459, 0.016275, 0.017935" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.017839, 0.017906, 0.01799, 0.018065, 0.018104", \
-            "0.01755, 0.017614, 0.017696, 0.017776, 0.01782", \
-            "0.017703, 0.017762, 0.017839, 0.01792, 0.017971", \
-            "0.018698, 0.018725, 0.018779, 0.018859, 0.018924", \
-            "0.02068, 0.020659, 0.020655, 0.020679, 0.02072" \
+            "0.018602, 0.018646, 0.018698, 0.018734, 0.018737", \
+            "0.018313, 0.018354, 0.018405, 0.018446, 0.018454", \
+            "0.018465, 0.0185, 0.018546, 0.018589, 0.018603", \
+            "0.019455, 0.019456, 0.019476, 0.019511, 0.019535", \
+            "0.021456, 0.021405, 0.021358, 0.021325, 0.02131" \
           );
         }
       }
@@ -413,7 +413,7 @@ library (cupwell_slow_1p08V_125C) {
   cell (cup_detff17_1) {
     area : 62.093;
     dont_use : true;
-    cell_leakage_power : 816.5;
+    cell_leakage_power : 933.04;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -435,7 +435,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 520.22;
+      value : 526.4;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -455,7 +455,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 533.47;
+      value : 759.58;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -475,7 +475,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 577.51;
+      value : 583.69;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -495,7 +495,7 @@ library (cupwell_slow_1p08V_125C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 588.42;
+      value : 816.11;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -522,17 +522,17 @@ library (cupwell_slow_1p08V_125C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.007551;
-      rise_capacitance : 0.0075498;
-      fall_capacitance : 0.0075523;
+      capacitance : 0.0074585;
+      rise_capacitance : 0.0074571;
+      fall_capacitance : 0.0074598;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00078866, 0.00044144, 0.00030043, 0.00040447, 0.00084221");
+          values ("0.00079013, 0.00044062, 0.00029791, 0.00040258, 0.00084364");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0078775, 0.007502, 0.0074318, 0.0075762, 0.0080045");
+          values ("0.0077887, 0.0074116, 0.0073393, 0.0074838, 0.0079154");
         }
       }
     }
@@ -540,9 +540,9 @@ library (cupwell_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.005597;
-      rise_capacitance : 0.0039327;
-      fall_capacitance : 0.0072613;
+      capacitance : 0.0055939;
+      rise_capacitance : 0.0039323;
+      fall_capacitance : 0.0072554;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -550,18 +550,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.57, 0.46, 0.36", \
-            "0.56, 0.44, 0.36", \
-            "0.58, 0.47, 0.38" \
+            "0.55, 0.44, 0.36", \
+            "0.53, 0.42, 0.36", \
+            "0.58, 0.45, 0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.21, 0.11, -0.03", \
-            "0.32, 0.23, 0.1", \
-            "0.82, 0.75, 0.61" \
+            "0.2, 0.09, -0.03", \
+            "0.31, 0.21, 0.1", \
+            "0.82, 0.74, 0.59" \
           );
         }
       }
@@ -572,18 +572,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.49, 0.5, 1.02", \
-            "0.46, 0.47, 0.99", \
-            "0.48, 0.48, 0.95" \
+            "0.48, 0.5, 1.02", \
+            "0.45, 0.47, 0.99", \
+            "0.46, 0.47, 0.96" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.11, 0.17, 0.43", \
-            "0.23, 0.3, 0.59", \
-            "0.71, 0.78, 1.36" \
+            "0.1, 0.17, 0.43", \
+            "0.22, 0.3, 0.59", \
+            "0.73, 0.78, 1.36" \
           );
         }
       }
@@ -594,18 +594,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.12, 0.06", \
-            "0.17, 0.23, 0.11", \
-            "0.74, 0.82, 0.3" \
+            "0.06, 0.11, 0.03", \
+            "0.16, 0.21, 0.06", \
+            "0.7, 0.73, 0.19" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.03, 0.07, 0.12", \
-            "-0.03, -0.04, -0.03", \
-            "-0.1, -0.23, -0.41" \
+            "0.03, 0.07, 0.11", \
+            "-0.04, -0.04, -0.04", \
+            "-0.12, -0.24, -0.41" \
           );
         }
       }
@@ -616,9 +616,9 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.09, -0.1, -0.88", \
-            "0.18, -0.02, -0.84", \
-            "0.99, 0.57, -0.76" \
+            "0.06, -0.11, -0.9", \
+            "0.18, -0.04, -0.86", \
+            "0.95, 0.47, -0.77" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -627,13 +627,13 @@ library (cupwell_slow_1p08V_125C) {
           values ( \
             "-0.03, -0.14, -0.35", \
             "-0.13, -0.27, -0.51", \
-            "-0.38, -0.67, -1.14" \
+            "-0.4, -0.67, -1.14" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0024701"); }
-        fall_power (scalar) { values ("0.0068276"); }
+        rise_power (scalar) { values ("0.0024676"); }
+        fall_power (scalar) { values ("0.0067535"); }
       }
     }
     pin (Q) {
@@ -650,44 +650,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.19795, 0.2454, 0.3315, 0.53452, 0.99923", \
-            "0.2327, 0.2798, 0.36488, 0.56674, 1.0319", \
-            "0.29928, 0.34554, 0.42969, 0.63071, 1.0958", \
-            "0.43116, 0.48019, 0.56607, 0.76688, 1.2309", \
-            "0.6053, 0.66005, 0.75187, 0.96024, 1.426" \
+            "0.20975, 0.2565, 0.34145, 0.54202, 1.0006", \
+            "0.24416, 0.29076, 0.37502, 0.57445, 1.0332", \
+            "0.31016, 0.3559, 0.43901, 0.6372, 1.0957", \
+            "0.44146, 0.48939, 0.5735, 0.77082, 1.2277", \
+            "0.60659, 0.65991, 0.74932, 0.95269, 1.4093" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.086086, 0.13423, 0.23306, 0.48866, 1.0894", \
-            "0.086075, 0.13416, 0.2331, 0.4886, 1.0893", \
-            "0.08662, 0.13451, 0.23316, 0.48829, 1.0891", \
-            "0.097111, 0.14219, 0.23695, 0.48754, 1.0884", \
-            "0.11295, 0.15602, 0.24837, 0.49395, 1.0883" \
+            "0.088334, 0.13586, 0.23407, 0.48866, 1.0875", \
+            "0.088127, 0.13567, 0.23408, 0.48852, 1.0875", \
+            "0.08859, 0.13595, 0.23413, 0.48824, 1.0872", \
+            "0.099524, 0.14433, 0.23803, 0.48745, 1.0864", \
+            "0.11745, 0.16027, 0.25099, 0.49408, 1.0863" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.39904, 0.47391, 0.59492, 0.83378, 1.2731", \
-            "0.43021, 0.5051, 0.62606, 0.86485, 1.3042", \
-            "0.4837, 0.55884, 0.67993, 0.91876, 1.3583", \
-            "0.6797, 0.7573, 0.88148, 1.1241, 1.5671", \
-            "1.0573, 1.1342, 1.2587, 1.5036, 1.9501" \
+            "0.38275, 0.45399, 0.5696, 0.79835, 1.2197", \
+            "0.41509, 0.4863, 0.60186, 0.83057, 1.252", \
+            "0.47496, 0.54661, 0.66254, 0.89156, 1.3133", \
+            "0.67176, 0.74556, 0.86424, 1.0967, 1.5217", \
+            "1.0447, 1.1176, 1.2363, 1.4706, 1.8989" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22494, 0.29233, 0.403, 0.62007, 1.0082", \
-            "0.22456, 0.29204, 0.40274, 0.61992, 1.0081", \
-            "0.22509, 0.29262, 0.40331, 0.62036, 1.0083", \
-            "0.23697, 0.30295, 0.4114, 0.62566, 1.0117", \
-            "0.26522, 0.32205, 0.42336, 0.63279, 1.0159" \
+            "0.22194, 0.28699, 0.39493, 0.60927, 0.99705", \
+            "0.2217, 0.28679, 0.39483, 0.60916, 0.99699", \
+            "0.22324, 0.28826, 0.39602, 0.61, 0.9975", \
+            "0.23553, 0.2989, 0.40431, 0.61553, 1.001", \
+            "0.26775, 0.32151, 0.41844, 0.62393, 1.006" \
           );
         }
       }
@@ -699,44 +699,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.34561, 0.39213, 0.47636, 0.67623, 1.1391", \
-            "0.37935, 0.42585, 0.51005, 0.70993, 1.1729", \
-            "0.44712, 0.49361, 0.57778, 0.77756, 1.2406", \
-            "0.57315, 0.61968, 0.70367, 0.90308, 1.3658", \
-            "0.72104, 0.76768, 0.85157, 1.0505, 1.5125" \
+            "0.35706, 0.40304, 0.48612, 0.68289, 1.139", \
+            "0.39086, 0.43681, 0.51989, 0.71668, 1.1728", \
+            "0.45867, 0.50463, 0.58767, 0.78437, 1.2406", \
+            "0.58351, 0.62947, 0.71233, 0.9086, 1.3645", \
+            "0.72926, 0.7753, 0.85798, 1.0536, 1.5086" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.087628, 0.13512, 0.2329, 0.48589, 1.0872", \
-            "0.087321, 0.13493, 0.23284, 0.4859, 1.0872", \
-            "0.087574, 0.13507, 0.23288, 0.48587, 1.0872", \
-            "0.088347, 0.13552, 0.2331, 0.48569, 1.0869", \
-            "0.089235, 0.13626, 0.23332, 0.48514, 1.0864" \
+            "0.089347, 0.13665, 0.23357, 0.48566, 1.0852", \
+            "0.089016, 0.13682, 0.23357, 0.48566, 1.0852", \
+            "0.0893, 0.13662, 0.23354, 0.48566, 1.0852", \
+            "0.089694, 0.13721, 0.23375, 0.48545, 1.0849", \
+            "0.091206, 0.13812, 0.23406, 0.48475, 1.0842" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.39537, 0.46219, 0.57437, 0.80171, 1.2288", \
-            "0.42775, 0.49413, 0.60603, 0.83334, 1.2604", \
-            "0.49581, 0.56193, 0.67369, 0.90138, 1.3289", \
-            "0.63392, 0.70233, 0.8172, 1.0491, 1.4811", \
-            "0.78677, 0.86121, 0.98614, 1.2301, 1.6713" \
+            "0.38936, 0.45327, 0.56094, 0.77964, 1.1904", \
+            "0.42158, 0.48515, 0.59255, 0.81117, 1.2218", \
+            "0.4895, 0.55281, 0.66005, 0.87898, 1.29", \
+            "0.62596, 0.69132, 0.80134, 1.024, 1.439", \
+            "0.77661, 0.84714, 0.96582, 1.2, 1.6235" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.19468, 0.26197, 0.37545, 0.59913, 0.99411", \
-            "0.19426, 0.26145, 0.37489, 0.59862, 0.9938", \
-            "0.19437, 0.2615, 0.37498, 0.59882, 0.99394", \
-            "0.20178, 0.26992, 0.38363, 0.6062, 0.99911", \
-            "0.21967, 0.29364, 0.41049, 0.63044, 1.0135" \
+            "0.1932, 0.25821, 0.36885, 0.58943, 0.98383", \
+            "0.19269, 0.25756, 0.36821, 0.58892, 0.98345", \
+            "0.19281, 0.25764, 0.36829, 0.58907, 0.98359", \
+            "0.20023, 0.26579, 0.37661, 0.59607, 0.98846", \
+            "0.21706, 0.28783, 0.40187, 0.61918, 1.0027" \
           );
         }
       }
@@ -746,22 +746,22 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.014913, 0.015439, 0.016293, 0.018039, 0.021553", \
-            "0.014637, 0.015151, 0.015973, 0.017685, 0.021217", \
-            "0.014887, 0.015376, 0.016172, 0.017861, 0.021401", \
-            "0.015986, 0.016486, 0.017291, 0.018978, 0.022519", \
-            "0.018065, 0.018587, 0.019422, 0.02115, 0.02473" \
+            "0.014161, 0.014564, 0.015227, 0.016563, 0.019132", \
+            "0.01385, 0.014248, 0.014891, 0.016195, 0.018772", \
+            "0.013995, 0.014367, 0.014977, 0.016248, 0.018827", \
+            "0.014819, 0.015186, 0.015785, 0.017033, 0.019599", \
+            "0.016453, 0.016823, 0.017426, 0.018678, 0.021247" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.019182, 0.019235, 0.019318, 0.019406, 0.019461", \
-            "0.018832, 0.018883, 0.018962, 0.019052, 0.019111", \
-            "0.018873, 0.018921, 0.018995, 0.019082, 0.019145", \
-            "0.019817, 0.019837, 0.019887, 0.019963, 0.020027", \
-            "0.021788, 0.02176, 0.021752, 0.021772, 0.021805" \
+            "0.019476, 0.019513, 0.019575, 0.019641, 0.019677", \
+            "0.019126, 0.01916, 0.01922, 0.019288, 0.019327", \
+            "0.019169, 0.0192, 0.019254, 0.019318, 0.019361", \
+            "0.020103, 0.020105, 0.020132, 0.020181, 0.020222", \
+            "0.022065, 0.022015, 0.021978, 0.021959, 0.021956" \
           );
         }
       }

@@ -56,7 +56,7 @@ library (cupwell_slow_1p08V_m40C) {
   cell (cup_detff13_1) {
     area : 50.803;
     dont_use : true;
-    cell_leakage_power : 7.2686;
+    cell_leakage_power : 8.3364;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -78,7 +78,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 8.8787;
+      value : 11.448;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -93,12 +93,12 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&!D&!Q";
-      value : -0.0073323;
+      value : -0.0071791;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 10.003;
+      value : 9.6407;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -118,7 +118,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 5.2417;
+      value : 7.3012;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -133,12 +133,12 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&!D&!Q";
-      value : 0.0008876;
+      value : -0.0010182;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 4.9318;
+      value : 4.938;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -165,17 +165,17 @@ library (cupwell_slow_1p08V_m40C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0059334;
-      rise_capacitance : 0.0059455;
-      fall_capacitance : 0.0059213;
+      capacitance : 0.0059061;
+      rise_capacitance : 0.0059181;
+      fall_capacitance : 0.0058941;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00059238, 0.00038864, 0.00020104, 0.00010553, 6.9109e-05");
+          values ("0.00058268, 0.00037875, 0.00019162, 9.4769e-05, 5.8887e-05");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0065402, 0.0061111, 0.0060815, 0.0059503, 0.0058877");
+          values ("0.0063699, 0.0059589, 0.0059356, 0.005813, 0.0057568");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_slow_1p08V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0052821;
-      rise_capacitance : 0.0032295;
-      fall_capacitance : 0.0073347;
+      capacitance : 0.0053116;
+      rise_capacitance : 0.0032486;
+      fall_capacitance : 0.0073745;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "2.05, 1.93, 1.55", \
-            "2, 1.88, 1.5", \
-            "2.06, 1.94, 1.56" \
+            "2.06, 1.95, 1.63", \
+            "2.01, 1.9, 1.58", \
+            "2.07, 1.95, 1.64" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.13, 0.03, -0.1", \
-            "0.25, 0.16, 0.03", \
-            "0.83, 0.75, 0.58" \
+            "0.13, 0.03, -0.09", \
+            "0.25, 0.15, 0.04", \
+            "0.81, 0.74, 0.57" \
           );
         }
       }
@@ -215,9 +215,9 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.64, 1.59, 1.99", \
-            "1.6, 1.55, 1.95", \
-            "1.66, 1.61, 2.02" \
+            "1.63, 1.58, 1.98", \
+            "1.59, 1.54, 1.95", \
+            "1.65, 1.6, 2.01" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -226,7 +226,7 @@ library (cupwell_slow_1p08V_m40C) {
           values ( \
             "0.09, 0.19, 0.57", \
             "0.22, 0.32, 0.75", \
-            "0.76, 0.87, 1.54" \
+            "0.77, 0.88, 1.54" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.05, 0.12, 0.21", \
-            "0.11, 0.21, 0.27", \
-            "0.5, 0.63, 0.5" \
+            "0.05, 0.12, 0.19", \
+            "0.1, 0.19, 0.24", \
+            "0.44, 0.55, 0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.09, 0.19", \
-            "-0.04, -0.04, 0.03", \
-            "-0.19, -0.3, -0.45" \
+            "0.02, 0.08, 0.17", \
+            "-0.05, -0.04, 0.02", \
+            "-0.21, -0.32, -0.44" \
           );
         }
       }
@@ -259,9 +259,9 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.26, 0.36, 0.59", \
-            "0.35, 0.47, 0.67", \
-            "0.71, 0.84, 2.11" \
+            "0.24, 0.36, 0.56", \
+            "0.36, 0.48, 0.66", \
+            "0.83, 0.98, 2.16" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -269,14 +269,14 @@ library (cupwell_slow_1p08V_m40C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "-0.03, -0.17, -0.51", \
-            "-0.15, -0.3, -0.67", \
-            "-0.5, -0.78, -1.33" \
+            "-0.15, -0.31, -0.67", \
+            "-0.51, -0.78, -1.33" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0019617"); }
-        fall_power (scalar) { values ("0.0068416"); }
+        rise_power (scalar) { values ("0.0019536"); }
+        fall_power (scalar) { values ("0.0068861"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.2028, 0.24203, 0.31532, 0.49046, 0.88992", \
-            "0.24391, 0.28272, 0.35493, 0.52915, 0.9292", \
-            "0.31985, 0.35769, 0.42926, 0.60319, 1.0038", \
-            "0.49376, 0.53188, 0.60322, 0.77664, 1.1769", \
-            "0.75407, 0.79385, 0.86694, 1.0425, 1.4439" \
+            "0.20107, 0.23887, 0.31015, 0.48096, 0.86967", \
+            "0.24079, 0.27848, 0.3491, 0.51898, 0.90807", \
+            "0.31337, 0.35029, 0.42014, 0.58944, 0.97881", \
+            "0.46928, 0.50653, 0.57609, 0.74476, 1.1336", \
+            "0.68605, 0.72512, 0.79588, 0.96583, 1.3552" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.082252, 0.12229, 0.20579, 0.41917, 0.9226", \
-            "0.08173, 0.12176, 0.20542, 0.41943, 0.9225", \
-            "0.081446, 0.12213, 0.20576, 0.41923, 0.92255", \
-            "0.083453, 0.12329, 0.20604, 0.41934, 0.92251", \
-            "0.092543, 0.12959, 0.21079, 0.42205, 0.92271" \
+            "0.08445, 0.12461, 0.20807, 0.42126, 0.9222", \
+            "0.08354, 0.12388, 0.20754, 0.42134, 0.92221", \
+            "0.084456, 0.12455, 0.208, 0.42128, 0.92215", \
+            "0.086828, 0.12629, 0.2092, 0.42129, 0.92203", \
+            "0.097866, 0.13541, 0.21445, 0.42487, 0.92307" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.3134, 1.678, 2.2717, 3.4555, 5.6521", \
-            "1.3569, 1.7215, 2.3149, 3.4991, 5.6977", \
-            "1.4648, 1.8313, 2.4268, 3.6135, 5.8149", \
-            "1.7153, 2.0802, 2.6797, 3.8754, 6.0849", \
-            "2.1398, 2.4998, 3.0953, 4.2929, 6.5094" \
+            "1.1341, 1.4242, 1.9004, 2.8544, 4.6319", \
+            "1.1804, 1.4708, 1.9469, 2.9017, 4.6811", \
+            "1.2865, 1.5782, 2.0562, 3.0128, 4.7948", \
+            "1.5345, 1.8253, 2.3063, 3.27, 5.0583", \
+            "1.9582, 2.2453, 2.7233, 3.6886, 5.4824" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0919, 1.3894, 1.8747, 2.8255, 4.5213", \
-            "1.0921, 1.3897, 1.8751, 2.8253, 4.521", \
-            "1.0933, 1.39, 1.8751, 2.8259, 4.5211", \
-            "1.093, 1.3908, 1.8758, 2.8264, 4.5214", \
-            "1.0935, 1.3908, 1.8762, 2.8266, 4.5218" \
+            "0.99913, 1.2493, 1.6606, 2.4679, 3.9019", \
+            "0.99924, 1.2496, 1.661, 2.4681, 3.902", \
+            "0.99989, 1.2503, 1.6619, 2.4686, 3.9023", \
+            "1.0001, 1.2507, 1.6622, 2.469, 3.9026", \
+            "1.0004, 1.2514, 1.6629, 2.4697, 3.9027" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.30047, 0.33892, 0.41123, 0.58598, 0.9865", \
-            "0.33972, 0.37832, 0.4507, 0.62555, 1.0262", \
-            "0.41809, 0.45657, 0.52875, 0.70323, 1.104", \
-            "0.56722, 0.60584, 0.67791, 0.85227, 1.2531", \
-            "0.75785, 0.79605, 0.86788, 1.0419, 1.4428" \
+            "0.29649, 0.33389, 0.40439, 0.57445, 0.96366", \
+            "0.33599, 0.37351, 0.44412, 0.6143, 1.0037", \
+            "0.41426, 0.45175, 0.5221, 0.69209, 1.0815", \
+            "0.56158, 0.59911, 0.66945, 0.83925, 1.2288", \
+            "0.74878, 0.78611, 0.85619, 1.0256, 1.415" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.081145, 0.12199, 0.20558, 0.41911, 0.92211", \
-            "0.081902, 0.12203, 0.20553, 0.41889, 0.9221", \
-            "0.080444, 0.1213, 0.20524, 0.41925, 0.92206", \
-            "0.08066, 0.1212, 0.20492, 0.41925, 0.92197", \
-            "0.082509, 0.12257, 0.20592, 0.41931, 0.92217" \
+            "0.084307, 0.12467, 0.20808, 0.42081, 0.9215", \
+            "0.084386, 0.12444, 0.20778, 0.42095, 0.92155", \
+            "0.083079, 0.12435, 0.20807, 0.42075, 0.92145", \
+            "0.082739, 0.12401, 0.20796, 0.42095, 0.92153", \
+            "0.084664, 0.12454, 0.20776, 0.42102, 0.92156" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.2095, 1.5546, 2.1225, 3.2669, 5.4231", \
-            "1.236, 1.5779, 2.143, 3.2856, 5.4383", \
-            "1.328, 1.6711, 2.2387, 3.3878, 5.5475", \
-            "1.5203, 1.8678, 2.4421, 3.6037, 5.7782", \
-            "1.7897, 2.1471, 2.7338, 3.9125, 6.1068" \
+            "1.0275, 1.2981, 1.7478, 2.6621, 4.3981", \
+            "1.0561, 1.3242, 1.7718, 2.6844, 4.4172", \
+            "1.1468, 1.416, 1.8661, 2.7848, 4.5242", \
+            "1.3357, 1.6093, 2.0659, 2.9964, 4.7498", \
+            "1.5947, 1.8765, 2.3439, 3.2902, 5.0622" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0752, 1.3755, 1.8624, 2.8146, 4.5116", \
-            "1.0722, 1.3727, 1.8604, 2.8133, 4.5105", \
-            "1.0752, 1.3752, 1.8624, 2.815, 4.5112", \
-            "1.0815, 1.3803, 1.8663, 2.8183, 4.5134", \
-            "1.0914, 1.3878, 1.8721, 2.8224, 4.5164" \
+            "0.97362, 1.2281, 1.6431, 2.4533, 3.8891", \
+            "0.96985, 1.2253, 1.6409, 2.4519, 3.8879", \
+            "0.97425, 1.2286, 1.6436, 2.4539, 3.8895", \
+            "0.98289, 1.2354, 1.6492, 2.4581, 3.8924", \
+            "0.99941, 1.2469, 1.6577, 2.4639, 3.8962" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.01517, 0.0156, 0.016336, 0.017893, 0.021094", \
-            "0.015049, 0.015462, 0.016159, 0.017688, 0.020916", \
-            "0.015367, 0.015746, 0.016413, 0.017923, 0.021176", \
-            "0.016443, 0.016829, 0.017501, 0.019005, 0.02226", \
-            "0.018248, 0.018649, 0.019334, 0.020853, 0.024132" \
+            "0.013626, 0.013909, 0.014382, 0.01532, 0.01707", \
+            "0.013438, 0.013716, 0.014169, 0.015083, 0.016851", \
+            "0.013564, 0.013816, 0.014239, 0.015127, 0.016908", \
+            "0.014023, 0.014276, 0.014693, 0.015568, 0.017347", \
+            "0.014824, 0.015081, 0.015497, 0.016364, 0.018141" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.017716, 0.017841, 0.017983, 0.018111, 0.018176", \
-            "0.017698, 0.017818, 0.017958, 0.018089, 0.018162", \
-            "0.017602, 0.017714, 0.017848, 0.017984, 0.018069", \
-            "0.018508, 0.018593, 0.018708, 0.018852, 0.018967", \
-            "0.020025, 0.020091, 0.02018, 0.02031, 0.020442" \
+            "0.018269, 0.018378, 0.018505, 0.01862, 0.018677", \
+            "0.01823, 0.018335, 0.01846, 0.01858, 0.018646", \
+            "0.018139, 0.018235, 0.018354, 0.018478, 0.018556", \
+            "0.019001, 0.019071, 0.019171, 0.019301, 0.019408", \
+            "0.020467, 0.020517, 0.020592, 0.020707, 0.020829" \
           );
         }
       }
@@ -413,7 +413,7 @@ library (cupwell_slow_1p08V_m40C) {
   cell (cup_detff17_1) {
     area : 62.093;
     dont_use : true;
-    cell_leakage_power : 7.2781;
+    cell_leakage_power : 8.2932;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -435,7 +435,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 9.191;
+      value : 11.509;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -455,7 +455,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 10.111;
+      value : 9.5286;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -475,7 +475,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 4.8018;
+      value : 7.12;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -495,7 +495,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 4.9566;
+      value : 4.9635;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -522,17 +522,17 @@ library (cupwell_slow_1p08V_m40C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.007548;
-      rise_capacitance : 0.0075552;
-      fall_capacitance : 0.0075408;
+      capacitance : 0.0074562;
+      rise_capacitance : 0.0074632;
+      fall_capacitance : 0.0074492;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00082195, 0.00049423, 0.00029969, 0.00016814, 0.00011056");
+          values ("0.00082389, 0.000494, 0.00029694, 0.00016585, 0.00010979");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0078997, 0.0075606, 0.0074357, 0.0073535, 0.0073206");
+          values ("0.0078098, 0.0074703, 0.007343, 0.0072606, 0.0072295");
         }
       }
     }
@@ -540,9 +540,9 @@ library (cupwell_slow_1p08V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0056791;
-      rise_capacitance : 0.0036414;
-      fall_capacitance : 0.0077169;
+      capacitance : 0.005678;
+      rise_capacitance : 0.003641;
+      fall_capacitance : 0.007715;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -550,18 +550,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "2.11, 2, 1.61", \
-            "2.06, 1.94, 1.55", \
-            "2.1, 1.99, 1.6" \
+            "2.09, 1.98, 1.59", \
+            "2.04, 1.92, 1.53", \
+            "2.08, 1.97, 1.58" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.16, 0.03, -0.15", \
-            "0.29, 0.17, -0.02", \
-            "0.83, 0.75, 0.53" \
+            "0.15, 0.03, -0.15", \
+            "0.28, 0.16, -0.02", \
+            "0.82, 0.75, 0.54" \
           );
         }
       }
@@ -572,9 +572,9 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.98, 1.92, 2.27", \
-            "1.93, 1.87, 2.21", \
-            "1.97, 1.91, 2.25" \
+            "1.97, 1.91, 2.26", \
+            "1.91, 1.85, 2.2", \
+            "1.95, 1.89, 2.24" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -583,7 +583,7 @@ library (cupwell_slow_1p08V_m40C) {
           values ( \
             "0.1, 0.19, 0.58", \
             "0.23, 0.33, 0.76", \
-            "0.78, 0.88, 1.51" \
+            "0.77, 0.88, 1.51" \
           );
         }
       }
@@ -594,18 +594,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.05, 0.13, 0.23", \
-            "0.11, 0.22, 0.3", \
-            "0.41, 0.63, 0.56" \
+            "0.05, 0.12, 0.2", \
+            "0.08, 0.19, 0.26", \
+            "0.34, 0.53, 0.39" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.03, 0.1, 0.23", \
-            "-0.04, -0.02, 0.07", \
-            "-0.17, -0.29, -0.39" \
+            "0.02, 0.09, 0.23", \
+            "-0.04, -0.03, 0.08", \
+            "-0.18, -0.3, -0.4" \
           );
         }
       }
@@ -616,9 +616,9 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.3, 0.4, 0.84", \
-            "0.42, 0.51, 0.92", \
-            "0.84, 0.98, 1.4" \
+            "0.29, 0.39, 0.85", \
+            "0.4, 0.49, 0.9", \
+            "0.87, 1, 1.93" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -626,14 +626,14 @@ library (cupwell_slow_1p08V_m40C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "-0.04, -0.17, -0.53", \
-            "-0.16, -0.31, -0.69", \
-            "-0.55, -0.8, -1.34" \
+            "-0.17, -0.31, -0.69", \
+            "-0.56, -0.8, -1.34" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0024634"); }
-        fall_power (scalar) { values ("0.0075232"); }
+        rise_power (scalar) { values ("0.0024599"); }
+        fall_power (scalar) { values ("0.0074561"); }
       }
     }
     pin (Q) {
@@ -650,44 +650,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.18458, 0.22481, 0.29871, 0.47441, 0.8745", \
-            "0.22682, 0.26624, 0.33876, 0.51323, 0.9135", \
-            "0.30356, 0.34235, 0.41427, 0.58826, 0.98892", \
-            "0.47751, 0.51661, 0.58836, 0.76178, 1.1619", \
-            "0.73454, 0.77698, 0.85168, 1.0283, 1.43" \
+            "0.19534, 0.23555, 0.30911, 0.4842, 0.88149", \
+            "0.23624, 0.27618, 0.34897, 0.52278, 0.92005", \
+            "0.31362, 0.35237, 0.42412, 0.59712, 0.99443", \
+            "0.48602, 0.52563, 0.5973, 0.7697, 1.1664", \
+            "0.73855, 0.78165, 0.8562, 1.0314, 1.4291" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.072933, 0.1127, 0.19625, 0.41019, 0.91309", \
-            "0.072751, 0.11304, 0.19635, 0.40998, 0.91308", \
-            "0.072312, 0.11209, 0.19617, 0.41022, 0.91304", \
-            "0.07588, 0.11496, 0.1971, 0.41036, 0.91303", \
-            "0.086059, 0.12297, 0.20267, 0.41366, 0.91338" \
+            "0.073588, 0.1135, 0.19713, 0.41107, 0.91321", \
+            "0.074024, 0.11362, 0.19743, 0.41114, 0.91327", \
+            "0.074749, 0.11456, 0.19746, 0.41104, 0.91315", \
+            "0.076866, 0.11748, 0.19838, 0.41117, 0.91315", \
+            "0.088762, 0.1254, 0.20449, 0.41465, 0.91362" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.2406, 1.6125, 2.2096, 3.3928, 5.5787", \
-            "1.2714, 1.6431, 2.2395, 3.4218, 5.6076", \
-            "1.3583, 1.7305, 2.3277, 3.5104, 5.6967", \
-            "1.6147, 1.9874, 2.588, 3.7757, 5.9656", \
-            "2.041, 2.4101, 3.0097, 4.2014, 6.3964" \
+            "1.0958, 1.4042, 1.8996, 2.8805, 4.6948", \
+            "1.1313, 1.4395, 1.9344, 2.915, 4.7292", \
+            "1.2233, 1.532, 2.0279, 3.0089, 4.8239", \
+            "1.4748, 1.7838, 2.2823, 3.2676, 5.0854", \
+            "1.899, 2.205, 2.7025, 3.6909, 5.5131" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.99369, 1.2981, 1.786, 2.7339, 4.415", \
-            "0.99316, 1.2975, 1.7862, 2.7331, 4.414", \
-            "0.99346, 1.2979, 1.7862, 2.7336, 4.4143", \
-            "0.99464, 1.299, 1.787, 2.734, 4.4145", \
-            "0.99484, 1.2993, 1.7882, 2.7349, 4.4149" \
+            "0.88447, 1.1403, 1.5528, 2.3523, 3.7717", \
+            "0.88455, 1.1402, 1.5523, 2.3523, 3.7718", \
+            "0.88478, 1.1407, 1.5526, 2.3525, 3.7721", \
+            "0.88544, 1.142, 1.5534, 2.353, 3.7723", \
+            "0.88619, 1.1421, 1.5541, 2.3538, 3.7725" \
           );
         }
       }
@@ -699,44 +699,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.33506, 0.37429, 0.44673, 0.62113, 1.0213", \
-            "0.37377, 0.41281, 0.48519, 0.65967, 1.0599", \
-            "0.45191, 0.49133, 0.56383, 0.73822, 1.1386", \
-            "0.6181, 0.657, 0.72908, 0.90298, 1.3031", \
-            "0.8342, 0.87342, 0.94543, 1.1191, 1.5192" \
+            "0.34503, 0.38456, 0.45678, 0.63005, 1.0269", \
+            "0.38385, 0.42332, 0.49557, 0.66881, 1.0658", \
+            "0.46289, 0.50214, 0.5743, 0.74757, 1.1445", \
+            "0.62763, 0.66687, 0.73871, 0.91144, 1.3082", \
+            "0.84141, 0.8807, 0.95245, 1.125, 1.5215" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.074255, 0.11397, 0.19683, 0.40992, 0.91227", \
-            "0.074212, 0.11445, 0.19698, 0.40976, 0.91225", \
-            "0.073869, 0.11326, 0.19677, 0.41003, 0.91225", \
-            "0.074286, 0.11396, 0.19685, 0.40992, 0.91227", \
-            "0.074563, 0.11369, 0.19651, 0.41, 0.91218" \
+            "0.075027, 0.11452, 0.19787, 0.41088, 0.91234", \
+            "0.075694, 0.11506, 0.1981, 0.41084, 0.91236", \
+            "0.076326, 0.11577, 0.19805, 0.41077, 0.91225", \
+            "0.07495, 0.11452, 0.1979, 0.4109, 0.91235", \
+            "0.076681, 0.11581, 0.19837, 0.41066, 0.91231" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.154, 1.5185, 2.1097, 3.2787, 5.4427", \
-            "1.199, 1.5639, 2.1557, 3.3273, 5.494", \
-            "1.2712, 1.6343, 2.2236, 3.3943, 5.5617", \
-            "1.4676, 1.8318, 2.423, 3.5997, 5.7764", \
-            "1.7588, 2.1293, 2.7279, 3.9152, 6.1048" \
+            "1.0289, 1.3311, 1.8217, 2.7921, 4.5896", \
+            "1.0727, 1.3753, 1.8665, 2.8389, 4.6385", \
+            "1.1437, 1.4446, 1.9336, 2.9049, 4.7045", \
+            "1.3373, 1.6392, 2.1297, 3.1058, 4.9129", \
+            "1.6178, 1.9245, 2.4208, 3.4054, 5.223" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.98153, 1.2897, 1.78, 2.7283, 4.4103", \
-            "0.98315, 1.2909, 1.781, 2.729, 4.4108", \
-            "0.98152, 1.2896, 1.78, 2.7284, 4.4107", \
-            "0.98636, 1.2934, 1.783, 2.7305, 4.4122", \
-            "0.9957, 1.2995, 1.7873, 2.7342, 4.4144" \
+            "0.87224, 1.1312, 1.5453, 2.3471, 3.7685", \
+            "0.87367, 1.1325, 1.5463, 2.3479, 3.7688", \
+            "0.87177, 1.1309, 1.5453, 2.3472, 3.7683", \
+            "0.87677, 1.135, 1.5483, 2.3494, 3.7697", \
+            "0.88712, 1.1427, 1.5538, 2.353, 3.7724" \
           );
         }
       }
@@ -746,22 +746,22 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.015794, 0.016257, 0.01701, 0.018591, 0.021827", \
-            "0.015632, 0.016062, 0.016764, 0.018298, 0.021547", \
-            "0.015781, 0.016184, 0.016869, 0.018392, 0.021659", \
-            "0.016826, 0.017225, 0.017902, 0.019408, 0.022667", \
-            "0.018551, 0.018997, 0.019714, 0.021252, 0.024542" \
+            "0.014998, 0.015393, 0.016034, 0.017344, 0.019913", \
+            "0.014771, 0.015157, 0.015767, 0.017034, 0.019605", \
+            "0.014855, 0.015206, 0.015783, 0.017023, 0.0196", \
+            "0.015577, 0.015928, 0.016499, 0.017716, 0.020277", \
+            "0.016821, 0.017203, 0.017801, 0.019037, 0.021614" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.019161, 0.019251, 0.019377, 0.019516, 0.019603", \
-            "0.018798, 0.018887, 0.01901, 0.019148, 0.019239", \
-            "0.018851, 0.018937, 0.019053, 0.019187, 0.019281", \
-            "0.019642, 0.01971, 0.019811, 0.019942, 0.02005", \
-            "0.021119, 0.021166, 0.021244, 0.021364, 0.021485" \
+            "0.019295, 0.019371, 0.019483, 0.019613, 0.019695", \
+            "0.01893, 0.019006, 0.019115, 0.019244, 0.01933", \
+            "0.019018, 0.019089, 0.019193, 0.019318, 0.019407", \
+            "0.019767, 0.019821, 0.019909, 0.02003, 0.020133", \
+            "0.021208, 0.021241, 0.021305, 0.021413, 0.021526" \
           );
         }
       }

@@ -56,7 +56,7 @@ library (cupwell_typ_1p20V_25C) {
   cell (cup_detff13_1) {
     area : 50.803;
     dont_use : true;
-    cell_leakage_power : 174.07;
+    cell_leakage_power : 195.9;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -78,7 +78,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 196.58;
+      value : 229.06;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -98,7 +98,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 192.59;
+      value : 201.25;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -113,12 +113,12 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&D&Q";
-      value : 0.062814;
+      value : 0.062804;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 160.54;
+      value : 193.03;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -138,7 +138,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 146.13;
+      value : 159.83;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -153,7 +153,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&D&Q";
-      value : 0.13636;
+      value : 0.13635;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -165,17 +165,17 @@ library (cupwell_typ_1p20V_25C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.006099;
-      rise_capacitance : 0.0061036;
-      fall_capacitance : 0.0060943;
+      capacitance : 0.0060687;
+      rise_capacitance : 0.0060732;
+      fall_capacitance : 0.0060642;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00059051, 0.00027313, 0.00033287, 0.00095759, 0.0023894");
+          values ("0.00057649, 0.00026184, 0.00032188, 0.00094869, 0.002385");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0080315, 0.0077392, 0.0078196, 0.0084536, 0.0098447");
+          values ("0.0078188, 0.0075398, 0.0076444, 0.0082924, 0.0096984");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0053061;
-      rise_capacitance : 0.0035121;
-      fall_capacitance : 0.0071002;
+      capacitance : 0.0053304;
+      rise_capacitance : 0.0035287;
+      fall_capacitance : 0.0071321;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.31, 0.22, 0.2", \
-            "0.31, 0.21, 0.21", \
-            "0.3, 0.23, 0.2" \
+            "0.29, 0.22, 0.27", \
+            "0.29, 0.21, 0.27", \
+            "0.28, 0.21, 0.28" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.11, 0.03, 0.02", \
-            "0.22, 0.15, 0.14", \
-            "0.68, 0.62, 0.59" \
+            "0.1, 0.03, 0.02", \
+            "0.22, 0.14, 0.14", \
+            "0.67, 0.61, 0.59" \
           );
         }
       }
@@ -215,9 +215,9 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.22, 0.29, 0.87", \
+            "0.21, 0.29, 0.87", \
             "0.21, 0.28, 0.85", \
-            "0.19, 0.24, 0.81" \
+            "0.18, 0.24, 0.81" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -226,7 +226,7 @@ library (cupwell_typ_1p20V_25C) {
           values ( \
             "0.06, 0.13, 0.29", \
             "0.18, 0.26, 0.46", \
-            "0.59, 0.64, 1.42" \
+            "0.57, 0.65, 1.46" \
           );
         }
       }
@@ -237,18 +237,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.08, 0.02", \
-            "0.17, 0.16, 0.05", \
-            "0.74, 0.57, 0.24" \
+            "0.06, 0.08, 0.01", \
+            "0.15, 0.13, 0.03", \
+            "0.71, 0.51, 0.2" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, 0.03, 0.01", \
-            "-0.03, -0.07, -0.11", \
-            "-0.09, -0.26, -0.45" \
+            "0.01, 0.03, 0.03", \
+            "-0.04, -0.07, -0.11", \
+            "-0.12, -0.27, -0.42" \
           );
         }
       }
@@ -259,9 +259,9 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, -0.1, -0.58", \
-            "0.14, -0.02, -0.54", \
-            "0.88, 0.84, -0.37" \
+            "0.03, -0.09, -0.59", \
+            "0.15, -0.02, -0.55", \
+            "0.88, 0.83, -0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -269,14 +269,14 @@ library (cupwell_typ_1p20V_25C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "-0.02, -0.1, -0.24", \
-            "-0.1, -0.24, -0.4", \
-            "-0.31, -0.58, -1.08" \
+            "-0.11, -0.24, -0.4", \
+            "-0.32, -0.58, -1.08" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0026185"); }
-        fall_power (scalar) { values ("0.007764"); }
+        rise_power (scalar) { values ("0.002615"); }
+        fall_power (scalar) { values ("0.0078054"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.12256, 0.14833, 0.19573, 0.30849, 0.56413", \
-            "0.15685, 0.18214, 0.2287, 0.34052, 0.59665", \
-            "0.21667, 0.242, 0.28819, 0.39899, 0.65515", \
-            "0.32108, 0.34888, 0.39738, 0.51011, 0.76618", \
-            "0.46017, 0.49189, 0.54448, 0.66191, 0.92292" \
+            "0.12528, 0.14955, 0.19479, 0.30316, 0.54926", \
+            "0.15789, 0.18183, 0.22635, 0.33374, 0.5802", \
+            "0.2105, 0.23452, 0.27858, 0.38479, 0.63117", \
+            "0.28767, 0.31348, 0.35897, 0.46603, 0.71111", \
+            "0.36564, 0.39523, 0.44394, 0.55323, 0.8004" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.054167, 0.081049, 0.13643, 0.27914, 0.61296", \
-            "0.054181, 0.081159, 0.13633, 0.27906, 0.61306", \
-            "0.056769, 0.082673, 0.13667, 0.27869, 0.6131", \
-            "0.066211, 0.090585, 0.14252, 0.28049, 0.61283", \
-            "0.077564, 0.10123, 0.15072, 0.28591, 0.61645" \
+            "0.055703, 0.082304, 0.13721, 0.2788, 0.60969", \
+            "0.055609, 0.082422, 0.13712, 0.27864, 0.60976", \
+            "0.059096, 0.084566, 0.13777, 0.27833, 0.60966", \
+            "0.070398, 0.093761, 0.14438, 0.28036, 0.60966", \
+            "0.086765, 0.10891, 0.15563, 0.2869, 0.6131" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21368, 0.25138, 0.31394, 0.43993, 0.67629", \
-            "0.2444, 0.2822, 0.34478, 0.47087, 0.70749", \
-            "0.32978, 0.36872, 0.43282, 0.56092, 0.79963", \
-            "0.55455, 0.59256, 0.65635, 0.78557, 1.0265", \
-            "0.93185, 0.97475, 1.0407, 1.1702, 1.4127" \
+            "0.20839, 0.24336, 0.30191, 0.42047, 0.64369", \
+            "0.2412, 0.27629, 0.33489, 0.45362, 0.67716", \
+            "0.32669, 0.36269, 0.42256, 0.54302, 0.76839", \
+            "0.54883, 0.58393, 0.6434, 0.76474, 0.99215", \
+            "0.91923, 0.95962, 1.0227, 1.1447, 1.3735" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.12864, 0.16272, 0.21985, 0.33462, 0.54383", \
-            "0.12923, 0.16315, 0.22026, 0.33484, 0.54399", \
-            "0.13494, 0.1679, 0.22381, 0.33723, 0.54545", \
-            "0.14552, 0.17546, 0.22908, 0.34042, 0.54737", \
-            "0.20713, 0.2288, 0.26762, 0.35883, 0.55486" \
+            "0.13461, 0.16759, 0.22437, 0.34133, 0.56058", \
+            "0.13549, 0.16833, 0.22494, 0.34171, 0.56082", \
+            "0.14102, 0.17293, 0.22843, 0.34401, 0.56224", \
+            "0.15363, 0.18204, 0.23462, 0.34777, 0.56451", \
+            "0.22217, 0.24231, 0.28009, 0.3714, 0.57386" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.18423, 0.20974, 0.25653, 0.36767, 0.62362", \
-            "0.21853, 0.24404, 0.2908, 0.40192, 0.65793", \
-            "0.27036, 0.29587, 0.34252, 0.45351, 0.70953", \
-            "0.34571, 0.37121, 0.41779, 0.52864, 0.7843", \
-            "0.43399, 0.45964, 0.50629, 0.61711, 0.87237" \
+            "0.18471, 0.20886, 0.25357, 0.36023, 0.60621", \
+            "0.21902, 0.24318, 0.28786, 0.39452, 0.64055", \
+            "0.27003, 0.29415, 0.33877, 0.44531, 0.69131", \
+            "0.34357, 0.36769, 0.41218, 0.51857, 0.7641", \
+            "0.42912, 0.45331, 0.4978, 0.60404, 0.84914" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.054161, 0.081018, 0.13631, 0.27755, 0.61228", \
-            "0.054328, 0.081182, 0.13633, 0.27757, 0.61229", \
-            "0.054548, 0.081424, 0.13639, 0.27751, 0.6122", \
-            "0.055131, 0.081842, 0.13677, 0.27751, 0.61206", \
-            "0.056236, 0.082818, 0.13729, 0.2776, 0.61195" \
+            "0.055967, 0.082455, 0.13713, 0.27678, 0.60842", \
+            "0.055816, 0.082531, 0.13713, 0.27677, 0.60843", \
+            "0.056228, 0.082753, 0.1371, 0.27676, 0.60837", \
+            "0.056756, 0.083323, 0.13758, 0.27671, 0.60818", \
+            "0.058157, 0.084236, 0.13813, 0.27679, 0.60809" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22478, 0.25768, 0.31454, 0.4333, 0.66254", \
-            "0.25912, 0.29192, 0.34883, 0.46785, 0.69719", \
-            "0.3171, 0.3508, 0.40906, 0.53, 0.76128", \
-            "0.40403, 0.44124, 0.5051, 0.63244, 0.86916", \
-            "0.50468, 0.5428, 0.60687, 0.73738, 0.98471" \
+            "0.22106, 0.25111, 0.30365, 0.41468, 0.63054", \
+            "0.25539, 0.2853, 0.33785, 0.4491, 0.66503", \
+            "0.31269, 0.34349, 0.39741, 0.51053, 0.72832", \
+            "0.39804, 0.43188, 0.49065, 0.61028, 0.83331", \
+            "0.49764, 0.53252, 0.59187, 0.71372, 0.94561" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.10963, 0.14399, 0.20306, 0.322, 0.53573", \
-            "0.10958, 0.14394, 0.20305, 0.32205, 0.53578", \
-            "0.11255, 0.14728, 0.20656, 0.32509, 0.53795", \
-            "0.12394, 0.16115, 0.22138, 0.33821, 0.5458", \
-            "0.12977, 0.16549, 0.22545, 0.34564, 0.56216" \
+            "0.11363, 0.14692, 0.20555, 0.32683, 0.55099", \
+            "0.11359, 0.1468, 0.20547, 0.32682, 0.551", \
+            "0.11669, 0.15027, 0.20912, 0.33008, 0.55335", \
+            "0.12832, 0.16423, 0.22396, 0.34345, 0.56188", \
+            "0.13452, 0.1691, 0.22869, 0.3512, 0.57755" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.017641, 0.018276, 0.019347, 0.021589, 0.026132", \
-            "0.017762, 0.018364, 0.01938, 0.021571, 0.026149", \
-            "0.018838, 0.019428, 0.020422, 0.022582, 0.02716", \
-            "0.021608, 0.022206, 0.023207, 0.025367, 0.029948", \
-            "0.026454, 0.027081, 0.028118, 0.030322, 0.034957" \
+            "0.016138, 0.016483, 0.017068, 0.018242, 0.020402", \
+            "0.016092, 0.016415, 0.016956, 0.018082, 0.020263", \
+            "0.016674, 0.016974, 0.017485, 0.018571, 0.020747", \
+            "0.018379, 0.018661, 0.019144, 0.020185, 0.022327", \
+            "0.02157, 0.021842, 0.02231, 0.023323, 0.025437" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.022406, 0.022488, 0.0226, 0.022713, 0.02278", \
-            "0.022188, 0.022265, 0.022371, 0.022486, 0.022561", \
-            "0.022973, 0.023024, 0.023111, 0.023224, 0.023311", \
-            "0.025481, 0.02546, 0.025457, 0.025489, 0.025538", \
-            "0.030155, 0.030056, 0.029926, 0.029774, 0.029662" \
+            "0.023613, 0.023672, 0.023747, 0.0238, 0.023797", \
+            "0.023398, 0.023451, 0.02352, 0.023577, 0.023581", \
+            "0.024179, 0.024205, 0.024253, 0.024305, 0.024318", \
+            "0.026712, 0.026658, 0.026608, 0.026564, 0.026526", \
+            "0.031467, 0.031328, 0.031141, 0.030894, 0.030659" \
           );
         }
       }
@@ -413,7 +413,7 @@ library (cupwell_typ_1p20V_25C) {
   cell (cup_detff17_1) {
     area : 62.093;
     dont_use : true;
-    cell_leakage_power : 170.74;
+    cell_leakage_power : 191.64;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -435,7 +435,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&!D&!Q";
-      value : 185.06;
+      value : 215.92;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -455,7 +455,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "!CK&D&Q";
-      value : 198.59;
+      value : 205.48;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -470,12 +470,12 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "!CK&D&Q";
-      value : 0.062958;
+      value : 0.062951;
     }
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 147.9;
+      value : 178.76;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -495,7 +495,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&D&Q";
-      value : 151;
+      value : 165.97;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -510,7 +510,7 @@ library (cupwell_typ_1p20V_25C) {
     leakage_power () {
       related_pg_pin : "VNW";
       when : "CK&D&Q";
-      value : 0.13651;
+      value : 0.1365;
     }
     ff (IQ, IQN) {
       clocked_on : "CK";
@@ -522,17 +522,17 @@ library (cupwell_typ_1p20V_25C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0077243;
-      rise_capacitance : 0.0077221;
-      fall_capacitance : 0.0077264;
+      capacitance : 0.0076278;
+      rise_capacitance : 0.0076256;
+      fall_capacitance : 0.00763;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00079226, 0.00036083, 0.00035071, 0.00089002, 0.0022086");
+          values ("0.00079489, 0.00035957, 0.00034873, 0.00089224, 0.0022176");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0096653, 0.0093117, 0.0094192, 0.010032, 0.01136");
+          values ("0.0095552, 0.0091986, 0.0093047, 0.0099212, 0.011256");
         }
       }
     }
@@ -540,9 +540,9 @@ library (cupwell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0057174;
-      rise_capacitance : 0.0039664;
-      fall_capacitance : 0.0074684;
+      capacitance : 0.0057137;
+      rise_capacitance : 0.0039661;
+      fall_capacitance : 0.0074614;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -550,18 +550,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.3, 0.21, 0.22", \
-            "0.29, 0.21, 0.22", \
-            "0.3, 0.22, 0.22" \
+            "0.29, 0.2, 0.23", \
+            "0.28, 0.2, 0.23", \
+            "0.29, 0.21, 0.23" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.12, 0.03, -0.02", \
-            "0.23, 0.15, 0.11", \
-            "0.69, 0.61, 0.58" \
+            "0.11, 0.02, -0.01", \
+            "0.22, 0.14, 0.11", \
+            "0.66, 0.61, 0.57" \
           );
         }
       }
@@ -572,9 +572,9 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.25, 0.32, 0.91", \
-            "0.24, 0.31, 0.87", \
-            "0.22, 0.27, 0.81" \
+            "0.25, 0.32, 0.89", \
+            "0.23, 0.3, 0.87", \
+            "0.23, 0.27, 0.81" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -583,7 +583,7 @@ library (cupwell_typ_1p20V_25C) {
           values ( \
             "0.06, 0.13, 0.32", \
             "0.18, 0.26, 0.48", \
-            "0.57, 0.66, 1.42" \
+            "0.56, 0.67, 1.46" \
           );
         }
       }
@@ -594,18 +594,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.08, -0.01", \
-            "0.17, 0.15, 0", \
-            "0.79, 0.59, 0.13" \
+            "0.07, 0.07, -0.03", \
+            "0.16, 0.11, -0.03", \
+            "0.71, 0.44, 0.07" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.05, 0.07", \
+            "0.02, 0.05, 0.05", \
             "-0.03, -0.06, -0.08", \
-            "-0.09, -0.25, -0.42" \
+            "-0.11, -0.26, -0.42" \
           );
         }
       }
@@ -616,24 +616,24 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0, -0.23, -0.85", \
-            "0.08, -0.2, -0.83", \
-            "0.72, -0.12, -0.77" \
+            "0.01, -0.22, -0.86", \
+            "0.1, -0.2, -0.83", \
+            "0.71, -0.12, -0.77" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.02, -0.11, -0.25", \
-            "-0.11, -0.25, -0.41", \
-            "-0.35, -0.59, -1.09" \
+            "-0.03, -0.11, -0.25", \
+            "-0.12, -0.25, -0.41", \
+            "-0.36, -0.59, -1.09" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0032624"); }
-        fall_power (scalar) { values ("0.0085534"); }
+        rise_power (scalar) { values ("0.0032603"); }
+        fall_power (scalar) { values ("0.0084636"); }
       }
     }
     pin (Q) {
@@ -650,44 +650,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11281, 0.13926, 0.18697, 0.29903, 0.55511", \
-            "0.14737, 0.17332, 0.22014, 0.33129, 0.58755", \
-            "0.20572, 0.23228, 0.27901, 0.38965, 0.64538", \
-            "0.30518, 0.33503, 0.38509, 0.49902, 0.75463", \
-            "0.43994, 0.47458, 0.52957, 0.64893, 0.9114" \
+            "0.12023, 0.14622, 0.19316, 0.30373, 0.55627", \
+            "0.15423, 0.17988, 0.2261, 0.33564, 0.58813", \
+            "0.21273, 0.23856, 0.28439, 0.39314, 0.64491", \
+            "0.30767, 0.33674, 0.38547, 0.49662, 0.74723", \
+            "0.42579, 0.4595, 0.51302, 0.62867, 0.88454" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.048671, 0.075137, 0.12993, 0.27198, 0.60685", \
-            "0.048698, 0.075224, 0.12987, 0.27184, 0.60675", \
-            "0.052738, 0.077892, 0.1309, 0.27154, 0.60645", \
-            "0.063568, 0.087447, 0.13828, 0.27457, 0.60607", \
-            "0.075236, 0.099099, 0.14739, 0.28123, 0.61029" \
+            "0.049946, 0.076195, 0.13029, 0.27169, 0.6053", \
+            "0.049551, 0.076105, 0.13039, 0.27162, 0.6052", \
+            "0.053703, 0.078684, 0.13115, 0.27123, 0.60486", \
+            "0.0654, 0.089278, 0.13939, 0.2743, 0.60442", \
+            "0.079219, 0.10293, 0.15045, 0.28198, 0.60864" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22953, 0.26888, 0.33317, 0.46146, 0.7003", \
-            "0.255, 0.29439, 0.35867, 0.48688, 0.72567", \
-            "0.32364, 0.36408, 0.42947, 0.5589, 0.79885", \
-            "0.54532, 0.58523, 0.65078, 0.78152, 1.0235", \
-            "0.91895, 0.96486, 1.0337, 1.1654, 1.4092" \
+            "0.22309, 0.26075, 0.32234, 0.44522, 0.67382", \
+            "0.25116, 0.28886, 0.35048, 0.47334, 0.70195", \
+            "0.32349, 0.36216, 0.42484, 0.54888, 0.77861", \
+            "0.54251, 0.58053, 0.64317, 0.76824, 0.99972", \
+            "0.91041, 0.95454, 1.0213, 1.1477, 1.3809" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11902, 0.15354, 0.21124, 0.32652, 0.53607", \
-            "0.11863, 0.1533, 0.2111, 0.32642, 0.536", \
-            "0.12287, 0.1571, 0.21419, 0.32852, 0.53726", \
-            "0.13501, 0.16583, 0.22045, 0.33246, 0.53965", \
-            "0.19604, 0.21906, 0.25885, 0.35112, 0.54776" \
+            "0.12013, 0.15351, 0.20991, 0.32385, 0.53366", \
+            "0.12003, 0.15349, 0.20992, 0.32388, 0.53368", \
+            "0.12466, 0.15762, 0.21322, 0.3261, 0.53502", \
+            "0.13738, 0.16698, 0.21987, 0.33033, 0.53761", \
+            "0.2018, 0.22394, 0.26249, 0.35245, 0.5472" \
           );
         }
       }
@@ -699,44 +699,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20433, 0.23035, 0.27712, 0.38749, 0.64244", \
-            "0.23825, 0.26426, 0.31102, 0.42138, 0.67641", \
-            "0.29678, 0.32275, 0.36941, 0.4796, 0.73457", \
-            "0.38681, 0.41291, 0.45953, 0.56954, 0.824", \
-            "0.49105, 0.51761, 0.56458, 0.67469, 0.92833" \
+            "0.21129, 0.23693, 0.28296, 0.39149, 0.64257", \
+            "0.24525, 0.27092, 0.31693, 0.42548, 0.67662", \
+            "0.30341, 0.329, 0.37492, 0.48326, 0.73435", \
+            "0.39219, 0.41791, 0.46374, 0.57184, 0.82233", \
+            "0.49509, 0.52109, 0.56719, 0.67526, 0.92475" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.049677, 0.075995, 0.13014, 0.27068, 0.60565", \
-            "0.049807, 0.076035, 0.13005, 0.27063, 0.60564", \
-            "0.049686, 0.076041, 0.13017, 0.27063, 0.60558", \
-            "0.050843, 0.076745, 0.13043, 0.27038, 0.6052", \
-            "0.052268, 0.078309, 0.13147, 0.27031, 0.60442" \
+            "0.050871, 0.076934, 0.13032, 0.27028, 0.60405", \
+            "0.050628, 0.076882, 0.13038, 0.27031, 0.60404", \
+            "0.050958, 0.076972, 0.13037, 0.27022, 0.60396", \
+            "0.051629, 0.077621, 0.13068, 0.26998, 0.60352", \
+            "0.053402, 0.079047, 0.13172, 0.2698, 0.60266" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.2295, 0.26489, 0.32486, 0.44754, 0.68027", \
-            "0.26291, 0.29803, 0.35783, 0.48056, 0.71337", \
-            "0.32531, 0.36104, 0.42163, 0.54561, 0.77979", \
-            "0.42517, 0.46511, 0.53199, 0.66136, 0.90049", \
-            "0.5349, 0.57505, 0.64158, 0.77582, 1.0285" \
+            "0.22878, 0.2629, 0.32075, 0.43888, 0.66231", \
+            "0.26207, 0.29595, 0.35361, 0.47174, 0.69522", \
+            "0.324, 0.35845, 0.41681, 0.53605, 0.76072", \
+            "0.4225, 0.46061, 0.52465, 0.64882, 0.87785", \
+            "0.53137, 0.56968, 0.63326, 0.76136, 1.002" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.10311, 0.13788, 0.19728, 0.31601, 0.52911", \
-            "0.10299, 0.13768, 0.19702, 0.31586, 0.529", \
-            "0.10497, 0.14003, 0.19949, 0.31799, 0.53046", \
-            "0.11859, 0.15601, 0.21559, 0.33061, 0.53759", \
-            "0.1232, 0.15947, 0.22016, 0.34166, 0.55827" \
+            "0.10486, 0.13871, 0.19685, 0.31415, 0.52729", \
+            "0.10468, 0.13842, 0.19655, 0.31393, 0.52715", \
+            "0.10666, 0.14074, 0.19892, 0.31592, 0.52851", \
+            "0.12011, 0.15622, 0.21431, 0.32813, 0.53541", \
+            "0.12487, 0.15975, 0.21874, 0.33825, 0.55461" \
           );
         }
       }
@@ -746,22 +746,22 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.01844, 0.019104, 0.0202, 0.02246, 0.027007", \
-            "0.018346, 0.018973, 0.020009, 0.022211, 0.026782", \
-            "0.019248, 0.019866, 0.020885, 0.023058, 0.027626", \
-            "0.021868, 0.022498, 0.023533, 0.025725, 0.03031", \
-            "0.026662, 0.027318, 0.028388, 0.030628, 0.035278" \
+            "0.017581, 0.018071, 0.018898, 0.020599, 0.023885", \
+            "0.017388, 0.017855, 0.018636, 0.020273, 0.023566", \
+            "0.018061, 0.018504, 0.019249, 0.020838, 0.024113", \
+            "0.020159, 0.020593, 0.021325, 0.022888, 0.026138", \
+            "0.02408, 0.024516, 0.025249, 0.026809, 0.030058" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.024143, 0.024203, 0.024307, 0.024431, 0.024516", \
-            "0.023777, 0.023833, 0.023931, 0.024054, 0.024145", \
-            "0.024395, 0.024437, 0.024517, 0.02463, 0.024722", \
-            "0.026896, 0.026864, 0.026854, 0.026878, 0.026918", \
-            "0.031541, 0.031429, 0.031293, 0.031145, 0.031032" \
+            "0.024656, 0.024703, 0.024787, 0.024883, 0.024942", \
+            "0.024294, 0.024337, 0.024416, 0.024512, 0.024575", \
+            "0.024927, 0.024953, 0.025012, 0.025095, 0.025157", \
+            "0.027415, 0.027363, 0.027325, 0.02731, 0.027307", \
+            "0.032076, 0.031941, 0.031769, 0.031564, 0.031381" \
           );
         }
       }

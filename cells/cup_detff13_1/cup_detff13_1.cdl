@@ -20,11 +20,11 @@ MI2P N4 N3 VDD VNW sg13_lv_pmos w=0.15u l=0.13u
 MP2 N3 N4 VDD VNW sg13_lv_pmos w=0.15u l=0.25u
 
 * output multiplexer
-MN2 N5 CK N2 VPW sg13_lv_nmos w=0.55u l=0.20u
-MN4 N5 CKB N4 VPW sg13_lv_nmos w=0.55u l=0.20u
+MN2 N5 CK N2 VPW sg13_lv_nmos w=0.50u l=0.20u
+MN4 N5 CKB N4 VPW sg13_lv_nmos w=0.50u l=0.20u
 
 * output inverter and keeper
-MI3N Q N5 VSS VPW sg13_lv_nmos w=1.66u l=0.13u
+MI3N Q N5 VSS VPW sg13_lv_nmos w=1.66u l=0.15u
 MI3P Q N5 VDD VNW sg13_lv_pmos w=0.30u l=0.13u
-MP3 N5 Q VDD VNW sg13_lv_pmos w=0.15u l=0.18u
+MP3 N5 Q VDD VNW sg13_lv_pmos w=0.15u l=0.40u
 .ENDS

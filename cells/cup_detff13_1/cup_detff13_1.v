@@ -14,11 +14,11 @@ module cup_detff13_1 (CK, D, Q);
   always @(posedge CK or negedge CK) Q <= D;
 
   specify
-    (posedge CK => (Q +: D)) = (0.229, 0.345);
-    (negedge CK => (Q +: D)) = (0.291, 0.349);
-    $setuphold(posedge CK, posedge D, 0.310, 0.060);
-    $setuphold(posedge CK, negedge D, 0.110, 0.010);
-    $setuphold(negedge CK, posedge D, 0.220, 0.020);
+    (posedge CK => (Q +: D)) = (0.226, 0.335);
+    (negedge CK => (Q +: D)) = (0.288, 0.338);
+    $setuphold(posedge CK, posedge D, 0.290, 0.060);
+    $setuphold(posedge CK, negedge D, 0.100, 0.010);
+    $setuphold(negedge CK, posedge D, 0.210, 0.030);
     $setuphold(negedge CK, negedge D, 0.060, -0.020);
   endspecify
 endmodule

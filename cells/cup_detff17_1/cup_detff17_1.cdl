@@ -28,11 +28,11 @@ MK2 N3 N4 K2 VPW sg13_lv_nmos w=0.15u l=0.13u
 MG2 K2 CKB VSS VPW sg13_lv_nmos w=0.15u l=0.13u
 
 * output multiplexer
-MN2 N5 CK N2 VPW sg13_lv_nmos w=0.55u l=0.20u
-MN4 N5 CKB N4 VPW sg13_lv_nmos w=0.55u l=0.20u
+MN2 N5 CK N2 VPW sg13_lv_nmos w=0.47u l=0.20u
+MN4 N5 CKB N4 VPW sg13_lv_nmos w=0.47u l=0.20u
 
 * output inverter and keeper
-MI3N Q N5 VSS VPW sg13_lv_nmos w=1.66u l=0.13u
+MI3N Q N5 VSS VPW sg13_lv_nmos w=1.66u l=0.15u
 MI3P Q N5 VDD VNW sg13_lv_pmos w=0.30u l=0.13u
-MP3 N5 Q VDD VNW sg13_lv_pmos w=0.15u l=0.18u
+MP3 N5 Q VDD VNW sg13_lv_pmos w=0.15u l=0.25u
 .ENDS

@@ -53,21 +53,25 @@ The device names follow section 3.2 of the thesis, and the schematic is
 | MI1N, MI2N | sg13_lv_nmos | 0.83 / 0.13 | latch inverters I1 and I2, low switching threshold |
 | MI1P, MI2P | sg13_lv_pmos | 0.15 / 0.13 | |
 | MP1, MP2 | sg13_lv_pmos | 0.15 / 0.25 | latch pull-ups, long so that a 0 is written quickly |
-| MN2, MN4 | sg13_lv_nmos | 0.55 / 0.20 | output switches onto N5 |
-| MI3N | sg13_lv_nmos | 1.66 / 0.13, two fingers | output inverter I3, low switching threshold |
+| MN2, MN4 | sg13_lv_nmos | 0.50 / 0.20 | output switches onto N5 |
+| MI3N | sg13_lv_nmos | 1.66 / 0.15, two fingers | output inverter I3, low switching threshold |
 | MI3P | sg13_lv_pmos | 0.30 / 0.13, two fingers | |
-| MP3 | sg13_lv_pmos | 0.15 / 0.18 | keeper of N5 |
+| MP3 | sg13_lv_pmos | 0.15 / 0.40 | keeper of N5 |
 | MICN, MICP | sg13_lv_nmos, sg13_lv_pmos | 0.70 / 0.13, 0.60 / 0.13 | clock inverter IC, wide so that CKB follows CK closely |
 
 ### cup_detff17_1 devices
 
 cup_detff17_1 holds the thirteen devices and the clock inverter of cup_detff13_1 at the sizes
-above, and adds a keeper below each latch input (schematic
+above, except MN2, MN4 and MP3, and adds a keeper below each latch input (schematic
 `cells/cup_detff17_1/cup_detff17_1.cdl`). Each keeper holds a 0 on N1 or N3 only while its
-latch is opaque, so it never fights a write while the latch is transparent.
+latch is opaque, so it never fights a write while the latch is transparent. The output
+switches are narrower than those of cup_detff13_1, because the keepers leave less room under
+the standby limit (see Output stage).
 
 | Device | Kind | W / L (um) | Function |
 |---|---|---|---|
+| MN2, MN4 | sg13_lv_nmos | 0.47 / 0.20 | output switches onto N5 |
+| MP3 | sg13_lv_pmos | 0.15 / 0.25 | keeper of N5, shorter than in cup_detff13_1 so that the cell keeps its width |
 | MK1, MG1 | sg13_lv_nmos, in series | 0.15 / 0.13 each | N1 to VSS, MK1 gated by N2 and MG1 by CK, so a low N1 is held while CK is high |
 | MK2, MG2 | sg13_lv_nmos, in series | 0.15 / 0.13 each | N3 to VSS, MK2 gated by N4 and MG2 by CKB, so a low N3 is held while CK is low |
 
@@ -122,17 +126,18 @@ present values of both cells are in Timing and leakage.
 | MN3 alone at 0.70 um | 280, 220 | 540, 430 | standby ratio 0.616, from the gate leakage of the wider MN3 with CK high |
 | MI1P and MI2P at L = 0.20 um or 0.25 um | not searched | not searched | the write at slow_1p08V_125C with 25 fF fails without mismatch, because N5 rises through the weaker PMOS |
 
-Across the nine points of each table, the device table's sizes add at most 30 ps at the
-rising edge and 40 ps (typ_1p20V_25C) or 70 ps (slow_1p08V_125C) at the falling edge over
-cup_detff13_1. A longer clock device changes nothing, so the penalty comes from the load
-that the keepers add, not from a fight at the edge. A stronger write of 1 lowers it, but
+Across the nine points of each table of `make search`, cup_detff17_1 needs no more setup for
+a rising D than cup_detff13_1 at the rising edge, and at most 40 ps (typ_1p20V_25C) or 70 ps
+(slow_1p08V_125C) more at the falling edge. A longer clock device changes nothing, so the
+penalty comes from the load that the keepers add, not from a fight at the edge. A stronger write of 1 lowers it, but
 the wider switch leaks more with CK parked, and the standby limit leaves no room for it.
-The misses that remain are listed in `signoff/pending`. At slow_1p08V_m40C with mismatch,
-one sample of 48 writes a rising D to only 0.55 V by the rising edge, with I1 at its
-switching threshold, and MK1 and MG1 then pull N1 back to 0, as the node voltages of that
-sample's run show. cup_detff13_1 has no pull-down on N1, so only MP1 acts on such a level. At slow_1p08V_125C with
-25 fF, 3 of 24 samples miss, because the write bench moves D 0.5 ns before each edge and
-the added setup delays Q past the half period.
+The misses that remain are listed in `signoff/pending`. At slow_1p08V_m40C with 25 fF and
+mismatch, two samples of 48 write a rising D to only 0.54 V by the rising edge, with I1 at
+its switching threshold, and MK1 and MG1 then pull N1 back to 0, as the node voltages of
+one of those runs show. cup_detff13_1 has no pull-down on N1, so only MP1 acts on such a
+level, and one of its 160 samples there reads one edge wrong. At slow_1p08V_125C with 25 fF,
+1 of 24 samples misses, because its output switches are narrower than those of
+cup_detff13_1 (see Output stage).
 
 ## Building and testing
 
@@ -237,26 +242,21 @@ fails on any run that does not give the verdict below.
 
 | Cell | Corner | Grid values raised, of 72 | Largest raise | Table and slews (D, CK) of the largest raise |
 |---|---|---|---|---|
-| cup_detff13_1 | typ_1p20V_25C | 27 | 320 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff13_1 | slow_1p08V_125C | 24 | 200 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff13_1 | slow_1p08V_m40C | 30 | 2560 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff17_1 | typ_1p20V_25C | 24 | 320 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff17_1 | slow_1p08V_125C | 29 | 260 ps | hold of a rising D at the falling edge, 1.2 and 0.25 ns |
-| cup_detff17_1 | slow_1p08V_m40C | 22 | 2880 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff13_1 | typ_1p20V_25C | 26 | 360 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff13_1 | slow_1p08V_125C | 26 | 220 ps | hold of a rising D at the falling edge, 1.2 and 0.25 ns |
+| cup_detff13_1 | slow_1p08V_m40C | 30 | 2400 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff17_1 | typ_1p20V_25C | 26 | 360 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff17_1 | slow_1p08V_125C | 30 | 230 ps | hold of a rising D at the falling edge, 1.2 and 0.25 ns, and 1.2 and 0.02 ns |
+| cup_detff17_1 | slow_1p08V_m40C | 23 | 3400 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
 
-At slow_1p08V_m40C the least hold of a rising D at the falling edge is -750 ps (cup_detff13_1)
-and -1520 ps (cup_detff17_1) at a 0.02 ns D slew and a 1.2 ns CK slew, because MN3 writes a 1
-so slowly that an earlier rise of D is not taken. At 0.25 ns of CK slew it is 320 and 400 ps.
-The midpoint between them, at 0.725 ns, needs more than the mean of the two. The first
-search raised both values by 1190 ps, which put 1.58 ns of hold at 0.25 ns of CK slew into
-cup_detff17_1's table. The read-out block, then with a pair of cup_inv_1 after every fourth
-stage, failed hold at the cold corner by 289 ps on that Liberty, at the 0.083 ns CK slew of its
-flip-flops. Raising only the value at 1.2 ns keeps the table within
-a step of the searched values between 0.02 and 0.25 ns of CK slew, where a block's clock
-lies. The search also met one value that fails above its least. cup_detff13_1 passes hold of
-a rising D at the falling edge at 0.32 ns and from 0.38 ns, at 0.02 ns D slew and 0.25 ns CK
-slew at slow_1p08V_m40C, and fails at 0.35 ns (a probe of that point in 30 ps steps), so the
-raised value there is 0.36 ns.
+At slow_1p08V_m40C the least hold of a rising D at the falling edge is -620 ps (cup_detff13_1)
+and -1510 ps (cup_detff17_1) at a 0.02 ns D slew and a 1.2 ns CK slew, because MN3 writes a 1
+so slowly that an earlier rise of D is not taken. At 0.25 ns of CK slew it is 350 and 390 ps.
+The midpoint between them, at 0.725 ns, needs more than the mean of the two. Raising both
+values would carry that excess to 0.25 ns of CK slew, where a block's clock lies, and on an
+earlier Liberty that failed the read-out block's cold hold by 289 ps. Raising only the value
+at 1.2 ns keeps the table within a step of the searched values between 0.02 and 0.25 ns of
+CK slew.
 
 The characteriser counts its ngspice runs and their transient iterations, and fails when a
 cell costs more than 60 core-seconds at a corner, the counted iterations times their mean
@@ -264,11 +264,11 @@ cost on this machine.
 
 | Cell | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C |
 |---|---|---|---|
-| cup_detff13_1 | 45.3 | 45.5 | 49.9 |
-| cup_detff17_1 | 45.3 | 46.0 | 49.9 |
+| cup_detff13_1 | 45.5 | 46.0 | 50.0 |
+| cup_detff17_1 | 45.6 | 46.3 | 50.0 |
 
 Each cell and corner took 15 ngspice runs in `make lib`, counted in core-seconds as above.
-The search (`make search`) is not counted against the share. It took 156 to 254
+The search (`make search`) is not counted against the share. It took 157 to 238
 core-seconds a cell and corner.
 
 Each state for leakage is written by clock edges, and the clock then stays parked for 1 ms
@@ -301,9 +301,9 @@ the block, open `build/block/readout.png`, or load `build/block/readout.gds` in 
 | Cells in the band | 16 cup_detff13_1, 24 cup_detff17_1, 62 cup_inv_1, 1 cup_tie, 8 cup_tap, and cup_fill_1 in every gap | `make block` |
 | Cells on the kit rows | 14 kit logic cells, and sg13g2_fill_2 and sg13g2_fill_1 in every gap | `make block` |
 | Utilisation (logic cell width over row width) | band 91.2%, kit rows 14.7% | `make block` |
-| Worst setup slack at the 10 ns period, launched at the rising and the falling edge | typ_1p20V_25C 3.832 and 3.747 ns, slow_1p08V_125C 2.969 and 2.867 ns, slow_1p08V_m40C (band alone) 2.564 and 2.362 ns | `make block`, OpenSTA on the routed netlist and its SPEF |
-| Highest clock rate at which setup is met | typ_1p20V_25C 399.0 MHz, slow_1p08V_125C 234.4 MHz, slow_1p08V_m40C (band alone) 189.5 MHz | `make block` |
-| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.133 and 0.300 ns, slow_1p08V_125C 0.278 and 0.415 ns, slow_1p08V_m40C (band alone) 0.269 and 0.161 ns | `make block` |
+| Worst setup slack at the 10 ns period, launched at the rising and the falling edge | typ_1p20V_25C 3.863 and 3.767 ns, slow_1p08V_125C 3.027 and 2.896 ns, slow_1p08V_m40C (band alone) 2.640 and 2.371 ns | `make block`, OpenSTA on the routed netlist and its SPEF |
+| Highest clock rate at which setup is met | typ_1p20V_25C 405.5 MHz, slow_1p08V_125C 237.6 MHz, slow_1p08V_m40C (band alone) 190.2 MHz | `make block` |
+| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.135 and 0.289 ns, slow_1p08V_125C 0.293 and 0.421 ns, slow_1p08V_m40C (band alone) 0.283 and 0.169 ns | `make block` |
 | Function of the synthesized netlist over 600 edges, against a shift register and a counter of both edges | no error | `tests/test_readout_function.py`, Icarus |
 | Kit DRC and LVS of the block | no violation, 934 devices match | signoff run, routed |
 | Own KLayout LVS | match with all 432 NMOS bodies of the band on VPW, and VPW joined to VSS when one band row's right-hand cup_tap is removed | `tests/test_block_lvs.py` |
@@ -346,43 +346,43 @@ condition marked lost read back the wrong state after 1 ms.
 
 | Corner | CK | Q | D | cup_detff13_1, zero bias | cup_detff13_1, reverse bias | cup_detff17_1, zero bias | cup_detff17_1, reverse bias | sg13g2_dfrbpq_1 |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | low | 0 | 0 | 196.7 | 153.1 | 185.1 | 137.0 | 441.2 |
-| typ_1p20V_25C | low | 0 | 1 | lost | 88650 | 214.1 | 134.2 | 552.2 |
-| typ_1p20V_25C | low | 1 | 1 | 193.2 | 146.3 | 199.2 | 148.8 | 506.6 |
-| typ_1p20V_25C | low | 1 | 0 | 293.4 | 187.1 | 299.3 | 190.3 | 531.1 |
-| typ_1p20V_25C | high | 0 | 0 | 225.0 | 166.2 | 213.5 | 150.1 | 445.6 |
-| typ_1p20V_25C | high | 0 | 1 | lost | 480300 | 242.5 | 147.3 | 520.9 |
-| typ_1p20V_25C | high | 1 | 1 | 221.5 | 159.4 | 227.5 | 161.9 | 525.2 |
-| typ_1p20V_25C | high | 1 | 0 | 321.8 | 200.2 | 327.7 | 203.4 | 514.7 |
-| slow_1p08V_125C | low | 0 | 0 | 804.9 | 714.2 | 756.7 | 641.1 | 2232 |
-| slow_1p08V_125C | low | 0 | 1 | lost | lost | 1297 | 828.6 | 2867 |
-| slow_1p08V_125C | low | 1 | 1 | 700.7 | 580.9 | 757.3 | 625.0 | 2427 |
-| slow_1p08V_125C | low | 1 | 0 | 1550 | 885.6 | 1598 | 927.7 | 2668 |
-| slow_1p08V_125C | high | 0 | 0 | 938.1 | 819.6 | 889.9 | 746.5 | 2136 |
-| slow_1p08V_125C | high | 0 | 1 | lost | lost | 1430 | 934.0 | 2634 |
-| slow_1p08V_125C | high | 1 | 1 | 833.9 | 686.3 | 890.6 | 730.4 | 2527 |
-| slow_1p08V_125C | high | 1 | 0 | 1683 | 991.0 | 1732 | 1033 | 2390 |
-| leak_1p32V_125C | low | 0 | 0 | 37510 | 15260 | 33610 | 13910 | 96510 |
-| leak_1p32V_125C | low | 0 | 1 | lost | lost | 55860 | 21890 | 137200 |
-| leak_1p32V_125C | low | 1 | 1 | 33080 | 13820 | 36960 | 14940 | 121000 |
-| leak_1p32V_125C | low | 1 | 0 | 65500 | 26950 | 68490 | 27840 | 133000 |
-| leak_1p32V_125C | high | 0 | 0 | 44510 | 17780 | 40610 | 16440 | 93590 |
-| leak_1p32V_125C | high | 0 | 1 | lost | lost | 62870 | 24420 | 122600 |
-| leak_1p32V_125C | high | 1 | 1 | 40080 | 16340 | 43960 | 17460 | 124100 |
-| leak_1p32V_125C | high | 1 | 0 | 72510 | 29470 | 75490 | 30370 | 121500 |
+| typ_1p20V_25C | low | 0 | 0 | 229.1 | 185.5 | 216.0 | 167.7 | 441.2 |
+| typ_1p20V_25C | low | 0 | 1 | lost | 93860 | 238.4 | 162.9 | 552.2 |
+| typ_1p20V_25C | low | 1 | 1 | 201.8 | 145.1 | 206.0 | 144.7 | 506.6 |
+| typ_1p20V_25C | low | 1 | 0 | 297.9 | 184.5 | 299.5 | 184.0 | 531.1 |
+| typ_1p20V_25C | high | 0 | 0 | 257.5 | 198.6 | 244.4 | 180.8 | 445.6 |
+| typ_1p20V_25C | high | 0 | 1 | lost | 55450 | 266.8 | 176.0 | 520.9 |
+| typ_1p20V_25C | high | 1 | 1 | 230.2 | 158.2 | 234.4 | 157.8 | 525.2 |
+| typ_1p20V_25C | high | 1 | 0 | 326.2 | 197.6 | 327.9 | 197.1 | 514.7 |
+| slow_1p08V_125C | low | 0 | 0 | 811.6 | 720.8 | 762.9 | 647.2 | 2232 |
+| slow_1p08V_125C | low | 0 | 1 | lost | lost | 1225 | 805.9 | 2867 |
+| slow_1p08V_125C | low | 1 | 1 | 918.2 | 659.7 | 983.5 | 703.9 | 2427 |
+| slow_1p08V_125C | low | 1 | 0 | 1718 | 946.0 | 1746 | 977.6 | 2668 |
+| slow_1p08V_125C | high | 0 | 0 | 944.8 | 826.2 | 896.1 | 752.6 | 2136 |
+| slow_1p08V_125C | high | 0 | 1 | lost | lost | 1358 | 911.3 | 2634 |
+| slow_1p08V_125C | high | 1 | 1 | 1051 | 765.1 | 1117 | 809.3 | 2527 |
+| slow_1p08V_125C | high | 1 | 0 | 1851 | 1051 | 1879 | 1083 | 2390 |
+| leak_1p32V_125C | low | 0 | 0 | 37940 | 15680 | 34020 | 14320 | 96510 |
+| leak_1p32V_125C | low | 0 | 1 | lost | lost | 54260 | 21470 | 137200 |
+| leak_1p32V_125C | low | 1 | 1 | 38650 | 15980 | 43170 | 17240 | 121000 |
+| leak_1p32V_125C | low | 1 | 0 | 69800 | 28580 | 72690 | 29310 | 133000 |
+| leak_1p32V_125C | high | 0 | 0 | 44940 | 18200 | 41020 | 16840 | 93590 |
+| leak_1p32V_125C | high | 0 | 1 | lost | lost | 61270 | 23990 | 122600 |
+| leak_1p32V_125C | high | 1 | 1 | 45650 | 18500 | 50180 | 19770 | 124100 |
+| leak_1p32V_125C | high | 1 | 0 | 76810 | 31110 | 79700 | 31840 | 121500 |
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | leak_1p32V_125C | Run |
 |---|---|---|---|---|
-| Largest total over all eight conditions at zero bias, over that of sg13g2_dfrbpq_1, cup_detff13_1 | 0.583 | 0.587 | 0.529 | signoff run, spec, row standby_ratio_to_kit (limit 0.6 at typ_1p20V_25C) |
-| The same, cup_detff17_1 | 0.593 | 0.604 | 0.550 | row detff17_standby_ratio_to_kit |
-| Worst ratio of reverse-bias to zero-bias total, D at the stored level, cup_detff13_1 | 0.779 | 0.887 | 0.418 | row standby_reverse_bias_gain |
-| Worst ratio of reverse-bias to zero-bias total over all eight conditions, cup_detff13_1 | 2168 | 0.887 | 0.418 | row standby_reverse_bias_gain_every |
-| The same, cup_detff17_1 | 0.747 | 0.847 | 0.414 | row detff17_standby_reverse_bias_gain |
+| Largest total over all eight conditions at zero bias, over that of sg13g2_dfrbpq_1, cup_detff13_1 | 0.591 | 0.646 | 0.560 | signoff run, spec, row standby_ratio_to_kit (limit 0.6 at typ_1p20V_25C) |
+| The same, cup_detff17_1 | 0.594 | 0.656 | 0.581 | row detff17_standby_ratio_to_kit |
+| Worst ratio of reverse-bias to zero-bias total, D at the stored level, cup_detff13_1 | 0.809 | 0.888 | 0.413 | row standby_reverse_bias_gain |
+| Worst ratio of reverse-bias to zero-bias total over all eight conditions, cup_detff13_1 | 465 | 0.888 | 0.413 | row standby_reverse_bias_gain_every |
+| The same, cup_detff17_1 | 0.776 | 0.848 | 0.421 | row detff17_standby_reverse_bias_gain |
 | Largest VGB, VDB and VSB of any device, both DETFFs | 1.6 V | 1.6 V | 1.6 V | rows standby_vgb, standby_vdb, standby_vsb and their detff17 rows |
 
 The largest condition of both DETFFs at every standby corner is CK high with Q = 1 and D = 0,
 where MP1 holds N1 against the off current of MN1. At typ_1p20V_25C the CK source supplies
-116.6 pW of it for cup_detff13_1 and 117.7 pW for cup_detff17_1, the gate leakage of the
+111.6 pW of it for cup_detff13_1 and 109.6 pW for cup_detff17_1, the gate leakage of the
 devices that CK drives. The largest of sg13g2_dfrbpq_1 is CK low with Q = 0 and D = 1.
 Before MN1 and MN3 were narrowed (see Output stage), the worst condition of cup_detff13_1 was
 CK low with Q = 1 and D = 0, where MP2 holds N3 against MN3, at a ratio of 0.605 over the four
@@ -390,11 +390,11 @@ supplies alone (finding U6).
 
 With D at the other level, a stored 0 of cup_detff13_1 is lost, because the low level on N1
 or N3 is held by charge alone (finding D1). At typ_1p20V_25C with reverse bias it still reads
-0 after 1 ms, but the node has risen and the next inverter conducts, so the cell draws 88.6 nW
-with CK low and 480 nW with CK high, and reverse bias raises the standby power there. These
+0 after 1 ms, but the node has risen and the next inverter conducts, so the cell draws 93.9 nW
+with CK low and 55.5 nW with CK high, and reverse bias raises the standby power there. These
 conditions are listed in `signoff/pending`. The keepers of cup_detff17_1 hold that 0. Where both
-cells keep the state at typ_1p20V_25C and zero bias, cup_detff17_1 draws from 11.6 pW less
-to 6.0 pW more than cup_detff13_1. With a stored 0 and D at 1, current flows from the D
+cells keep the state at typ_1p20V_25C and zero bias, cup_detff17_1 draws from 13.1 pW less
+to 4.2 pW more than cup_detff13_1. With a stored 0 and D at 1, current flows from the D
 source through the off switch and the keeper to VSS, 23.8 pA at typ_1p20V_25C and 8.95 nA at
 leak_1p32V_125C (finding U3), which the totals count.
 
@@ -420,9 +420,9 @@ in static latches and is not run in the hold bench.
 | Corner | Bias | cup_detff13_1, retention of a 0 with CK high and low | Least clock rate that keeps a 0 in cup_detff13_1 | cup_detff17_1 |
 |---|---|---|---|---|
 | typ_1p20V_25C | zero | 0.487 ms, 0.443 ms | 1.13 kHz | every state kept 1 s |
-| typ_1p20V_25C | reverse | 1.90 ms, 1.74 ms | 288 Hz | every state kept 1 s |
+| typ_1p20V_25C | reverse | 1.91 ms, 1.74 ms | 288 Hz | every state kept 1 s |
 | slow_1p08V_125C | zero | 34.3 us, 31.2 us | 16.0 kHz | every state kept 1 s |
-| slow_1p08V_125C | reverse | 75.2 us, 68.2 us | 7.33 kHz | every state kept 1 s |
+| slow_1p08V_125C | reverse | 75.4 us, 68.2 us | 7.33 kHz | every state kept 1 s |
 | leak_1p32V_125C | zero | 0.790 us, 0.708 us | 706 kHz | every state kept 1 s |
 | leak_1p32V_125C | reverse | 2.95 us, 2.66 us | 188 kHz | every state kept 1 s |
 
@@ -442,13 +442,14 @@ netlist that signoff extracts from the layout, unless the Run column says otherw
 |---|---|---|---|
 | cup_detff13_1 area | 50.80 um2 (8.64 x 5.88 um) | sg13g2_dfrbpq_1, 48.99 um2 (12.96 x 3.78 um in the kit's LEF), single-edge with reset | lvs, figure cup_detff13_1.area_um2 |
 | cup_detff13_1 transistors | 13 + 2 (clock inverter), MI3N and MI3P drawn as two fingers each | 13 in the thesis, whose bench drives CKB from outside | the schematic, matched by lvs |
-| cup_detff13_1 wiring capacitance | 13.08 fF | | pex, figure cup_detff13_1.wiring_fF |
+| cup_detff13_1 wiring capacitance | 13.23 fF | | pex, figure cup_detff13_1.wiring_fF |
 | Write errors at the six corners, 10 fF on Q | 0 | | spec, row write_errors |
 | Write errors over 24 mismatch samples at each cold slow and mixed corner, 10 fF | 0 | | spec, row write_errors_mismatch |
 | Write errors at the six corners, 25 fF on Q | 0 | 2 of 16 edges at slow_1p08V_125C before the output stage was resized (finding U5) | spec, row write_errors_25f |
-| Write errors over 24 mismatch samples at slow_1p08V_125C, 25 fF | 0 | 21 of 24 samples failed before the resizing | spec, row write_errors_25f_mismatch |
-| Slowest Q change of the write bench, 25 fF | typ_1p20V_25C 455 ps, slow_1p08V_125C 819 ps (894 ps in the slowest of 24 samples), slow_1p08V_m40C 3489 ps, sf_1p08V_m40C 2051 ps, fs_1p08V_m40C 785 ps, fast_1p32V_m40C 267 ps | 985 ps at slow_1p08V_125C before the resizing, against a 1000 ps half period | spec, bench write, figure delay |
-| Write errors at 0.9 times the period, with 24 mismatch samples | 10 fF: none of 24 samples wrong at slow_1p08V_125C (1.8 ns), 2 wrong at slow_1p08V_m40C (9 ns), at most 1 edge each. 25 fF: 10 of 24 wrong at slow_1p08V_125C, at most 3 edges, and 3 of 24 at slow_1p08V_m40C, at most 2 edges | 10 fF before the resizing: sample 7 wrong at 2 edges at slow_1p08V_125C and at 1 edge at slow_1p08V_m40C | `signoff sim signoff/cupwell.toml write --corner C --samples 24 --at period=P` |
+| Write errors over 160 mismatch samples at slow_1p08V_125C and slow_1p08V_m40C, 25 fF | sample 144 at slow_1p08V_m40C wrong at 1 rising edge, where MN1 writes a rising D too slowly into N1, the other 319 clean (listed) | 21 of 24 samples failed at slow_1p08V_125C before the first resizing | spec, row write_errors_25f_mismatch |
+| Write errors over 48 mismatch samples at sf_1p08V_m40C, 25 fF | 0 | | spec, row write_errors_25f_mismatch_sf |
+| Slowest Q change of the write bench, 25 fF | typ_1p20V_25C 436 ps, slow_1p08V_125C 775 ps (921 ps in the slowest of 160 samples), slow_1p08V_m40C 2889 ps (4608 ps in the slowest of the 159 clean samples), sf_1p08V_m40C 1781 ps (2616 ps in the slowest of 48), fs_1p08V_m40C 704 ps, fast_1p32V_m40C 264 ps | 985 ps at slow_1p08V_125C before the resizing, against a 1000 ps half period | spec, bench write, figure delay |
+| Write errors at 0.9 times the period, with 24 mismatch samples | 10 fF: none of 24 samples wrong at slow_1p08V_125C (1.8 ns) or at slow_1p08V_m40C (9 ns). 25 fF: 3 of 24 wrong at slow_1p08V_125C, at most 2 edges, and none at slow_1p08V_m40C | 10 fF before the resizing: sample 7 wrong at 2 edges at slow_1p08V_125C and at 1 edge at slow_1p08V_m40C | `signoff sim signoff/cupwell.toml write --corner C --samples 24 --at period=P` |
 | Function mismatches with Icarus on the Verilog model, 96 edges at each of the six function corners | 0 | | spec, row function_mismatches |
 | Chain errors at the six corners | 0 | 21 at typ_1p20V_25C with the first clock inverter and a link load of 0.7 fF (`signoff sim signoff/cupwell.toml chain --corner typ_1p20V_25C`) | spec, row chain_errors |
 | Chain errors over 24 mismatch samples | 0 at slow_1p08V_125C and fast_1p32V_m40C | 13 and 2 in samples 9 and 13 at slow_1p08V_125C before the resizing | spec, row chain_errors_mismatch |
@@ -459,12 +460,13 @@ cup_detff17_1 runs through the same benches, as rows named detff17_ in
 
 | Figure | cup_detff17_1 | Run |
 |---|---|---|
-| Wiring capacitance | 15.35 fF | signoff run, pex, figure cup_detff17_1.wiring_fF |
+| Wiring capacitance | 15.38 fF | signoff run, pex, figure cup_detff17_1.wiring_fF |
 | Write errors at the six corners, 10 fF and 25 fF on Q | 0 | spec, rows detff17_write_errors and detff17_write_errors_25f |
-| Write errors over 24 mismatch samples at each cold slow and mixed corner, 10 fF | sample 5 at slow_1p08V_m40C wrong at 4 rising edges, the other 47 clean (listed) | spec, row detff17_write_errors_mismatch |
-| Write errors over 24 mismatch samples at slow_1p08V_125C, 25 fF | samples 11, 21 and 24 wrong at 2, 1 and 1 edges, slowest Q change 1007 ps (listed) | spec, row detff17_write_errors_25f_mismatch |
-| Slowest Q change of the write bench, 10 fF | typ_1p20V_25C 346 ps, slow_1p08V_125C 613 ps, slow_1p08V_m40C 2235 ps, sf_1p08V_m40C 1409 ps, fs_1p08V_m40C 562 ps, fast_1p32V_m40C 201 ps | spec, bench write_detff17, figure delay |
-| Slowest Q change of the write bench, 25 fF | typ_1p20V_25C 475 ps, slow_1p08V_125C 852 ps, slow_1p08V_m40C 3419 ps, sf_1p08V_m40C 2028 ps, fs_1p08V_m40C 809 ps, fast_1p32V_m40C 278 ps | spec, bench write_detff17, figure delay |
+| Write errors over 24 mismatch samples at each cold slow and mixed corner, 10 fF | 0 | spec, row detff17_write_errors_mismatch |
+| Write errors over 24 mismatch samples at slow_1p08V_125C, 25 fF | sample 5 wrong at 1 falling edge, slowest Q change 941 ps (listed) | spec, row detff17_write_errors_25f_mismatch |
+| Write errors over 48 mismatch samples at slow_1p08V_m40C and sf_1p08V_m40C, 25 fF | samples 38 and 39 at slow_1p08V_m40C wrong at the 4 rising edges that write a 1, where MK1 and MG1 pull a partly written N1 back (listed), the others clean | spec, row detff17_write_errors_25f_mismatch_cold |
+| Slowest Q change of the write bench, 10 fF | typ_1p20V_25C 337 ps, slow_1p08V_125C 587 ps, slow_1p08V_m40C 1927 ps, sf_1p08V_m40C 1270 ps, fs_1p08V_m40C 515 ps, fast_1p32V_m40C 204 ps | spec, bench write_detff17, figure delay |
+| Slowest Q change of the write bench, 25 fF | typ_1p20V_25C 459 ps, slow_1p08V_125C 816 ps, slow_1p08V_m40C 2908 ps, sf_1p08V_m40C 1801 ps, fs_1p08V_m40C 734 ps, fast_1p32V_m40C 281 ps | spec, bench write_detff17, figure delay |
 | Chain errors at the six corners, and over 24 mismatch samples at slow_1p08V_125C and fast_1p32V_m40C | 0 | spec, rows detff17_chain_errors and detff17_chain_errors_mismatch |
 | Function mismatches with Icarus on the Verilog model, 96 edges at each of the six function corners | 0 | spec, row detff17_function_mismatches |
 | Logic against the Verilog model | pass | signoff run, logic |
@@ -479,38 +481,38 @@ with D at the stored level.
 
 | Figure | cup_detff13_1 | cup_detff17_1 | sg13g2_dfrbpq_1 | Run |
 |---|---|---|---|---|
-| CK-to-Q at typ_1p20V_25C, rising edge | Q rise 341 ps, Q fall 471 ps | Q rise 331 ps, Q fall 487 ps | Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
-| CK-to-Q at typ_1p20V_25C, falling edge | Q rise 402 ps, Q fall 468 ps | Q rise 421 ps, Q fall 481 ps | no falling-edge arc | `make lib` |
-| CK-to-Q at slow_1p08V_125C, rising edge | Q rise 584 ps, Q fall 834 ps | Q rise 567 ps, Q fall 865 ps | | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
-| CK-to-Q at slow_1p08V_125C, falling edge | Q rise 680 ps, Q fall 812 ps | Q rise 710 ps, Q fall 833 ps | | `make lib` |
-| CK-to-Q at slow_1p08V_m40C, rising edge | Q rise 529 ps, Q fall 3499 ps | Q rise 513 ps, Q fall 3422 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
-| CK-to-Q at slow_1p08V_m40C, falling edge | Q rise 626 ps, Q fall 3286 ps | Q rise 660 ps, Q fall 3327 ps | | `make lib` |
-| Setup at typ_1p20V_25C | rising edge D rise 310 ps, D fall 110 ps. Falling edge 220 ps, 60 ps | rising edge 300 ps, 120 ps. Falling edge 250 ps, 60 ps | 112 ps for either sense, at 0.0186 ns slews | `make search` |
-| Hold at typ_1p20V_25C | rising edge D rise 60 ps, D fall 10 ps. Falling edge 20 ps, -20 ps | rising edge 60 ps, 20 ps. Falling edge 0 ps, -20 ps | D rise -59 ps, D fall -34 ps | `make search` |
-| Setup at slow_1p08V_125C | rising edge 590 ps, 190 ps. Falling edge 430 ps, 100 ps | rising edge 570 ps, 210 ps. Falling edge 490 ps, 110 ps | | `make search` |
-| Hold at slow_1p08V_125C | rising edge 50 ps, 20 ps. Falling edge 100 ps, -30 ps | rising edge 60 ps, 30 ps. Falling edge 90 ps, -30 ps | | `make search` |
-| Setup at slow_1p08V_m40C | rising edge 2050 ps, 130 ps. Falling edge 1640 ps, 90 ps | rising edge 2110 ps, 160 ps. Falling edge 1980 ps, 100 ps | | `make search` |
-| Hold at slow_1p08V_m40C | rising edge 50 ps, 20 ps. Falling edge 260 ps, -30 ps | rising edge 50 ps, 30 ps. Falling edge 300 ps, -40 ps | | `make search` |
-| Pin capacitance at typ_1p20V_25C | CK 6.10 fF. D 3.51 fF rising, 7.10 fF falling | CK 7.72 fF. D 3.97 fF rising, 7.47 fF falling | CLK 2.77 fF, D 1.42 fF | `make lib` |
-| Leakage at typ_1p20V_25C, CK low | Q = 0 196.7 pW, Q = 1 192.7 pW | Q = 0 185.1 pW, Q = 1 198.7 pW | 474 to 594 pW by state, with RESET_B high | `make lib` |
-| Leakage at typ_1p20V_25C, CK high | Q = 0 160.7 pW, Q = 1 146.3 pW | Q = 0 148.1 pW, Q = 1 151.1 pW | | `make lib` |
-| Mean leakage over the states | typ_1p20V_25C 174.1 pW, slow_1p08V_125C 812.4 pW, slow_1p08V_m40C 7.3 pW | 170.7 pW, 816.5 pW, 7.3 pW | 510.5 pW at typ_1p20V_25C | `make lib` |
-| Slack of the two-flop chain at a 4 ns period, launched at the rising and at the falling edge | typ_1p20V_25C 1.581 and 1.485 ns, slow_1p08V_125C 1.228 and 1.062 ns, slow_1p08V_m40C -1.008 and -0.982 ns | 1.560 and 1.473 ns, 1.192 and 1.042 ns, -0.978 and -0.936 ns | | OpenSTA in `tests/test_sta.py` |
+| CK-to-Q at typ_1p20V_25C, rising edge | Q rise 334 ps, Q fall 454 ps | Q rise 336 ps, Q fall 473 ps | Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
+| CK-to-Q at typ_1p20V_25C, falling edge | Q rise 395 ps, Q fall 449 ps | Q rise 425 ps, Q fall 472 ps | no falling-edge arc | `make lib` |
+| CK-to-Q at slow_1p08V_125C, rising edge | Q rise 571 ps, Q fall 791 ps | Q rise 574 ps, Q fall 831 ps | | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
+| CK-to-Q at slow_1p08V_125C, falling edge | Q rise 665 ps, Q fall 770 ps | Q rise 717 ps, Q fall 811 ps | | `make lib` |
+| CK-to-Q at slow_1p08V_m40C, rising edge | Q rise 519 ps, Q fall 2902 ps | Q rise 523 ps, Q fall 2915 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
+| CK-to-Q at slow_1p08V_m40C, falling edge | Q rise 614 ps, Q fall 2684 ps | Q rise 669 ps, Q fall 2839 ps | | `make lib` |
+| Setup at typ_1p20V_25C | rising edge D rise 290 ps, D fall 100 ps. Falling edge 210 ps, 60 ps | rising edge 290 ps, 110 ps. Falling edge 250 ps, 60 ps | 112 ps for either sense, at 0.0186 ns slews | `make search` |
+| Hold at typ_1p20V_25C | rising edge D rise 60 ps, D fall 10 ps. Falling edge 30 ps, -20 ps | rising edge 70 ps, 20 ps. Falling edge 10 ps, -30 ps | D rise -59 ps, D fall -34 ps | `make search` |
+| Setup at slow_1p08V_125C | rising edge 570 ps, 180 ps. Falling edge 410 ps, 100 ps | rising edge 550 ps, 200 ps. Falling edge 480 ps, 100 ps | | `make search` |
+| Hold at slow_1p08V_125C | rising edge 50 ps, 20 ps. Falling edge 90 ps, -30 ps | rising edge 60 ps, 30 ps. Falling edge 60 ps, -30 ps | | `make search` |
+| Setup at slow_1p08V_m40C | rising edge 2060 ps, 130 ps. Falling edge 1630 ps, 90 ps | rising edge 2090 ps, 150 ps. Falling edge 1970 ps, 100 ps | | `make search` |
+| Hold at slow_1p08V_m40C | rising edge 50 ps, 20 ps. Falling edge 240 ps, -30 ps | rising edge 50 ps, 20 ps. Falling edge 290 ps, -40 ps | | `make search` |
+| Pin capacitance at typ_1p20V_25C | CK 6.07 fF. D 3.53 fF rising, 7.13 fF falling | CK 7.63 fF. D 3.97 fF rising, 7.46 fF falling | CLK 2.77 fF, D 1.42 fF | `make lib` |
+| Leakage at typ_1p20V_25C, CK low | Q = 0 229.1 pW, Q = 1 201.3 pW | Q = 0 216.0 pW, Q = 1 205.5 pW | 474 to 594 pW by state, with RESET_B high | `make lib` |
+| Leakage at typ_1p20V_25C, CK high | Q = 0 193.2 pW, Q = 1 160.0 pW | Q = 0 178.9 pW, Q = 1 166.1 pW | | `make lib` |
+| Mean leakage over the states | typ_1p20V_25C 195.9 pW, slow_1p08V_125C 924.7 pW, slow_1p08V_m40C 8.3 pW | 191.6 pW, 933.0 pW, 8.3 pW | 510.5 pW at typ_1p20V_25C | `make lib` |
+| Slack of the two-flop chain at a 4 ns period, launched at the rising and at the falling edge | typ_1p20V_25C 1.589 and 1.507 ns, slow_1p08V_125C 1.253 and 1.091 ns, slow_1p08V_m40C -0.603 and -0.525 ns | 1.571 and 1.477 ns, 1.227 and 1.057 ns, -0.574 and -0.560 ns | | OpenSTA in `tests/test_sta.py` |
 
 signoff run's arcs check compares two or three leakage states of each cell at each corner
 with ngspice, within a factor of 1.35, and leaves out a state that a DC operating point
 loses. For cup_detff13_1 those are both stored 0s at slow_1p08V_m40C. cup_detff17_1 loses no
 state at any corner, so none of its states is left out, and `tests/test_standby.py` compares
 all four states of its Liberty at each of the three corners with the standby bench. They
-agree within 0.004%, against a limit of 1%.
+agree within 0.002%, against a limit of 1%.
 
 Each flip-flop path of the chain runs over half a period, from one edge of CK to the other.
 At slow_1p08V_m40C, a falling Q is slow, because the NMOS output switches pass a weak high
 level onto N5 and the keeper MP3 completes the rise only as Q falls. The cold corner's half
-period therefore needs about 2.9 ns, so a 4 ns clock misses there, and the cold corners run
+period therefore needs about 2.6 ns, so a 4 ns clock misses there, and the cold corners run
 at 100 MHz.
 
-When CK is parked high, the CK source supplies 64 to 117 pW at typ_1p20V_25C (see Standby).
+When CK is parked high, the CK source supplies up to 111.6 pW at typ_1p20V_25C (see Standby).
 The per-pin leakage groups of the Liberty leave it out, because it flows from the driving
 cell's supply.
 
@@ -520,8 +522,9 @@ a routing channel between them, which keeps its area within 4% of the kit's flip
 
 The write bench (`benches/write.sp`) clocks the cell through 16 counted edges that write both
 levels at both edges, with a 10 fF load on Q, or with the thesis's 25 fF in the rows
-write_errors_25f and write_errors_25f_mismatch (`load` in the deck). It counts the edges after which Q is wrong, and
-prints the slowest Q change beside the count so that mismatch shows in an analog figure.
+write_errors_25f, write_errors_25f_mismatch and write_errors_25f_mismatch_sf (`load` in the
+deck). It counts the edges after which Q is wrong, and prints the slowest Q change beside the
+count so that mismatch shows in an analog figure.
 
 The function bench (`python3 -m cupwell.function --cell cup_detff13_1`) drives the extracted cell in ngspice and
 the cell's Verilog model in Icarus with the chain bench's 96 bits, one at each edge of CK, and
@@ -585,11 +588,11 @@ power at 11001100 times that delay.
 
 | Flip-flop | Corner | Transistors | D-to-Q (ps) | 00000000 (uW) | 11111111 (uW) | 11001100 (uW) | 10101010 (uW) | PDP (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| cup_detff13_1 | typ_1p20V_25C | 13 + 2 | 605 | 9.74 | 9.89 | 34.04 | 55.95 | 20.6 |
-| cup_detff17_1 | typ_1p20V_25C | 17 + 2 | 652 | 12.26 | 12.38 | 37.23 | 59.17 | 24.3 |
+| cup_detff13_1 | typ_1p20V_25C | 13 + 2 | 583 | 9.68 | 9.78 | 33.38 | 54.31 | 19.5 |
+| cup_detff17_1 | typ_1p20V_25C | 17 + 2 | 654 | 12.15 | 12.18 | 36.67 | 58.24 | 24.0 |
 | sg13g2_dfrbpq_1, 1 GHz | typ_1p20V_25C | 32 | 387 | 29.77 | 29.83 | 54.66 | 79.53 | 21.2 |
-| cup_detff13_1 | slow_1p08V_125C | 13 + 2 | 1126 | 7.89 | 8.00 | 27.42 | 36.17 | 30.9 |
-| cup_detff17_1 | slow_1p08V_125C | 17 + 2 | 1192 | 9.94 | 10.03 | 29.94 | 35.96 | 35.7 |
+| cup_detff13_1 | slow_1p08V_125C | 13 + 2 | 1097 | 7.84 | 7.92 | 26.61 | 36.21 | 29.2 |
+| cup_detff17_1 | slow_1p08V_125C | 17 + 2 | 1186 | 9.85 | 9.87 | 29.40 | 36.31 | 34.9 |
 | sg13g2_dfrbpq_1, 1 GHz | slow_1p08V_125C | 32 | 631 | 24.05 | 24.09 | 44.18 | 64.26 | 27.9 |
 | Thesis, figure 5 design, 180 nm | 25 C | 13 | 160 | 12.87 | 12.66 | 36.64 | 57.36 | 5.86 |
 
@@ -601,11 +604,11 @@ every run (rows thesis_errors and detff17_thesis_errors).
 
 | Power at 11001100 (uW) | Corner | Data | Clock | Internal | Total over sg13g2_dfrbpq_1's |
 |---|---|---|---|---|---|
-| cup_detff13_1 | typ_1p20V_25C | 3.02 | 6.03 | 24.99 | 0.623 |
-| cup_detff17_1 | typ_1p20V_25C | 3.46 | 7.23 | 26.54 | 0.681 |
+| cup_detff13_1 | typ_1p20V_25C | 3.01 | 6.02 | 24.35 | 0.611 |
+| cup_detff17_1 | typ_1p20V_25C | 3.46 | 7.16 | 26.05 | 0.671 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | 1.52 | 7.93 | 45.21 | |
-| cup_detff13_1 | slow_1p08V_125C | 2.40 | 4.89 | 20.13 | 0.621 |
-| cup_detff17_1 | slow_1p08V_125C | 2.80 | 5.89 | 21.25 | 0.678 |
+| cup_detff13_1 | slow_1p08V_125C | 2.40 | 4.86 | 19.35 | 0.602 |
+| cup_detff17_1 | slow_1p08V_125C | 2.80 | 5.82 | 20.78 | 0.665 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | 1.23 | 6.39 | 36.56 | |
 
 The goal for the total power at 11001100 is 0.6 of sg13g2_dfrbpq_1's (stretch rows
@@ -621,20 +624,33 @@ at 500 MHz at that corner.
 Two own checks cover the figures that signoff does not simulate again
 (`tests/test_thesis.py`). A power run of cup_detff13_1 at 11001100 must give data, clock
 and internal power that add up to the total of the shared supplies within 1%, as every run
-of the bench must too. Its clock power (6.03 uW) must lie within 25% of a hand calculation
-from CK's Liberty capacitance (6.10 fF), the driving inverter's output capacitance (1.95 fF,
+of the bench must too. Its clock power (6.02 uW) must lie within 25% of a hand calculation
+from CK's Liberty capacitance (6.07 fF), the driving inverter's output capacitance (1.95 fF,
 from a small-signal AC run of the lone cup_inv_1 with A low and high), VDD and the clock
-rate, which gives 5.80 uW. Twice or half the power, or the data power in its place, fails.
+rate, which gives 5.78 uW. Twice or half the power, or the data power in its place, fails.
 
 ### Output stage
 
-With 25 fF on Q, the first sizes took the whole 1.0 ns half period at slow_1p08V_125C
-(finding U5). A falling Q is the slow one. N5 rises only to VDD less an NMOS threshold through
-MN2 or MN4, so MI3N turns on late, and MP3 completes the rise of N5 only as Q falls. MI3N is
-therefore drawn as two fingers of 0.83 um, which lowers the switching threshold of I3 and
-doubles its pull-down, and MI3P as two fingers of 0.15 um, so that a rising Q keeps its pace.
-MN2 and MN4 went from 0.70 to 0.55 um, which takes load off N2 and N4 while the latches are
-written. The two new columns widen the cell from 8.16 to 8.64 um.
+A falling Q is the slow one. N5 rises only to VDD less an NMOS threshold through MN2 or MN4,
+and at the slow corners that level lies close to the switching threshold of I3, so MI3N pulls
+Q down slowly and the keeper MP3 completes the rise of N5 only once Q has fallen. With 25 fF
+on Q, a mismatch sample whose I3 or output switch is shifted left Q near mid-supply for a
+whole half period (finding U5 and rows write_errors_25f_mismatch and
+detff17_write_errors_25f_mismatch_cold). The stage is sized against that case.
+
+| Device | Size | Why |
+|---|---|---|
+| MI3N | two fingers of 0.83 um at L = 0.15 um | the kit's models give a longer NMOS a lower threshold, so I3 switches lower and pulls down harder at the weak level on N5 |
+| MI3P | two fingers of 0.15 um | the least width, so that I3 switches low while a rising Q keeps its pace |
+| MN2, MN4 | 0.50 um (0.47 um in cup_detff17_1) at L = 0.20 um | wide enough to charge N5 within the half period at slow_1p08V_125C, narrow enough for the standby limit |
+| MP3 | 0.15 um at L = 0.40 um (0.25 um in cup_detff17_1) | a long keeper leaks less when it is off and conducts more near its threshold |
+
+The output stage sets the standby margin. With Q = 1, MI3N and the off output switch leak,
+and CK drives the gate of the on switch, so the worst standby condition (CK high, Q = 1,
+D = 0) grows with MI3N's length and with the switch width. At typ_1p20V_25C the sizes above
+leave the ratio to sg13g2_dfrbpq_1 at 0.591 and 0.594 (see Standby). At slow_1p08V_125C the
+Q = 1 conditions draw 10 to 31% more than with the earlier output stage (MI3N at
+L = 0.13 um, MN2 and MN4 at 0.55 um, MP3 at L = 0.18 um).
 
 MN1 and MN3 went from 0.60 to 0.55 um for standby. In the worst standby conditions MP1 or MP2
 holds N1 or N3 high against the off current of MN1 or MN3 with D at 0, and a narrower switch
@@ -643,9 +659,10 @@ because the kit's models give a longer NMOS a lower threshold: its off current a
 typ_1p20V_25C is about 24 pA/um at L = 0.13 um, 52 at 0.18 um, 67 at 0.20 um and 139 at
 0.30 um. MP1 and MP2 stay at the least width.
 
-Each change below was probed on a copy of the project, on the extracted netlist with the
-edited sizes, with the write bench at 10 fF and 25 fF and the chain bench, nominal and with
-24 mismatch samples, at the six function corners. The probes are not part of the project.
+Each change below was probed on a copy of the project, on the extracted netlist of the
+earlier output stage with the edited sizes, with the write bench at 10 fF and 25 fF and the
+chain bench, nominal and with 24 mismatch samples, at the six function corners. The probes
+are not part of the project.
 
 | Change tried | Result |
 |---|---|
@@ -656,37 +673,32 @@ edited sizes, with the write bench at 10 fF and 25 fF and the chain bench, nomin
 | MN1 and MN3 at 0.50 um | a 10 fF mismatch sample fails at slow_1p08V_m40C |
 | MICP at 0.50 um | a 25 fF mismatch sample fails at slow_1p08V_125C |
 | MI3N at 1.40 um | 25 fF write and chain mismatch samples fail |
-| MN1 and MN3 kept at 0.60 um, the rest as now | every case clean, standby ratio 0.597 |
-| the sizes of the device table | every case clean, standby ratio 0.583 |
+| MN1 and MN3 kept at 0.60 um, the rest as in the earlier output stage | every case clean with 24 samples, standby ratio 0.597 |
 
 ### Bench cost
 
 The spec check of `signoff run` runs every bench of both DETFFs, the write, chain, function,
-standby and hold benches with their mismatch samples. Measured with `/usr/bin/time` around
-`signoff run signoff/cupwell.toml --only spec` on this machine while ngspice still ran two
-threads a run, it took 2036 core-seconds of
-user and system time, in 262 s of wall time on 8 cores. The same check on a copy of the
-configuration without `signoff/cup_detff17_1.toml` took 833 core-seconds in 108 s. The
-standby bench prints the time of each cell's runs, and the runs of
-sg13g2_dfrbpq_1 took 3.7, 3.4 and 3.9 s at typ_1p20V_25C, slow_1p08V_125C and
-leak_1p32V_125C in each standby bench.
+standby and hold benches with their mismatch samples. The standby bench prints the time of
+each cell's runs, and the runs of sg13g2_dfrbpq_1 took 3.7, 3.4 and 3.9 s at typ_1p20V_25C,
+slow_1p08V_125C and leak_1p32V_125C in each standby bench.
 
-| DETFF | Bench cost, two threads a run | Bench cost, one thread a run (two measurements) | Share (Budgets) |
-|---|---|---|---|
-| cup_detff13_1 | 822 core-seconds, 13.7 core-minutes | 938 and 876 core-seconds, 15.6 and 14.6 core-minutes, listed in `signoff/pending` | 15 core-minutes |
-| cup_detff17_1 | 1192 core-seconds, 19.9 core-minutes | 745 and 988 core-seconds, 12.4 and 16.5 core-minutes, listed in `signoff/pending` | 15 core-minutes |
+| DETFF | Bench cost, one thread a run | Share (Budgets) |
+|---|---|---|
+| cup_detff13_1 | 1668 core-seconds, 27.8 core-minutes, listed in `signoff/pending` | 15 core-minutes |
+| cup_detff17_1 | 1428 core-seconds, 23.8 core-minutes, listed in `signoff/pending` | 15 core-minutes |
 
-The one-thread measurements were made after `.spiceinit` began to set one thread for every
-project run, with the thesis bench left out of the configuration, as two pairs of `signoff
-run signoff/cupwell.toml --only spec` on copies of the project (both DETFFs: 1706 and 1886
-core-seconds, cup_detff13_1's rows alone: 960 and 898). The two pairs spread by more than
-either cell's margin to its share, so neither cell is shown to be within it.
+These figures come from one pair of `signoff run signoff/cupwell.toml --only spec` on copies
+of the project with one thread a run and the thesis bench left out of the configuration (both
+DETFFs: 3107 core-seconds in 397 s of wall time on 8 cores, cup_detff13_1's rows alone: 1679
+core-seconds), measured with `/usr/bin/time` as user and system time. By their run counts
+at 3 to 4 s a run, the write rows with 25 fF and mismatch (160 samples at two corners for
+cup_detff13_1, 48 at two corners for cup_detff17_1) take about 1180 and 360 core-seconds.
 
 Each figure is the spec check less the runs of sg13g2_dfrbpq_1, and for cup_detff17_1 less
 the check of cup_detff13_1's rows alone. The thesis bench prints the wall time of its
-ngspice runs, one thread each, and in `signoff run` on 8 cores it took 38.7 and 39.9
-core-seconds for cup_detff13_1 at typ_1p20V_25C and slow_1p08V_125C, and 39.9 and 41.5 for
-cup_detff17_1, each with its runs of sg13g2_dfrbpq_1, or 2.7 core-minutes in all against the
+ngspice runs, one thread each, and in `signoff run` on 8 cores it took 38.1 and 45.5
+core-seconds for cup_detff13_1 at typ_1p20V_25C and slow_1p08V_125C, and 49.8 and 43.6 for
+cup_detff17_1, each with its runs of sg13g2_dfrbpq_1, or 3.0 core-minutes in all against the
 plan's 15 for the thesis bench, the bias sweep, energy per bit and charge injection
 together. In `.ci/run` on 2 cores of this machine (a clean clone at the commit that added
 the kit cells to `make extract`, `taskset -c 0,1`), with four cells characterised and the
