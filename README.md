@@ -258,6 +258,13 @@ earlier Liberty that failed the read-out block's cold hold by 289 ps. Raising on
 at 1.2 ns keeps the table within a step of the searched values between 0.02 and 0.25 ns of
 CK slew.
 
+`tests/test_converged_liberty.py` re-simulates some of the Liberty's entries on the
+extracted netlist at a 2 ps and a 1 ps maximum step, and fails on any figure that moves by
+more than 1% between the two. It compares four Q transitions at 1 fF with their tables,
+within 5% or 2 ps, and runs six hold values at the Liberty's value by the push-out rule.
+Five of the hold values miss, by a push-out of 10.1 to 13.5%, and are listed misses of the
+test.
+
 The characteriser counts its ngspice runs and their transient iterations, and fails when a
 cell costs more than 60 core-seconds at a corner, the counted iterations times their mean
 cost on this machine.
