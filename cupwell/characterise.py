@@ -39,9 +39,14 @@ class Timing:
 
 
 # Liberty corners, with edges far enough apart for the slowest output to settle
-TIMING = {"typ_1p20V_25C": Timing(6.0, 0.01, 1.28, 2.0, 0.02),
-          "slow_1p08V_125C": Timing(10.0, 0.015, 1.92, 3.0, 0.03),
-          "slow_1p08V_m40C": Timing(20.0, 0.03, 3.84, 8.0, 0.05)}
+TIMING = {"typ_1p20V_25C": Timing(6.0, 0.04, 1.28, 2.0, 0.08),
+          "slow_1p08V_125C": Timing(10.0, 0.06, 1.92, 3.0, 0.12),
+          "slow_1p08V_m40C": Timing(20.0, 0.12, 3.84, 8.0, 0.2)}
+
+# Truncation error factor of the delay and constraint decks. ngspice's default of 7 keeps the
+# steps through a fast Q edge as long as the maximum step, which moved its 20 and 80% crossings
+# by several ps, so the truncation error sets the steps there.
+TRUNCATION = 0.0025
 
 # Constraint grid in steps of 10 ps, and the push-out that defines a constraint
 GRID = 0.01
@@ -201,7 +206,7 @@ def one_cell(corner, netlist, cell, title, sources, load, initial):
     return [f"* {title}", spice.header(corner), f".include {netlist}",
             "vss vss 0 0", "vpw vpw 0 0", "vdd vdd 0 {vdd}", "vnw vnw 0 {vdd}"] + sources + [
             f"x1 ck d q vdd vnw vpw vss {cell}", f"cl q 0 {load}", f".ic {initial}",
-            ".control", "set filetype=binary"]
+            f".option trtol={TRUNCATION:g}", ".control", "set filetype=binary"]
 
 
 def loop_step(parameters, max_step, stop, output, saves):

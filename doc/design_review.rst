@@ -209,7 +209,9 @@ Review rows
        ``tests/test_second_simulation.py`` checks four values with hand-written ``.meas``
        decks, which pass at the Liberty's value and fail at half the least searched value
        (or 30 ps below it where that is more), and two midpoints, which pass at their
-       interpolated value.
+       interpolated value. The characteriser's decks let the truncation error set
+       their steps at each edge, and ``tests/test_converged_liberty.py`` runs six hold values
+       at a 2 ps and a 1 ps step and lists the one that misses, by 0.07%.
    * - T3
      - A reverse bias of 0.6 V put 1.80 V to 1.92 V across devices rated at 1.6 V.
      - Blocker
@@ -280,7 +282,7 @@ Review rows of the third plan
      - Every ``make`` runs all 16 midpoints of each constraint table of both DETFFs at the
        three Liberty corners, at the value that interpolation gives there, and fails unless
        each passes by the push-out rule at the lightest load, 1 fF. The search raised 23 to
-       30 of the 72 grid values of each cell and corner, by up to 3.4 ns at
+       31 of the 72 grid values of each cell and corner, by up to 2.36 ns at
        slow_1p08V_m40C (README, Setup and hold). ``tests/test_second_simulation.py``
        runs two typical midpoints in its own deck at a 5 ps step, one of each table that
        U1 found optimistic at its falling edge, and the two hold values that it found one
@@ -344,7 +346,7 @@ Review rows of the third plan
        kept in a committed record.
      - Every ``make`` confirms the least searched values of
        ``lib/cupwell_CORNER_search.toml`` by a pass and a failure a step tighter, and each
-       raised value of the Liberty by a pass. Each cell and corner counted 45.5 to 50.0
+       raised value of the Liberty by a pass. Each cell and corner counted 38.5 to 49.0
        core-seconds against the 60 of its share in ``make lib`` (README, Setup and hold).
        A midpoint between 0.25 and 1.2 ns of slew now raises only the value at 1.2 ns,
        because raising both had put 1.58 ns of cold hold at 0.25 ns of CK slew into

@@ -165,17 +165,17 @@ library (cupwell_slow_1p08V_125C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0059105;
-      rise_capacitance : 0.0059165;
-      fall_capacitance : 0.0059045;
+      capacitance : 0.0059098;
+      rise_capacitance : 0.005913;
+      fall_capacitance : 0.0059066;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00056621, 0.00032714, 0.00023847, 0.00039228, 0.00088705");
+          values ("0.0005525, 0.0003204, 0.00023975, 0.00039737, 0.00089304");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0063316, 0.0060234, 0.0059773, 0.0061345, 0.0065934");
+          values ("0.0063193, 0.0060332, 0.0059809, 0.0061422, 0.0065981");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.005213;
-      rise_capacitance : 0.0034986;
-      fall_capacitance : 0.0069273;
+      capacitance : 0.0052091;
+      rise_capacitance : 0.0035003;
+      fall_capacitance : 0.0069179;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,7 +193,7 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.57, 0.46, 0.42", \
+            "0.56, 0.46, 0.42", \
             "0.55, 0.44, 0.41", \
             "0.58, 0.47, 0.44" \
           );
@@ -203,8 +203,8 @@ library (cupwell_slow_1p08V_125C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "0.18, 0.09, 0.02", \
-            "0.3, 0.2, 0.14", \
-            "0.82, 0.75, 0.61" \
+            "0.3, 0.21, 0.14", \
+            "0.83, 0.75, 0.61" \
           );
         }
       }
@@ -215,9 +215,9 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.41, 0.43, 0.97", \
-            "0.4, 0.41, 0.94", \
-            "0.41, 0.41, 0.93" \
+            "0.42, 0.43, 0.97", \
+            "0.4, 0.42, 0.94", \
+            "0.41, 0.41, 0.91" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -239,16 +239,16 @@ library (cupwell_slow_1p08V_125C) {
           values ( \
             "0.05, 0.1, 0.06", \
             "0.16, 0.21, 0.1", \
-            "0.68, 0.69, 0.29" \
+            "0.68, 0.71, 0.29" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.05, 0.07", \
+            "0.02, 0.05, 0.05", \
             "-0.04, -0.06, -0.07", \
-            "-0.13, -0.26, -0.43" \
+            "-0.12, -0.26, -0.43" \
           );
         }
       }
@@ -259,24 +259,24 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.09, -0.03, -0.46", \
-            "0.18, 0.1, -0.39", \
-            "0.94, 1.02, -0.12" \
+            "0.1, -0.03, -0.46", \
+            "0.19, 0.1, -0.39", \
+            "0.96, 1, -0.12" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.03, -0.13, -0.34", \
+            "-0.03, -0.14, -0.34", \
             "-0.12, -0.26, -0.49", \
-            "-0.36, -0.65, -1.14" \
+            "-0.36, -0.65, -1.13" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0019433"); }
-        fall_power (scalar) { values ("0.0062201"); }
+        rise_power (scalar) { values ("0.0019439"); }
+        fall_power (scalar) { values ("0.0062081"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21763, 0.26143, 0.34328, 0.53956, 0.98557", \
-            "0.25137, 0.29496, 0.37607, 0.57139, 1.018", \
-            "0.31281, 0.35563, 0.43576, 0.62968, 1.0768", \
-            "0.42707, 0.47097, 0.55153, 0.74372, 1.1901", \
-            "0.5557, 0.60297, 0.68623, 0.88146, 1.3267" \
+            "0.21844, 0.26225, 0.34408, 0.54041, 0.98654", \
+            "0.25154, 0.29513, 0.37628, 0.57162, 1.0182", \
+            "0.31277, 0.35559, 0.43575, 0.62968, 1.0769", \
+            "0.42703, 0.47087, 0.55144, 0.74362, 1.1901", \
+            "0.55574, 0.6029, 0.68615, 0.88143, 1.3267" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.099219, 0.14736, 0.24654, 0.50128, 1.0951", \
-            "0.098986, 0.14749, 0.24648, 0.50121, 1.0952", \
-            "0.099281, 0.14775, 0.24638, 0.50086, 1.0953", \
-            "0.10873, 0.15448, 0.24973, 0.50029, 1.0948", \
-            "0.12715, 0.16953, 0.26091, 0.50517, 1.0956" \
+            "0.09885, 0.14742, 0.2465, 0.50136, 1.0959", \
+            "0.098862, 0.14737, 0.24651, 0.50135, 1.0955", \
+            "0.09893, 0.14748, 0.24623, 0.5011, 1.0957", \
+            "0.10856, 0.1543, 0.24972, 0.50064, 1.0952", \
+            "0.1276, 0.16949, 0.2609, 0.50516, 1.0961" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.36101, 0.42717, 0.53683, 0.75671, 1.1666", \
-            "0.39554, 0.4616, 0.57109, 0.79104, 1.2011", \
-            "0.4686, 0.53553, 0.64589, 0.86702, 1.2785", \
-            "0.68084, 0.74905, 0.86187, 1.0867, 1.5022", \
-            "1.0555, 1.1226, 1.235, 1.4615, 1.8807" \
+            "0.36191, 0.42801, 0.53774, 0.75756, 1.1674", \
+            "0.39654, 0.46257, 0.57209, 0.79201, 1.202", \
+            "0.46873, 0.5356, 0.64603, 0.86711, 1.2785", \
+            "0.68087, 0.7491, 0.86186, 1.0867, 1.5019", \
+            "1.0553, 1.1225, 1.2349, 1.4614, 1.8803" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.2486, 0.31235, 0.42038, 0.63952, 1.0439", \
-            "0.24869, 0.31238, 0.42041, 0.63956, 1.044", \
-            "0.25318, 0.31617, 0.42332, 0.6415, 1.0452", \
-            "0.2634, 0.3246, 0.42969, 0.64577, 1.0479", \
-            "0.29717, 0.34854, 0.44412, 0.6539, 1.0527" \
+            "0.24853, 0.3123, 0.42033, 0.63937, 1.0436", \
+            "0.24871, 0.3124, 0.42038, 0.63944, 1.0437", \
+            "0.25318, 0.3161, 0.42324, 0.64139, 1.0448", \
+            "0.26334, 0.32443, 0.42956, 0.64558, 1.0475", \
+            "0.29816, 0.34857, 0.44404, 0.65381, 1.0523" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.31286, 0.35627, 0.43695, 0.62999, 1.076", \
-            "0.34788, 0.39127, 0.47196, 0.66502, 1.111", \
-            "0.41273, 0.45607, 0.53665, 0.72959, 1.1758", \
-            "0.51864, 0.562, 0.64241, 0.83514, 1.281", \
-            "0.63913, 0.6824, 0.76254, 0.95502, 1.4002" \
+            "0.3137, 0.35712, 0.43782, 0.63085, 1.077", \
+            "0.3479, 0.39131, 0.47199, 0.66504, 1.1111", \
+            "0.41261, 0.45598, 0.53656, 0.72951, 1.1758", \
+            "0.51851, 0.56187, 0.64233, 0.83503, 1.281", \
+            "0.63902, 0.68225, 0.7624, 0.95489, 1.4002" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.099287, 0.14749, 0.24578, 0.49739, 1.0928", \
-            "0.09932, 0.14738, 0.24574, 0.49739, 1.0928", \
-            "0.09934, 0.14738, 0.24574, 0.49738, 1.0928", \
-            "0.099552, 0.14772, 0.24603, 0.49719, 1.0926", \
-            "0.10082, 0.14849, 0.24644, 0.49711, 1.0924" \
+            "0.099054, 0.14726, 0.24581, 0.49747, 1.0935", \
+            "0.098911, 0.14723, 0.24578, 0.49737, 1.0935", \
+            "0.098921, 0.14725, 0.24578, 0.49761, 1.0932", \
+            "0.099305, 0.14754, 0.24604, 0.49739, 1.0932", \
+            "0.10046, 0.1484, 0.24648, 0.49709, 1.0926" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.37876, 0.4342, 0.53084, 0.73482, 1.1293", \
-            "0.41351, 0.46876, 0.56548, 0.76959, 1.164", \
-            "0.47979, 0.53505, 0.63212, 0.83707, 1.2321", \
-            "0.60174, 0.65978, 0.76079, 0.9711, 1.3716", \
-            "0.73392, 0.79615, 0.90401, 1.1266, 1.5367" \
+            "0.37973, 0.4352, 0.53186, 0.73577, 1.1302", \
+            "0.41372, 0.46898, 0.56575, 0.7698, 1.1641", \
+            "0.47985, 0.53515, 0.63224, 0.83718, 1.2321", \
+            "0.60163, 0.6597, 0.76068, 0.97089, 1.3713", \
+            "0.73378, 0.79597, 0.9039, 1.1263, 1.5364" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20839, 0.27164, 0.38246, 0.60965, 1.0237", \
-            "0.20814, 0.27133, 0.3822, 0.60949, 1.0236", \
-            "0.20867, 0.27193, 0.38292, 0.61026, 1.0242", \
-            "0.21879, 0.28259, 0.39385, 0.62001, 1.0313", \
-            "0.23202, 0.30042, 0.41651, 0.64293, 1.0486" \
+            "0.20838, 0.27167, 0.38251, 0.60954, 1.0233", \
+            "0.20817, 0.27143, 0.38233, 0.60945, 1.0233", \
+            "0.20874, 0.27207, 0.38307, 0.61025, 1.0239", \
+            "0.21874, 0.28257, 0.39385, 0.61984, 1.031", \
+            "0.23197, 0.30043, 0.41656, 0.64279, 1.0483" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.01294, 0.01322, 0.013682, 0.014587, 0.016242", \
-            "0.012742, 0.013016, 0.013458, 0.014341, 0.016011", \
-            "0.012897, 0.01315, 0.013564, 0.014421, 0.016104", \
-            "0.013561, 0.013804, 0.014204, 0.015036, 0.016708", \
-            "0.014833, 0.015069, 0.015459, 0.016275, 0.017935" \
+            "0.012932, 0.013212, 0.013679, 0.014576, 0.016236", \
+            "0.012744, 0.013019, 0.01346, 0.014343, 0.016013", \
+            "0.0129, 0.013154, 0.013569, 0.014426, 0.01611", \
+            "0.013571, 0.013813, 0.014213, 0.015046, 0.016719", \
+            "0.014844, 0.01508, 0.01547, 0.016287, 0.017948" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.018602, 0.018646, 0.018698, 0.018734, 0.018737", \
-            "0.018313, 0.018354, 0.018405, 0.018446, 0.018454", \
-            "0.018465, 0.0185, 0.018546, 0.018589, 0.018603", \
-            "0.019455, 0.019456, 0.019476, 0.019511, 0.019535", \
-            "0.021456, 0.021405, 0.021358, 0.021325, 0.02131" \
+            "0.01863, 0.018674, 0.018717, 0.018762, 0.018765", \
+            "0.018307, 0.018347, 0.0184, 0.018441, 0.018448", \
+            "0.01847, 0.018504, 0.01855, 0.018593, 0.018609", \
+            "0.019466, 0.019466, 0.019488, 0.019522, 0.019546", \
+            "0.021467, 0.021416, 0.02137, 0.021337, 0.021322" \
           );
         }
       }
@@ -522,17 +522,17 @@ library (cupwell_slow_1p08V_125C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0074585;
-      rise_capacitance : 0.0074571;
-      fall_capacitance : 0.0074598;
+      capacitance : 0.0074579;
+      rise_capacitance : 0.0074539;
+      fall_capacitance : 0.007462;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00079013, 0.00044062, 0.00029791, 0.00040258, 0.00084364");
+          values ("0.00078166, 0.00043768, 0.00030026, 0.00040747, 0.00084963");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0077887, 0.0074116, 0.0073393, 0.0074838, 0.0079154");
+          values ("0.0077821, 0.0074113, 0.0073435, 0.0074901, 0.0079209");
         }
       }
     }
@@ -540,9 +540,9 @@ library (cupwell_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0055939;
-      rise_capacitance : 0.0039323;
-      fall_capacitance : 0.0072554;
+      capacitance : 0.0055899;
+      rise_capacitance : 0.0039344;
+      fall_capacitance : 0.0072453;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -550,18 +550,18 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.55, 0.44, 0.36", \
+            "0.55, 0.44, 0.37", \
             "0.53, 0.42, 0.36", \
-            "0.58, 0.45, 0.38" \
+            "0.56, 0.45, 0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.2, 0.09, -0.03", \
+            "0.19, 0.1, -0.02", \
             "0.31, 0.21, 0.1", \
-            "0.82, 0.74, 0.59" \
+            "0.8, 0.74, 0.59" \
           );
         }
       }
@@ -581,7 +581,7 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.1, 0.17, 0.43", \
+            "0.1, 0.18, 0.44", \
             "0.22, 0.3, 0.59", \
             "0.73, 0.78, 1.36" \
           );
@@ -594,9 +594,9 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.11, 0.03", \
+            "0.07, 0.11, 0.03", \
             "0.16, 0.21, 0.06", \
-            "0.7, 0.73, 0.19" \
+            "0.68, 0.72, 0.19" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -604,8 +604,8 @@ library (cupwell_slow_1p08V_125C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "0.03, 0.07, 0.11", \
-            "-0.04, -0.04, -0.04", \
-            "-0.12, -0.24, -0.41" \
+            "-0.03, -0.04, -0.04", \
+            "-0.11, -0.24, -0.41" \
           );
         }
       }
@@ -616,24 +616,24 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, -0.11, -0.9", \
-            "0.18, -0.04, -0.86", \
-            "0.95, 0.47, -0.77" \
+            "0.06, -0.1, -0.89", \
+            "0.19, -0.04, -0.85", \
+            "0.94, 0.49, -0.77" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.03, -0.14, -0.35", \
+            "-0.03, -0.14, -0.36", \
             "-0.13, -0.27, -0.51", \
             "-0.4, -0.67, -1.14" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0024676"); }
-        fall_power (scalar) { values ("0.0067535"); }
+        rise_power (scalar) { values ("0.0024672"); }
+        fall_power (scalar) { values ("0.0067402"); }
       }
     }
     pin (Q) {
@@ -650,44 +650,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20975, 0.2565, 0.34145, 0.54202, 1.0006", \
-            "0.24416, 0.29076, 0.37502, 0.57445, 1.0332", \
-            "0.31016, 0.3559, 0.43901, 0.6372, 1.0957", \
-            "0.44146, 0.48939, 0.5735, 0.77082, 1.2277", \
-            "0.60659, 0.65991, 0.74932, 0.95269, 1.4093" \
+            "0.21059, 0.25731, 0.34227, 0.54282, 1.0015", \
+            "0.24441, 0.29097, 0.37524, 0.57465, 1.0334", \
+            "0.31014, 0.35586, 0.43901, 0.63723, 1.0957", \
+            "0.44152, 0.48937, 0.57345, 0.77083, 1.2277", \
+            "0.60663, 0.65991, 0.74931, 0.95271, 1.4093" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.088334, 0.13586, 0.23407, 0.48866, 1.0875", \
-            "0.088127, 0.13567, 0.23408, 0.48852, 1.0875", \
-            "0.08859, 0.13595, 0.23413, 0.48824, 1.0872", \
-            "0.099524, 0.14433, 0.23803, 0.48745, 1.0864", \
-            "0.11745, 0.16027, 0.25099, 0.49408, 1.0863" \
+            "0.08777, 0.13566, 0.23402, 0.48889, 1.0879", \
+            "0.087742, 0.13567, 0.23403, 0.48879, 1.0881", \
+            "0.088101, 0.13597, 0.23413, 0.48834, 1.0879", \
+            "0.099248, 0.14389, 0.23795, 0.48745, 1.0871", \
+            "0.1177, 0.16008, 0.25091, 0.49423, 1.0869" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.38275, 0.45399, 0.5696, 0.79835, 1.2197", \
-            "0.41509, 0.4863, 0.60186, 0.83057, 1.252", \
-            "0.47496, 0.54661, 0.66254, 0.89156, 1.3133", \
-            "0.67176, 0.74556, 0.86424, 1.0967, 1.5217", \
-            "1.0447, 1.1176, 1.2363, 1.4706, 1.8989" \
+            "0.38377, 0.45495, 0.57059, 0.79927, 1.2205", \
+            "0.41564, 0.48691, 0.60252, 0.83111, 1.2524", \
+            "0.47496, 0.54662, 0.66252, 0.89149, 1.3131", \
+            "0.67178, 0.74553, 0.86422, 1.0966, 1.5213", \
+            "1.0445, 1.1174, 1.2362, 1.4704, 1.8985" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22194, 0.28699, 0.39493, 0.60927, 0.99705", \
-            "0.2217, 0.28679, 0.39483, 0.60916, 0.99699", \
-            "0.22324, 0.28826, 0.39602, 0.61, 0.9975", \
-            "0.23553, 0.2989, 0.40431, 0.61553, 1.001", \
-            "0.26775, 0.32151, 0.41844, 0.62393, 1.006" \
+            "0.22166, 0.28684, 0.39475, 0.60906, 0.99662", \
+            "0.22157, 0.28673, 0.39483, 0.60898, 0.99662", \
+            "0.22297, 0.28813, 0.39586, 0.60976, 0.9971", \
+            "0.23526, 0.29881, 0.40424, 0.61534, 1.0005", \
+            "0.26834, 0.32191, 0.4183, 0.62381, 1.0056" \
           );
         }
       }
@@ -699,44 +699,44 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.35706, 0.40304, 0.48612, 0.68289, 1.139", \
-            "0.39086, 0.43681, 0.51989, 0.71668, 1.1728", \
-            "0.45867, 0.50463, 0.58767, 0.78437, 1.2406", \
-            "0.58351, 0.62947, 0.71233, 0.9086, 1.3645", \
-            "0.72926, 0.7753, 0.85798, 1.0536, 1.5086" \
+            "0.35792, 0.40389, 0.48698, 0.68376, 1.1399", \
+            "0.39095, 0.43692, 0.52, 0.71677, 1.173", \
+            "0.45863, 0.50458, 0.58763, 0.78433, 1.2407", \
+            "0.58336, 0.62932, 0.7122, 0.90848, 1.3645", \
+            "0.7292, 0.7752, 0.8579, 1.0535, 1.5086" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.089347, 0.13665, 0.23357, 0.48566, 1.0852", \
-            "0.089016, 0.13682, 0.23357, 0.48566, 1.0852", \
-            "0.0893, 0.13662, 0.23354, 0.48566, 1.0852", \
-            "0.089694, 0.13721, 0.23375, 0.48545, 1.0849", \
-            "0.091206, 0.13812, 0.23406, 0.48475, 1.0842" \
+            "0.089026, 0.13655, 0.2335, 0.48587, 1.0858", \
+            "0.088947, 0.13649, 0.23354, 0.48595, 1.0859", \
+            "0.088909, 0.13652, 0.23355, 0.48594, 1.0858", \
+            "0.089565, 0.13691, 0.23379, 0.48567, 1.0852", \
+            "0.090589, 0.13775, 0.23394, 0.48495, 1.0847" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.38936, 0.45327, 0.56094, 0.77964, 1.1904", \
-            "0.42158, 0.48515, 0.59255, 0.81117, 1.2218", \
-            "0.4895, 0.55281, 0.66005, 0.87898, 1.29", \
-            "0.62596, 0.69132, 0.80134, 1.024, 1.439", \
-            "0.77661, 0.84714, 0.96582, 1.2, 1.6235" \
+            "0.39022, 0.45415, 0.56182, 0.78049, 1.1911", \
+            "0.42179, 0.48534, 0.59272, 0.81131, 1.2219", \
+            "0.48952, 0.5528, 0.66003, 0.87892, 1.2899", \
+            "0.6258, 0.69118, 0.80113, 1.0238, 1.4387", \
+            "0.77647, 0.84697, 0.96561, 1.1998, 1.623" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.1932, 0.25821, 0.36885, 0.58943, 0.98383", \
-            "0.19269, 0.25756, 0.36821, 0.58892, 0.98345", \
-            "0.19281, 0.25764, 0.36829, 0.58907, 0.98359", \
-            "0.20023, 0.26579, 0.37661, 0.59607, 0.98846", \
-            "0.21706, 0.28783, 0.40187, 0.61918, 1.0027" \
+            "0.19315, 0.25816, 0.36883, 0.58932, 0.98348", \
+            "0.19267, 0.25757, 0.36815, 0.58875, 0.98311", \
+            "0.19274, 0.25761, 0.36822, 0.58891, 0.98317", \
+            "0.20006, 0.26572, 0.3765, 0.59581, 0.9881", \
+            "0.2169, 0.28773, 0.40174, 0.619, 1.0023" \
           );
         }
       }
@@ -746,22 +746,22 @@ library (cupwell_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.014161, 0.014564, 0.015227, 0.016563, 0.019132", \
-            "0.01385, 0.014248, 0.014891, 0.016195, 0.018772", \
-            "0.013995, 0.014367, 0.014977, 0.016248, 0.018827", \
-            "0.014819, 0.015186, 0.015785, 0.017033, 0.019599", \
-            "0.016453, 0.016823, 0.017426, 0.018678, 0.021247" \
+            "0.014155, 0.014559, 0.015219, 0.016555, 0.019124", \
+            "0.013853, 0.014251, 0.014893, 0.016197, 0.018774", \
+            "0.013999, 0.014371, 0.014981, 0.016253, 0.018833", \
+            "0.014829, 0.015195, 0.015795, 0.017044, 0.019611", \
+            "0.016464, 0.016834, 0.017437, 0.01869, 0.02126" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.019476, 0.019513, 0.019575, 0.019641, 0.019677", \
-            "0.019126, 0.01916, 0.01922, 0.019288, 0.019327", \
-            "0.019169, 0.0192, 0.019254, 0.019318, 0.019361", \
-            "0.020103, 0.020105, 0.020132, 0.020181, 0.020222", \
-            "0.022065, 0.022015, 0.021978, 0.021959, 0.021956" \
+            "0.019486, 0.019522, 0.019588, 0.019649, 0.019694", \
+            "0.019123, 0.019158, 0.019218, 0.019286, 0.019325", \
+            "0.019175, 0.019206, 0.01926, 0.019326, 0.019368", \
+            "0.020112, 0.020115, 0.020143, 0.020191, 0.020232", \
+            "0.022075, 0.022026, 0.021989, 0.021971, 0.021968" \
           );
         }
       }

@@ -165,17 +165,17 @@ library (cupwell_slow_1p08V_m40C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0059061;
-      rise_capacitance : 0.0059181;
-      fall_capacitance : 0.0058941;
+      capacitance : 0.0059024;
+      rise_capacitance : 0.0059054;
+      fall_capacitance : 0.0058995;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00058268, 0.00037875, 0.00019162, 9.4769e-05, 5.8887e-05");
+          values ("0.00056589, 0.00034793, 0.00019313, 9.6413e-05, 6.144e-05");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0063699, 0.0059589, 0.0059356, 0.005813, 0.0057568");
+          values ("0.0063184, 0.0060498, 0.0059213, 0.0058131, 0.0057614");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_slow_1p08V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0053116;
-      rise_capacitance : 0.0032486;
-      fall_capacitance : 0.0073745;
+      capacitance : 0.0052514;
+      rise_capacitance : 0.0032604;
+      fall_capacitance : 0.0072423;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -193,18 +193,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "2.06, 1.95, 1.63", \
-            "2.01, 1.9, 1.58", \
-            "2.07, 1.95, 1.64" \
+            "2.06, 1.94, 1.64", \
+            "2.01, 1.89, 1.58", \
+            "2.06, 1.94, 1.63" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.13, 0.03, -0.09", \
+            "0.12, 0.03, -0.09", \
             "0.25, 0.15, 0.04", \
-            "0.81, 0.74, 0.57" \
+            "0.82, 0.74, 0.57" \
           );
         }
       }
@@ -215,7 +215,7 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.63, 1.58, 1.98", \
+            "1.63, 1.58, 1.99", \
             "1.59, 1.54, 1.95", \
             "1.65, 1.6, 2.01" \
           );
@@ -225,8 +225,8 @@ library (cupwell_slow_1p08V_m40C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "0.09, 0.19, 0.57", \
-            "0.22, 0.32, 0.75", \
-            "0.77, 0.88, 1.54" \
+            "0.22, 0.33, 0.73", \
+            "0.77, 0.86, 1.54" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.05, 0.12, 0.19", \
+            "0.04, 0.11, 0.19", \
             "0.1, 0.19, 0.24", \
-            "0.44, 0.55, 0.38" \
+            "0.37, 0.52, 0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -247,8 +247,8 @@ library (cupwell_slow_1p08V_m40C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "0.02, 0.08, 0.17", \
-            "-0.05, -0.04, 0.02", \
-            "-0.21, -0.32, -0.44" \
+            "-0.04, -0.04, 0.03", \
+            "-0.19, -0.32, -0.44" \
           );
         }
       }
@@ -259,24 +259,24 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.24, 0.36, 0.56", \
-            "0.36, 0.48, 0.66", \
-            "0.83, 0.98, 2.16" \
+            "0.25, 0.39, 0.57", \
+            "0.38, 0.44, 0.68", \
+            "0.69, 0.79, 2.05" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.03, -0.17, -0.51", \
-            "-0.15, -0.31, -0.67", \
-            "-0.51, -0.78, -1.33" \
+            "-0.04, -0.17, -0.52", \
+            "-0.15, -0.31, -0.68", \
+            "-0.52, -0.78, -1.33" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0019536"); }
-        fall_power (scalar) { values ("0.0068861"); }
+        rise_power (scalar) { values ("0.00195"); }
+        fall_power (scalar) { values ("0.0066852"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20107, 0.23887, 0.31015, 0.48096, 0.86967", \
-            "0.24079, 0.27848, 0.3491, 0.51898, 0.90807", \
-            "0.31337, 0.35029, 0.42014, 0.58944, 0.97881", \
-            "0.46928, 0.50653, 0.57609, 0.74476, 1.1336", \
-            "0.68605, 0.72512, 0.79588, 0.96583, 1.3552" \
+            "0.20322, 0.24101, 0.31215, 0.48272, 0.87131", \
+            "0.24173, 0.27921, 0.34962, 0.51942, 0.90865", \
+            "0.31385, 0.35079, 0.42061, 0.58995, 0.9794", \
+            "0.46937, 0.50641, 0.57593, 0.74454, 1.1335", \
+            "0.68647, 0.72502, 0.79573, 0.96572, 1.3551" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.08445, 0.12461, 0.20807, 0.42126, 0.9222", \
-            "0.08354, 0.12388, 0.20754, 0.42134, 0.92221", \
-            "0.084456, 0.12455, 0.208, 0.42128, 0.92215", \
-            "0.086828, 0.12629, 0.2092, 0.42129, 0.92203", \
-            "0.097866, 0.13541, 0.21445, 0.42487, 0.92307" \
+            "0.081378, 0.12289, 0.20732, 0.42101, 0.92244", \
+            "0.081261, 0.12292, 0.20735, 0.42103, 0.9223", \
+            "0.081224, 0.12285, 0.20729, 0.42095, 0.92239", \
+            "0.085199, 0.12536, 0.20848, 0.42117, 0.92253", \
+            "0.095432, 0.13318, 0.21391, 0.42474, 0.92339" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.1341, 1.4242, 1.9004, 2.8544, 4.6319", \
-            "1.1804, 1.4708, 1.9469, 2.9017, 4.6811", \
-            "1.2865, 1.5782, 2.0562, 3.0128, 4.7948", \
-            "1.5345, 1.8253, 2.3063, 3.27, 5.0583", \
-            "1.9582, 2.2453, 2.7233, 3.6886, 5.4824" \
+            "1.1463, 1.4373, 1.915, 2.8703, 4.6481", \
+            "1.1886, 1.479, 1.9555, 2.9104, 4.6892", \
+            "1.2886, 1.5803, 2.0587, 3.0156, 4.797", \
+            "1.5345, 1.825, 2.306, 3.2695, 5.057", \
+            "1.9578, 2.2448, 2.7228, 3.6877, 5.4807" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.99913, 1.2493, 1.6606, 2.4679, 3.9019", \
-            "0.99924, 1.2496, 1.661, 2.4681, 3.902", \
-            "0.99989, 1.2503, 1.6619, 2.4686, 3.9023", \
-            "1.0001, 1.2507, 1.6622, 2.469, 3.9026", \
-            "1.0004, 1.2514, 1.6629, 2.4697, 3.9027" \
+            "0.99701, 1.2485, 1.6604, 2.4674, 3.9007", \
+            "0.99735, 1.2486, 1.6605, 2.4676, 3.9004", \
+            "0.997, 1.249, 1.6609, 2.4679, 3.901", \
+            "0.9982, 1.2495, 1.6614, 2.4684, 3.9013", \
+            "0.99833, 1.25, 1.6622, 2.4689, 3.9016" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.29649, 0.33389, 0.40439, 0.57445, 0.96366", \
-            "0.33599, 0.37351, 0.44412, 0.6143, 1.0037", \
-            "0.41426, 0.45175, 0.5221, 0.69209, 1.0815", \
-            "0.56158, 0.59911, 0.66945, 0.83925, 1.2288", \
-            "0.74878, 0.78611, 0.85619, 1.0256, 1.415" \
+            "0.29777, 0.33515, 0.40553, 0.57551, 0.96484", \
+            "0.33722, 0.3746, 0.44497, 0.61501, 1.0044", \
+            "0.41487, 0.45221, 0.52256, 0.69254, 1.0821", \
+            "0.56179, 0.59906, 0.66924, 0.83895, 1.2285", \
+            "0.74856, 0.78565, 0.85556, 1.025, 1.4144" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.084307, 0.12467, 0.20808, 0.42081, 0.9215", \
-            "0.084386, 0.12444, 0.20778, 0.42095, 0.92155", \
-            "0.083079, 0.12435, 0.20807, 0.42075, 0.92145", \
-            "0.082739, 0.12401, 0.20796, 0.42095, 0.92153", \
-            "0.084664, 0.12454, 0.20776, 0.42102, 0.92156" \
+            "0.081168, 0.12284, 0.20716, 0.42071, 0.92193", \
+            "0.081241, 0.1228, 0.20711, 0.42072, 0.92196", \
+            "0.081143, 0.12279, 0.20714, 0.42064, 0.92177", \
+            "0.081441, 0.12297, 0.20724, 0.42076, 0.9219", \
+            "0.081817, 0.12337, 0.20755, 0.42089, 0.92196" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0275, 1.2981, 1.7478, 2.6621, 4.3981", \
-            "1.0561, 1.3242, 1.7718, 2.6844, 4.4172", \
-            "1.1468, 1.416, 1.8661, 2.7848, 4.5242", \
-            "1.3357, 1.6093, 2.0659, 2.9964, 4.7498", \
-            "1.5947, 1.8765, 2.3439, 3.2902, 5.0622" \
+            "1.0381, 1.3098, 1.7613, 2.6781, 4.417", \
+            "1.0754, 1.3463, 1.7978, 2.716, 4.4549", \
+            "1.1535, 1.4237, 1.8751, 2.7953, 4.5361", \
+            "1.3403, 1.6144, 2.0721, 3.0038, 4.7583", \
+            "1.5952, 1.8771, 2.3447, 3.291, 5.0629" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.97362, 1.2281, 1.6431, 2.4533, 3.8891", \
-            "0.96985, 1.2253, 1.6409, 2.4519, 3.8879", \
-            "0.97425, 1.2286, 1.6436, 2.4539, 3.8895", \
-            "0.98289, 1.2354, 1.6492, 2.4581, 3.8924", \
-            "0.99941, 1.2469, 1.6577, 2.4639, 3.8962" \
+            "0.97405, 1.2292, 1.6441, 2.4539, 3.8889", \
+            "0.97364, 1.229, 1.6437, 2.4538, 3.8884", \
+            "0.97392, 1.2292, 1.6441, 2.454, 3.889", \
+            "0.982, 1.2352, 1.6491, 2.4581, 3.8913", \
+            "0.99747, 1.2458, 1.6569, 2.4634, 3.8952" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.013626, 0.013909, 0.014382, 0.01532, 0.01707", \
-            "0.013438, 0.013716, 0.014169, 0.015083, 0.016851", \
-            "0.013564, 0.013816, 0.014239, 0.015127, 0.016908", \
-            "0.014023, 0.014276, 0.014693, 0.015568, 0.017347", \
-            "0.014824, 0.015081, 0.015497, 0.016364, 0.018141" \
+            "0.01368, 0.013963, 0.014413, 0.015334, 0.017087", \
+            "0.0135, 0.013769, 0.014203, 0.015099, 0.016866", \
+            "0.013582, 0.013833, 0.01425, 0.015133, 0.016915", \
+            "0.014058, 0.014304, 0.01471, 0.015575, 0.017353", \
+            "0.014853, 0.015104, 0.015514, 0.016374, 0.018151" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.018269, 0.018378, 0.018505, 0.01862, 0.018677", \
-            "0.01823, 0.018335, 0.01846, 0.01858, 0.018646", \
-            "0.018139, 0.018235, 0.018354, 0.018478, 0.018556", \
-            "0.019001, 0.019071, 0.019171, 0.019301, 0.019408", \
-            "0.020467, 0.020517, 0.020592, 0.020707, 0.020829" \
+            "0.018317, 0.018417, 0.018546, 0.01868, 0.018734", \
+            "0.018025, 0.018129, 0.018255, 0.018377, 0.018444", \
+            "0.018164, 0.018261, 0.018383, 0.018506, 0.018586", \
+            "0.019015, 0.019086, 0.019182, 0.019316, 0.01942", \
+            "0.020515, 0.020566, 0.020643, 0.020757, 0.020879" \
           );
         }
       }
@@ -475,7 +475,7 @@ library (cupwell_slow_1p08V_m40C) {
     leakage_power () {
       related_pg_pin : "VDD";
       when : "CK&!D&!Q";
-      value : 7.12;
+      value : 7.1201;
     }
     leakage_power () {
       related_pg_pin : "VSS";
@@ -522,17 +522,17 @@ library (cupwell_slow_1p08V_m40C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0074562;
-      rise_capacitance : 0.0074632;
-      fall_capacitance : 0.0074492;
+      capacitance : 0.0074581;
+      rise_capacitance : 0.0074576;
+      fall_capacitance : 0.0074586;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00082389, 0.000494, 0.00029694, 0.00016585, 0.00010979");
+          values ("0.00081478, 0.00049135, 0.00029569, 0.00016702, 0.00011107");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0078098, 0.0074703, 0.007343, 0.0072606, 0.0072295");
+          values ("0.0078244, 0.0074772, 0.0073429, 0.0072624, 0.007233");
         }
       }
     }
@@ -540,9 +540,9 @@ library (cupwell_slow_1p08V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.005678;
-      rise_capacitance : 0.003641;
-      fall_capacitance : 0.007715;
+      capacitance : 0.0056208;
+      rise_capacitance : 0.0036549;
+      fall_capacitance : 0.0075867;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -550,18 +550,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "2.09, 1.98, 1.59", \
-            "2.04, 1.92, 1.53", \
-            "2.08, 1.97, 1.58" \
+            "2.08, 1.97, 1.59", \
+            "2.03, 1.91, 1.54", \
+            "2.07, 1.96, 1.58" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.15, 0.03, -0.15", \
-            "0.28, 0.16, -0.02", \
-            "0.82, 0.75, 0.54" \
+            "0.14, 0.03, -0.15", \
+            "0.27, 0.16, -0.01", \
+            "0.85, 0.75, 0.52" \
           );
         }
       }
@@ -572,7 +572,7 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "1.97, 1.91, 2.26", \
+            "1.96, 1.91, 2.26", \
             "1.91, 1.85, 2.2", \
             "1.95, 1.89, 2.24" \
           );
@@ -581,7 +581,7 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.1, 0.19, 0.58", \
+            "0.1, 0.2, 0.59", \
             "0.23, 0.33, 0.76", \
             "0.77, 0.88, 1.51" \
           );
@@ -594,18 +594,18 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.05, 0.12, 0.2", \
-            "0.08, 0.19, 0.26", \
-            "0.34, 0.53, 0.39" \
+            "0.04, 0.12, 0.2", \
+            "0.08, 0.2, 0.26", \
+            "0.34, 0.58, 0.39" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.09, 0.23", \
-            "-0.04, -0.03, 0.08", \
-            "-0.18, -0.3, -0.4" \
+            "0.02, 0.09, 0.24", \
+            "-0.04, -0.02, 0.08", \
+            "-0.17, -0.29, -0.4" \
           );
         }
       }
@@ -616,24 +616,24 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.29, 0.39, 0.85", \
-            "0.4, 0.49, 0.9", \
-            "0.87, 1, 1.93" \
+            "0.28, 0.39, -0.49", \
+            "0.38, 0.5, -0.44", \
+            "0.87, 0.98, 0.72" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.04, -0.17, -0.53", \
+            "-0.04, -0.18, -0.53", \
             "-0.17, -0.31, -0.69", \
             "-0.56, -0.8, -1.34" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0024599"); }
-        fall_power (scalar) { values ("0.0074561"); }
+        rise_power (scalar) { values ("0.0024555"); }
+        fall_power (scalar) { values ("0.0072573"); }
       }
     }
     pin (Q) {
@@ -650,44 +650,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.19534, 0.23555, 0.30911, 0.4842, 0.88149", \
-            "0.23624, 0.27618, 0.34897, 0.52278, 0.92005", \
-            "0.31362, 0.35237, 0.42412, 0.59712, 0.99443", \
-            "0.48602, 0.52563, 0.5973, 0.7697, 1.1664", \
-            "0.73855, 0.78165, 0.8562, 1.0314, 1.4291" \
+            "0.19862, 0.23846, 0.3117, 0.48636, 0.88333", \
+            "0.23763, 0.27717, 0.34963, 0.52325, 0.92048", \
+            "0.31392, 0.35271, 0.42447, 0.59746, 0.99485", \
+            "0.48653, 0.52583, 0.5973, 0.76962, 1.1664", \
+            "0.73945, 0.78187, 0.8562, 1.0314, 1.4291" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.073588, 0.1135, 0.19713, 0.41107, 0.91321", \
-            "0.074024, 0.11362, 0.19743, 0.41114, 0.91327", \
-            "0.074749, 0.11456, 0.19746, 0.41104, 0.91315", \
-            "0.076866, 0.11748, 0.19838, 0.41117, 0.91315", \
-            "0.088762, 0.1254, 0.20449, 0.41465, 0.91362" \
+            "0.071194, 0.11244, 0.19665, 0.41072, 0.91356", \
+            "0.071128, 0.11242, 0.19663, 0.41086, 0.91359", \
+            "0.071202, 0.11244, 0.19671, 0.41079, 0.9136", \
+            "0.075666, 0.11503, 0.19766, 0.41096, 0.91366", \
+            "0.085957, 0.12344, 0.20376, 0.41439, 0.91389" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0958, 1.4042, 1.8996, 2.8805, 4.6948", \
-            "1.1313, 1.4395, 1.9344, 2.915, 4.7292", \
-            "1.2233, 1.532, 2.0279, 3.0089, 4.8239", \
-            "1.4748, 1.7838, 2.2823, 3.2676, 5.0854", \
-            "1.899, 2.205, 2.7025, 3.6909, 5.5131" \
+            "1.1021, 1.4108, 1.9068, 2.8881, 4.7018", \
+            "1.1419, 1.4505, 1.946, 2.9269, 4.7409", \
+            "1.2261, 1.5349, 2.031, 3.0121, 4.8262", \
+            "1.4747, 1.7838, 2.2823, 3.2673, 5.0844", \
+            "1.8982, 2.2044, 2.7019, 3.6898, 5.511" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.88447, 1.1403, 1.5528, 2.3523, 3.7717", \
-            "0.88455, 1.1402, 1.5523, 2.3523, 3.7718", \
-            "0.88478, 1.1407, 1.5526, 2.3525, 3.7721", \
-            "0.88544, 1.142, 1.5534, 2.353, 3.7723", \
-            "0.88619, 1.1421, 1.5541, 2.3538, 3.7725" \
+            "0.88205, 1.1395, 1.5521, 2.3519, 3.7707", \
+            "0.88235, 1.1399, 1.5521, 2.3519, 3.7708", \
+            "0.88296, 1.1398, 1.5524, 2.3522, 3.7708", \
+            "0.88309, 1.1408, 1.5531, 2.3526, 3.7712", \
+            "0.88372, 1.1416, 1.5539, 2.3532, 3.7714" \
           );
         }
       }
@@ -699,44 +699,44 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.34503, 0.38456, 0.45678, 0.63005, 1.0269", \
-            "0.38385, 0.42332, 0.49557, 0.66881, 1.0658", \
-            "0.46289, 0.50214, 0.5743, 0.74757, 1.1445", \
-            "0.62763, 0.66687, 0.73871, 0.91144, 1.3082", \
-            "0.84141, 0.8807, 0.95245, 1.125, 1.5215" \
+            "0.34705, 0.38612, 0.45814, 0.63126, 1.0282", \
+            "0.38561, 0.42468, 0.49669, 0.66985, 1.0668", \
+            "0.46378, 0.50283, 0.57483, 0.74796, 1.145", \
+            "0.62681, 0.66574, 0.73764, 0.91046, 1.3073", \
+            "0.84145, 0.88039, 0.952, 1.1244, 1.521" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.075027, 0.11452, 0.19787, 0.41088, 0.91234", \
-            "0.075694, 0.11506, 0.1981, 0.41084, 0.91236", \
-            "0.076326, 0.11577, 0.19805, 0.41077, 0.91225", \
-            "0.07495, 0.11452, 0.1979, 0.4109, 0.91235", \
-            "0.076681, 0.11581, 0.19837, 0.41066, 0.91231" \
+            "0.072634, 0.11357, 0.19718, 0.41044, 0.91275", \
+            "0.072651, 0.11353, 0.19722, 0.41059, 0.91275", \
+            "0.072598, 0.11352, 0.19716, 0.41049, 0.91272", \
+            "0.07276, 0.11362, 0.19722, 0.41057, 0.9126", \
+            "0.073254, 0.114, 0.1973, 0.41052, 0.91246" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "1.0289, 1.3311, 1.8217, 2.7921, 4.5896", \
-            "1.0727, 1.3753, 1.8665, 2.8389, 4.6385", \
-            "1.1437, 1.4446, 1.9336, 2.9049, 4.7045", \
-            "1.3373, 1.6392, 2.1297, 3.1058, 4.9129", \
-            "1.6178, 1.9245, 2.4208, 3.4054, 5.223" \
+            "1.0396, 1.343, 1.8354, 2.8077, 4.6067", \
+            "1.0749, 1.3779, 1.8694, 2.8421, 4.6415", \
+            "1.1521, 1.4538, 1.9442, 2.917, 4.7176", \
+            "1.3402, 1.6428, 2.1341, 3.1109, 4.9182", \
+            "1.6189, 1.9258, 2.4223, 3.4069, 5.2244" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.87224, 1.1312, 1.5453, 2.3471, 3.7685", \
-            "0.87367, 1.1325, 1.5463, 2.3479, 3.7688", \
-            "0.87177, 1.1309, 1.5453, 2.3472, 3.7683", \
-            "0.87677, 1.135, 1.5483, 2.3494, 3.7697", \
-            "0.88712, 1.1427, 1.5538, 2.353, 3.7724" \
+            "0.87211, 1.1322, 1.5463, 2.3476, 3.7677", \
+            "0.87114, 1.1318, 1.546, 2.3476, 3.7677", \
+            "0.8714, 1.1315, 1.5459, 2.3476, 3.7677", \
+            "0.87463, 1.1342, 1.5486, 2.3494, 3.7689", \
+            "0.88578, 1.1417, 1.5536, 2.3527, 3.7712" \
           );
         }
       }
@@ -746,22 +746,22 @@ library (cupwell_slow_1p08V_m40C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.014998, 0.015393, 0.016034, 0.017344, 0.019913", \
-            "0.014771, 0.015157, 0.015767, 0.017034, 0.019605", \
-            "0.014855, 0.015206, 0.015783, 0.017023, 0.0196", \
-            "0.015577, 0.015928, 0.016499, 0.017716, 0.020277", \
-            "0.016821, 0.017203, 0.017801, 0.019037, 0.021614" \
+            "0.015115, 0.01548, 0.016105, 0.017386, 0.019941", \
+            "0.014821, 0.015189, 0.015781, 0.017027, 0.019595", \
+            "0.014894, 0.015241, 0.015809, 0.017038, 0.019611", \
+            "0.015587, 0.015936, 0.016501, 0.017714, 0.020276", \
+            "0.016856, 0.017231, 0.017821, 0.019052, 0.021624" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.019295, 0.019371, 0.019483, 0.019613, 0.019695", \
-            "0.01893, 0.019006, 0.019115, 0.019244, 0.01933", \
-            "0.019018, 0.019089, 0.019193, 0.019318, 0.019407", \
-            "0.019767, 0.019821, 0.019909, 0.02003, 0.020133", \
-            "0.021208, 0.021241, 0.021305, 0.021413, 0.021526" \
+            "0.019248, 0.019327, 0.019437, 0.019563, 0.019649", \
+            "0.018934, 0.019009, 0.019119, 0.019245, 0.019335", \
+            "0.018988, 0.019059, 0.019162, 0.019288, 0.019377", \
+            "0.019744, 0.019798, 0.019886, 0.020006, 0.02011", \
+            "0.021223, 0.021256, 0.021321, 0.021429, 0.021541" \
           );
         }
       }

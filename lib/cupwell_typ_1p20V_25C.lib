@@ -165,17 +165,17 @@ library (cupwell_typ_1p20V_25C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0060687;
-      rise_capacitance : 0.0060732;
-      fall_capacitance : 0.0060642;
+      capacitance : 0.0060683;
+      rise_capacitance : 0.0060711;
+      fall_capacitance : 0.0060656;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00057649, 0.00026184, 0.00032188, 0.00094869, 0.002385");
+          values ("0.00056994, 0.00026188, 0.00032503, 0.00095614, 0.0023914");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0078188, 0.0075398, 0.0076444, 0.0082924, 0.0096984");
+          values ("0.0078203, 0.0075377, 0.0076509, 0.0083018, 0.0097035");
         }
       }
     }
@@ -183,9 +183,9 @@ library (cupwell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0053304;
-      rise_capacitance : 0.0035287;
-      fall_capacitance : 0.0071321;
+      capacitance : 0.0053315;
+      rise_capacitance : 0.0035305;
+      fall_capacitance : 0.0071325;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -203,7 +203,7 @@ library (cupwell_typ_1p20V_25C) {
           index_2 ("0.02, 0.25, 1.2");
           values ( \
             "0.1, 0.03, 0.02", \
-            "0.22, 0.14, 0.14", \
+            "0.21, 0.14, 0.14", \
             "0.67, 0.61, 0.59" \
           );
         }
@@ -215,7 +215,7 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.21, 0.29, 0.87", \
+            "0.21, 0.29, 0.88", \
             "0.21, 0.28, 0.85", \
             "0.18, 0.24, 0.81" \
           );
@@ -224,7 +224,7 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.13, 0.29", \
+            "0.06, 0.13, 0.3", \
             "0.18, 0.26, 0.46", \
             "0.57, 0.65, 1.46" \
           );
@@ -237,18 +237,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.08, 0.01", \
+            "0.06, 0.07, 0.01", \
             "0.15, 0.13, 0.03", \
-            "0.71, 0.51, 0.2" \
+            "0.72, 0.52, 0.19" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, 0.03, 0.03", \
-            "-0.04, -0.07, -0.11", \
-            "-0.12, -0.27, -0.42" \
+            "0.01, 0.02, 0.01", \
+            "-0.03, -0.07, -0.11", \
+            "-0.09, -0.27, -0.42" \
           );
         }
       }
@@ -259,24 +259,24 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.03, -0.09, -0.59", \
-            "0.15, -0.02, -0.55", \
-            "0.88, 0.83, -0.38" \
+            "0.03, -0.08, -0.59", \
+            "0.15, -0.02, -0.54", \
+            "0.88, 0.84, -0.38" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "-0.02, -0.1, -0.24", \
+            "-0.02, -0.11, -0.24", \
             "-0.11, -0.24, -0.4", \
-            "-0.32, -0.58, -1.08" \
+            "-0.33, -0.58, -1.08" \
           );
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.002615"); }
-        fall_power (scalar) { values ("0.0078054"); }
+        rise_power (scalar) { values ("0.0026155"); }
+        fall_power (scalar) { values ("0.0078121"); }
       }
     }
     pin (Q) {
@@ -293,44 +293,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.12528, 0.14955, 0.19479, 0.30316, 0.54926", \
-            "0.15789, 0.18183, 0.22635, 0.33374, 0.5802", \
-            "0.2105, 0.23452, 0.27858, 0.38479, 0.63117", \
-            "0.28767, 0.31348, 0.35897, 0.46603, 0.71111", \
-            "0.36564, 0.39523, 0.44394, 0.55323, 0.8004" \
+            "0.12568, 0.14998, 0.19522, 0.30363, 0.54981", \
+            "0.15785, 0.18177, 0.22631, 0.33373, 0.58026", \
+            "0.21045, 0.23444, 0.27851, 0.38474, 0.63116", \
+            "0.28767, 0.31344, 0.35891, 0.46599, 0.71107", \
+            "0.36561, 0.39522, 0.44391, 0.55321, 0.80043" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.055703, 0.082304, 0.13721, 0.2788, 0.60969", \
-            "0.055609, 0.082422, 0.13712, 0.27864, 0.60976", \
-            "0.059096, 0.084566, 0.13777, 0.27833, 0.60966", \
-            "0.070398, 0.093761, 0.14438, 0.28036, 0.60966", \
-            "0.086765, 0.10891, 0.15563, 0.2869, 0.6131" \
+            "0.055297, 0.082183, 0.13718, 0.2788, 0.61022", \
+            "0.055292, 0.082184, 0.13706, 0.27875, 0.61027", \
+            "0.058569, 0.084219, 0.13772, 0.27835, 0.60978", \
+            "0.06984, 0.093719, 0.14431, 0.28033, 0.61004", \
+            "0.086739, 0.10904, 0.1558, 0.28696, 0.61324" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.20839, 0.24336, 0.30191, 0.42047, 0.64369", \
-            "0.2412, 0.27629, 0.33489, 0.45362, 0.67716", \
-            "0.32669, 0.36269, 0.42256, 0.54302, 0.76839", \
-            "0.54883, 0.58393, 0.6434, 0.76474, 0.99215", \
-            "0.91923, 0.95962, 1.0227, 1.1447, 1.3735" \
+            "0.20908, 0.24409, 0.30268, 0.42122, 0.64438", \
+            "0.24127, 0.2764, 0.33501, 0.45374, 0.67721", \
+            "0.32673, 0.36275, 0.42262, 0.54305, 0.76832", \
+            "0.54876, 0.58389, 0.64338, 0.76467, 0.99197", \
+            "0.91895, 0.95949, 1.0226, 1.1446, 1.3732" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.13461, 0.16759, 0.22437, 0.34133, 0.56058", \
-            "0.13549, 0.16833, 0.22494, 0.34171, 0.56082", \
-            "0.14102, 0.17293, 0.22843, 0.34401, 0.56224", \
-            "0.15363, 0.18204, 0.23462, 0.34777, 0.56451", \
-            "0.22217, 0.24231, 0.28009, 0.3714, 0.57386" \
+            "0.13468, 0.16764, 0.22442, 0.3413, 0.56042", \
+            "0.13556, 0.16837, 0.22496, 0.34167, 0.56065", \
+            "0.14096, 0.1729, 0.22839, 0.34396, 0.56205", \
+            "0.15359, 0.18198, 0.23459, 0.34775, 0.56434", \
+            "0.22276, 0.24268, 0.28028, 0.37165, 0.5738" \
           );
         }
       }
@@ -342,44 +342,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.18471, 0.20886, 0.25357, 0.36023, 0.60621", \
-            "0.21902, 0.24318, 0.28786, 0.39452, 0.64055", \
-            "0.27003, 0.29415, 0.33877, 0.44531, 0.69131", \
-            "0.34357, 0.36769, 0.41218, 0.51857, 0.7641", \
-            "0.42912, 0.45331, 0.4978, 0.60404, 0.84914" \
+            "0.18517, 0.20932, 0.25405, 0.36072, 0.60676", \
+            "0.21899, 0.24314, 0.28784, 0.39451, 0.6406", \
+            "0.26989, 0.29402, 0.33864, 0.44522, 0.69127", \
+            "0.34348, 0.36758, 0.41208, 0.51848, 0.76407", \
+            "0.42902, 0.4532, 0.49769, 0.60395, 0.84907" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.055967, 0.082455, 0.13713, 0.27678, 0.60842", \
-            "0.055816, 0.082531, 0.13713, 0.27677, 0.60843", \
-            "0.056228, 0.082753, 0.1371, 0.27676, 0.60837", \
-            "0.056756, 0.083323, 0.13758, 0.27671, 0.60818", \
-            "0.058157, 0.084236, 0.13813, 0.27679, 0.60809" \
+            "0.055572, 0.082345, 0.13703, 0.27695, 0.60897", \
+            "0.055553, 0.082346, 0.13702, 0.27693, 0.60897", \
+            "0.055813, 0.082497, 0.13713, 0.2768, 0.60886", \
+            "0.056471, 0.083039, 0.13755, 0.27674, 0.60853", \
+            "0.057667, 0.08397, 0.13806, 0.27689, 0.60817" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22106, 0.25111, 0.30365, 0.41468, 0.63054", \
-            "0.25539, 0.2853, 0.33785, 0.4491, 0.66503", \
-            "0.31269, 0.34349, 0.39741, 0.51053, 0.72832", \
-            "0.39804, 0.43188, 0.49065, 0.61028, 0.83331", \
-            "0.49764, 0.53252, 0.59187, 0.71372, 0.94561" \
+            "0.22168, 0.25177, 0.30438, 0.41543, 0.6313", \
+            "0.25549, 0.28546, 0.33809, 0.44934, 0.66526", \
+            "0.31263, 0.34343, 0.39736, 0.51048, 0.72824", \
+            "0.39798, 0.4318, 0.49061, 0.61024, 0.83322", \
+            "0.4976, 0.5325, 0.59186, 0.7137, 0.94548" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11363, 0.14692, 0.20555, 0.32683, 0.55099", \
-            "0.11359, 0.1468, 0.20547, 0.32682, 0.551", \
-            "0.11669, 0.15027, 0.20912, 0.33008, 0.55335", \
-            "0.12832, 0.16423, 0.22396, 0.34345, 0.56188", \
-            "0.13452, 0.1691, 0.22869, 0.3512, 0.57755" \
+            "0.1138, 0.14707, 0.20573, 0.32691, 0.55088", \
+            "0.11374, 0.14698, 0.20566, 0.32689, 0.55089", \
+            "0.11674, 0.15036, 0.20921, 0.33009, 0.55319", \
+            "0.12835, 0.16432, 0.22403, 0.34342, 0.56173", \
+            "0.13455, 0.16915, 0.22873, 0.35117, 0.5774" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.016138, 0.016483, 0.017068, 0.018242, 0.020402", \
-            "0.016092, 0.016415, 0.016956, 0.018082, 0.020263", \
-            "0.016674, 0.016974, 0.017485, 0.018571, 0.020747", \
-            "0.018379, 0.018661, 0.019144, 0.020185, 0.022327", \
-            "0.02157, 0.021842, 0.02231, 0.023323, 0.025437" \
+            "0.016133, 0.016473, 0.017062, 0.018233, 0.020395", \
+            "0.016089, 0.016413, 0.016956, 0.018081, 0.020264", \
+            "0.016677, 0.016979, 0.017491, 0.018578, 0.020754", \
+            "0.018393, 0.018675, 0.019157, 0.0202, 0.022342", \
+            "0.021584, 0.021855, 0.022324, 0.023336, 0.02545" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.023613, 0.023672, 0.023747, 0.0238, 0.023797", \
-            "0.023398, 0.023451, 0.02352, 0.023577, 0.023581", \
-            "0.024179, 0.024205, 0.024253, 0.024305, 0.024318", \
-            "0.026712, 0.026658, 0.026608, 0.026564, 0.026526", \
-            "0.031467, 0.031328, 0.031141, 0.030894, 0.030659" \
+            "0.023638, 0.023697, 0.023772, 0.023827, 0.023821", \
+            "0.023404, 0.023456, 0.023527, 0.023583, 0.023586", \
+            "0.024189, 0.024215, 0.024262, 0.024316, 0.024329", \
+            "0.026727, 0.026674, 0.026624, 0.02658, 0.026541", \
+            "0.031481, 0.03134, 0.031153, 0.030907, 0.030672" \
           );
         }
       }
@@ -522,17 +522,17 @@ library (cupwell_typ_1p20V_25C) {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0076278;
-      rise_capacitance : 0.0076256;
-      fall_capacitance : 0.00763;
+      capacitance : 0.0076274;
+      rise_capacitance : 0.0076228;
+      fall_capacitance : 0.0076321;
       internal_power () {
         rise_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.00079489, 0.00035957, 0.00034873, 0.00089224, 0.0022176");
+          values ("0.00077729, 0.00035521, 0.000352, 0.00090097, 0.0022241");
         }
         fall_power (energy_5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
-          values ("0.0095552, 0.0091986, 0.0093047, 0.0099212, 0.011256");
+          values ("0.0095597, 0.0092, 0.0093109, 0.00993, 0.011261");
         }
       }
     }
@@ -540,9 +540,9 @@ library (cupwell_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0057137;
-      rise_capacitance : 0.0039661;
-      fall_capacitance : 0.0074614;
+      capacitance : 0.0057145;
+      rise_capacitance : 0.0039674;
+      fall_capacitance : 0.0074615;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -552,7 +552,7 @@ library (cupwell_typ_1p20V_25C) {
           values ( \
             "0.29, 0.2, 0.23", \
             "0.28, 0.2, 0.23", \
-            "0.29, 0.21, 0.23" \
+            "0.27, 0.21, 0.23" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -581,8 +581,8 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.06, 0.13, 0.32", \
-            "0.18, 0.26, 0.48", \
+            "0.06, 0.13, 0.31", \
+            "0.18, 0.26, 0.46", \
             "0.56, 0.67, 1.46" \
           );
         }
@@ -594,18 +594,18 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.07, 0.07, -0.03", \
-            "0.16, 0.11, -0.03", \
-            "0.71, 0.44, 0.07" \
+            "0.06, 0.06, -0.03", \
+            "0.15, 0.11, -0.03", \
+            "0.72, 0.44, 0.07" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.02, 0.05, 0.05", \
-            "-0.03, -0.06, -0.08", \
-            "-0.11, -0.26, -0.42" \
+            "0.01, 0.04, 0.06", \
+            "-0.02, -0.06, -0.08", \
+            "-0.08, -0.26, -0.42" \
           );
         }
       }
@@ -616,8 +616,8 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.25, 1.2");
           index_2 ("0.02, 0.25, 1.2");
           values ( \
-            "0.01, -0.22, -0.86", \
-            "0.1, -0.2, -0.83", \
+            "0.02, -0.21, -0.85", \
+            "0.1, -0.2, -0.82", \
             "0.71, -0.12, -0.77" \
           );
         }
@@ -632,8 +632,8 @@ library (cupwell_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        rise_power (scalar) { values ("0.0032603"); }
-        fall_power (scalar) { values ("0.0084636"); }
+        rise_power (scalar) { values ("0.0032618"); }
+        fall_power (scalar) { values ("0.00847"); }
       }
     }
     pin (Q) {
@@ -650,44 +650,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.12023, 0.14622, 0.19316, 0.30373, 0.55627", \
-            "0.15423, 0.17988, 0.2261, 0.33564, 0.58813", \
-            "0.21273, 0.23856, 0.28439, 0.39314, 0.64491", \
-            "0.30767, 0.33674, 0.38547, 0.49662, 0.74723", \
-            "0.42579, 0.4595, 0.51302, 0.62867, 0.88454" \
+            "0.12068, 0.14663, 0.19358, 0.30418, 0.55679", \
+            "0.15421, 0.17982, 0.22607, 0.33564, 0.58818", \
+            "0.21274, 0.23852, 0.28435, 0.39313, 0.64492", \
+            "0.30772, 0.33675, 0.38545, 0.49662, 0.74723", \
+            "0.42579, 0.45954, 0.51302, 0.62868, 0.88461" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.049946, 0.076195, 0.13029, 0.27169, 0.6053", \
-            "0.049551, 0.076105, 0.13039, 0.27162, 0.6052", \
-            "0.053703, 0.078684, 0.13115, 0.27123, 0.60486", \
-            "0.0654, 0.089278, 0.13939, 0.2743, 0.60442", \
-            "0.079219, 0.10293, 0.15045, 0.28198, 0.60864" \
+            "0.049272, 0.075799, 0.1302, 0.27188, 0.60558", \
+            "0.04936, 0.075904, 0.13032, 0.27166, 0.60569", \
+            "0.053174, 0.078262, 0.13107, 0.27139, 0.60539", \
+            "0.065212, 0.088868, 0.13926, 0.2743, 0.60459", \
+            "0.078732, 0.1029, 0.15051, 0.2821, 0.60877" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22309, 0.26075, 0.32234, 0.44522, 0.67382", \
-            "0.25116, 0.28886, 0.35048, 0.47334, 0.70195", \
-            "0.32349, 0.36216, 0.42484, 0.54888, 0.77861", \
-            "0.54251, 0.58053, 0.64317, 0.76824, 0.99972", \
-            "0.91041, 0.95454, 1.0213, 1.1477, 1.3809" \
+            "0.22364, 0.26129, 0.32291, 0.44576, 0.67427", \
+            "0.25127, 0.289, 0.35063, 0.47348, 0.70202", \
+            "0.32355, 0.36221, 0.42492, 0.54893, 0.77853", \
+            "0.54243, 0.58049, 0.64315, 0.76817, 0.99951", \
+            "0.90996, 0.95436, 1.0212, 1.1475, 1.3806" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.12013, 0.15351, 0.20991, 0.32385, 0.53366", \
-            "0.12003, 0.15349, 0.20992, 0.32388, 0.53368", \
-            "0.12466, 0.15762, 0.21322, 0.3261, 0.53502", \
-            "0.13738, 0.16698, 0.21987, 0.33033, 0.53761", \
-            "0.2018, 0.22394, 0.26249, 0.35245, 0.5472" \
+            "0.12004, 0.15352, 0.20991, 0.32381, 0.53343", \
+            "0.11998, 0.15352, 0.20993, 0.32386, 0.53346", \
+            "0.12459, 0.15758, 0.21324, 0.32605, 0.5348", \
+            "0.1375, 0.16695, 0.21985, 0.3303, 0.5374", \
+            "0.20198, 0.22393, 0.26269, 0.35264, 0.54703" \
           );
         }
       }
@@ -699,44 +699,44 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.21129, 0.23693, 0.28296, 0.39149, 0.64257", \
-            "0.24525, 0.27092, 0.31693, 0.42548, 0.67662", \
-            "0.30341, 0.329, 0.37492, 0.48326, 0.73435", \
-            "0.39219, 0.41791, 0.46374, 0.57184, 0.82233", \
-            "0.49509, 0.52109, 0.56719, 0.67526, 0.92475" \
+            "0.21176, 0.2374, 0.28345, 0.39199, 0.64313", \
+            "0.24523, 0.27086, 0.3169, 0.42545, 0.67665", \
+            "0.30328, 0.32886, 0.3748, 0.48316, 0.73429", \
+            "0.39216, 0.41782, 0.46367, 0.57178, 0.82232", \
+            "0.49505, 0.52103, 0.56713, 0.67523, 0.92474" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.050871, 0.076934, 0.13032, 0.27028, 0.60405", \
-            "0.050628, 0.076882, 0.13038, 0.27031, 0.60404", \
-            "0.050958, 0.076972, 0.13037, 0.27022, 0.60396", \
-            "0.051629, 0.077621, 0.13068, 0.26998, 0.60352", \
-            "0.053402, 0.079047, 0.13172, 0.2698, 0.60266" \
+            "0.050232, 0.076563, 0.13034, 0.27044, 0.60446", \
+            "0.050268, 0.076561, 0.13032, 0.27046, 0.60455", \
+            "0.050363, 0.076634, 0.13031, 0.27039, 0.60446", \
+            "0.051244, 0.077258, 0.13059, 0.27005, 0.60365", \
+            "0.052864, 0.078659, 0.13163, 0.26995, 0.6028" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.22878, 0.2629, 0.32075, 0.43888, 0.66231", \
-            "0.26207, 0.29595, 0.35361, 0.47174, 0.69522", \
-            "0.324, 0.35845, 0.41681, 0.53605, 0.76072", \
-            "0.4225, 0.46061, 0.52465, 0.64882, 0.87785", \
-            "0.53137, 0.56968, 0.63326, 0.76136, 1.002" \
+            "0.22933, 0.26347, 0.32138, 0.43953, 0.6629", \
+            "0.2621, 0.29604, 0.35375, 0.47191, 0.69533", \
+            "0.32389, 0.35836, 0.41673, 0.53596, 0.76056", \
+            "0.42239, 0.46052, 0.52458, 0.64876, 0.8777", \
+            "0.5313, 0.56964, 0.63321, 0.7613, 1.0018" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.10486, 0.13871, 0.19685, 0.31415, 0.52729", \
-            "0.10468, 0.13842, 0.19655, 0.31393, 0.52715", \
-            "0.10666, 0.14074, 0.19892, 0.31592, 0.52851", \
-            "0.12011, 0.15622, 0.21431, 0.32813, 0.53541", \
-            "0.12487, 0.15975, 0.21874, 0.33825, 0.55461" \
+            "0.10495, 0.13882, 0.19697, 0.31419, 0.52713", \
+            "0.10471, 0.13852, 0.19665, 0.31398, 0.527", \
+            "0.10673, 0.14078, 0.19896, 0.31592, 0.52833", \
+            "0.12012, 0.15629, 0.21435, 0.32811, 0.53525", \
+            "0.12476, 0.15976, 0.21876, 0.33821, 0.5544" \
           );
         }
       }
@@ -746,22 +746,22 @@ library (cupwell_typ_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.017581, 0.018071, 0.018898, 0.020599, 0.023885", \
-            "0.017388, 0.017855, 0.018636, 0.020273, 0.023566", \
-            "0.018061, 0.018504, 0.019249, 0.020838, 0.024113", \
-            "0.020159, 0.020593, 0.021325, 0.022888, 0.026138", \
-            "0.02408, 0.024516, 0.025249, 0.026809, 0.030058" \
+            "0.017573, 0.01806, 0.01889, 0.020592, 0.023879", \
+            "0.017387, 0.017852, 0.018633, 0.020272, 0.023567", \
+            "0.018069, 0.01851, 0.019255, 0.020844, 0.024121", \
+            "0.020175, 0.020608, 0.021338, 0.022902, 0.026154", \
+            "0.024094, 0.024529, 0.025263, 0.026824, 0.030074" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.1, 0.25, 0.6, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.024656, 0.024703, 0.024787, 0.024883, 0.024942", \
-            "0.024294, 0.024337, 0.024416, 0.024512, 0.024575", \
-            "0.024927, 0.024953, 0.025012, 0.025095, 0.025157", \
-            "0.027415, 0.027363, 0.027325, 0.02731, 0.027307", \
-            "0.032076, 0.031941, 0.031769, 0.031564, 0.031381" \
+            "0.024664, 0.024718, 0.024797, 0.024897, 0.024954", \
+            "0.024297, 0.024338, 0.024417, 0.024514, 0.024576", \
+            "0.024932, 0.02496, 0.025018, 0.025101, 0.025162", \
+            "0.027427, 0.027378, 0.02734, 0.027324, 0.027321", \
+            "0.032085, 0.031951, 0.03178, 0.031575, 0.031393" \
           );
         }
       }

@@ -706,7 +706,8 @@ class DelayDeck(unittest.TestCase):
         self.assertEqual(levels, expected)
         self.assertIn(".ic v(x1.n3)=0", deck)
         self.assertEqual(deck.count("\ntran "), len(characterise.delay_points()))
-        self.assertRegex(deck, r"\ntran \S+ \S+ 0 0\.01n")
+        self.assertRegex(deck, r"\ntran \S+ \S+ 0 0\.04n")
+        self.assertIn("\n.option trtol=0.0025\n.control\n", deck)
 
 
 class Leakage(unittest.TestCase):

@@ -43,18 +43,12 @@ HOLDS = [
     ("cup_detff17_1", "slow_1p08V_125C", "hold_falling", "rise", 0.02, 0.02),
 ]
 
-# Entries that miss on the committed Liberty, listed with the figure of the last run
+# Entries that miss on the committed Liberty, listed with the figure of the last run. The
+# characteriser's own deck starts Q from an initial condition and passes this value at 9.97%;
+# this deck's stored history makes the delay at the value 0.17 ps longer.
 LISTED = {
-    ("cup_detff13_1", "typ_1p20V_25C", "hold_rising", "fall", 1.2, 0.02):
-        "push-out 13.1% at the Liberty's -120 ps",
-    ("cup_detff13_1", "slow_1p08V_m40C", "hold_rising", "fall", 1.2, 0.02):
-        "push-out 11.6% at the Liberty's -210 ps",
-    ("cup_detff17_1", "typ_1p20V_25C", "hold_rising", "fall", 1.2, 0.02):
-        "push-out 13.5% at the Liberty's -110 ps",
     ("cup_detff17_1", "slow_1p08V_125C", "hold_rising", "fall", 1.2, 0.02):
-        "push-out 11.0% at the Liberty's -120 ps",
-    ("cup_detff17_1", "slow_1p08V_m40C", "hold_rising", "fall", 1.2, 0.02):
-        "push-out 10.1% at the Liberty's -180 ps",
+        "push-out 10.07% at the Liberty's -110 ps",
 }
 
 

@@ -14,11 +14,11 @@ module cup_detff17_1 (CK, D, Q);
   always @(posedge CK or negedge CK) Q <= D;
 
   specify
-    (posedge CK => (Q +: D)) = (0.226, 0.350);
+    (posedge CK => (Q +: D)) = (0.226, 0.351);
     (negedge CK => (Q +: D)) = (0.317, 0.354);
-    $setuphold(posedge CK, posedge D, 0.290, 0.070);
-    $setuphold(posedge CK, negedge D, 0.110, 0.020);
-    $setuphold(negedge CK, posedge D, 0.250, 0.010);
+    $setuphold(posedge CK, posedge D, 0.290, 0.060);
+    $setuphold(posedge CK, negedge D, 0.110, 0.010);
+    $setuphold(negedge CK, posedge D, 0.250, 0.020);
     $setuphold(negedge CK, negedge D, 0.060, -0.030);
   endspecify
 endmodule

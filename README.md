@@ -164,7 +164,13 @@ characteriser run writes its cell's group into it. `make` also writes each cell'
 block into `build/verilog/`. The characteriser (`python3 -m cupwell.characterise --cell
 CELL`) runs ngspice on the netlist that `signoff extract` writes, one thread a run and as
 many runs side by side as the machine has cores (`-j` sets the count). Every deck has a
-fixed seed and an explicit maximum step, and one deck holds a whole table.
+fixed seed and an explicit maximum step, and one deck holds a whole table. The delay and
+constraint decks set ngspice's truncation error factor to 0.0025 (`trtol`, 7 by default), so
+that the steps through each edge of Q are short wherever Q moves fast. Run again at half that
+factor and half the maximum step, the delay deck moves no delay or transition by more than
+0.6%, and no output or data energy or capacitance by more than 0.1% (a probe of both cells at
+the three corners, outside the project). The smallest energies, those of a rising CK with Q
+steady, move by up to 2.4% (0.014 fJ of 0.57 fJ).
 
 | Liberty figure | How it is measured |
 |---|---|
@@ -209,7 +215,7 @@ the cell stores the right value with a CK-to-Q delay at most 10% longer than wit
 setup. The definition uses the lightest load of the delay tables, 1 fF, where the delay is
 shortest and a 10% push-out is reached soonest. The long-setup delay is run in the
 constraint decks themselves, with their step, at each CK slew of the table and between its
-grid points. At the delay tables' CK slews it lies within 2.4% of the Liberty's delay.
+grid points. At the delay tables' CK slews it lies within 0.2% of the Liberty's delay.
 
 A constraint table is read by linear interpolation, so a value between grid points must be
 safe too. `make search` finds the least value at each grid point and then runs every
@@ -242,14 +248,14 @@ fails on any run that does not give the verdict below.
 
 | Cell | Corner | Grid values raised, of 72 | Largest raise | Table and slews (D, CK) of the largest raise |
 |---|---|---|---|---|
-| cup_detff13_1 | typ_1p20V_25C | 26 | 360 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff13_1 | slow_1p08V_125C | 26 | 220 ps | hold of a rising D at the falling edge, 1.2 and 0.25 ns |
-| cup_detff13_1 | slow_1p08V_m40C | 30 | 2400 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff17_1 | typ_1p20V_25C | 26 | 360 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
-| cup_detff17_1 | slow_1p08V_125C | 30 | 230 ps | hold of a rising D at the falling edge, 1.2 and 0.25 ns, and 1.2 and 0.02 ns |
-| cup_detff17_1 | slow_1p08V_m40C | 23 | 3400 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff13_1 | typ_1p20V_25C | 25 | 360 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff13_1 | slow_1p08V_125C | 27 | 200 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns, and hold of a rising D at the falling edge, 1.2 and 0.25 ns |
+| cup_detff13_1 | slow_1p08V_m40C | 29 | 2360 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff17_1 | typ_1p20V_25C | 23 | 360 ps | setup of a falling D at the falling edge, 1.2 and 1.2 ns |
+| cup_detff17_1 | slow_1p08V_125C | 31 | 220 ps | hold of a rising D at the falling edge, 1.2 and 0.25 ns, and 1.2 and 0.02 ns |
+| cup_detff17_1 | slow_1p08V_m40C | 23 | 2200 ps | hold of a rising D at the falling edge, 1.2 and 1.2 ns |
 
-At slow_1p08V_m40C the least hold of a rising D at the falling edge is -620 ps (cup_detff13_1)
+At slow_1p08V_m40C the least hold of a rising D at the falling edge is -670 ps (cup_detff13_1)
 and -1510 ps (cup_detff17_1) at a 0.02 ns D slew and a 1.2 ns CK slew, because MN3 writes a 1
 so slowly that an earlier rise of D is not taken. At 0.25 ns of CK slew it is 350 and 390 ps.
 The midpoint between them, at 0.725 ns, needs more than the mean of the two. Raising both
@@ -261,9 +267,12 @@ CK slew.
 `tests/test_converged_liberty.py` re-simulates some of the Liberty's entries on the
 extracted netlist at a 2 ps and a 1 ps maximum step, and fails on any figure that moves by
 more than 1% between the two. It compares four Q transitions at 1 fF with their tables,
-within 5% or 2 ps, and runs six hold values at the Liberty's value by the push-out rule.
-Five of the hold values miss, by a push-out of 10.1 to 13.5%, and are listed misses of the
-test.
+within 5% or 2 ps (they agree within 0.7%), and runs six hold values at the Liberty's value
+by the push-out rule. One of them is a listed miss of the test. cup_detff17_1's hold of a
+falling D at the rising edge, at 1.2 ns D slew and 0.02 ns CK slew at slow_1p08V_125C, is
+-110 ps, which the characteriser's deck passes at a push-out of 9.97%, and the test's deck,
+whose Q gets its first level from a clock edge and not from an initial condition, at
+10.07%.
 
 The characteriser counts its ngspice runs and their transient iterations, and fails when a
 cell costs more than 60 core-seconds at a corner, the counted iterations times their mean
@@ -271,11 +280,11 @@ cost on this machine.
 
 | Cell | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C |
 |---|---|---|---|
-| cup_detff13_1 | 45.5 | 46.0 | 50.0 |
-| cup_detff17_1 | 45.6 | 46.3 | 50.0 |
+| cup_detff13_1 | 39.8 | 38.5 | 47.5 |
+| cup_detff17_1 | 40.8 | 40.1 | 49.0 |
 
 Each cell and corner took 15 ngspice runs in `make lib`, counted in core-seconds as above.
-The search (`make search`) is not counted against the share. It took 157 to 238
+The search (`make search`) is not counted against the share. It took 179 to 312
 core-seconds a cell and corner.
 
 Each state for leakage is written by clock edges, and the clock then stays parked for 1 ms
@@ -308,9 +317,9 @@ the block, open `build/block/readout.png`, or load `build/block/readout.gds` in 
 | Cells in the band | 16 cup_detff13_1, 24 cup_detff17_1, 62 cup_inv_1, 1 cup_tie, 8 cup_tap, and cup_fill_1 in every gap | `make block` |
 | Cells on the kit rows | 14 kit logic cells, and sg13g2_fill_2 and sg13g2_fill_1 in every gap | `make block` |
 | Utilisation (logic cell width over row width) | band 91.2%, kit rows 14.7% | `make block` |
-| Worst setup slack at the 10 ns period, launched at the rising and the falling edge | typ_1p20V_25C 3.863 and 3.767 ns, slow_1p08V_125C 3.027 and 2.896 ns, slow_1p08V_m40C (band alone) 2.640 and 2.371 ns | `make block`, OpenSTA on the routed netlist and its SPEF |
-| Highest clock rate at which setup is met | typ_1p20V_25C 405.5 MHz, slow_1p08V_125C 237.6 MHz, slow_1p08V_m40C (band alone) 190.2 MHz | `make block` |
-| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.135 and 0.289 ns, slow_1p08V_125C 0.293 and 0.421 ns, slow_1p08V_m40C (band alone) 0.283 and 0.169 ns | `make block` |
+| Worst setup slack at the 10 ns period, launched at the rising and the falling edge | typ_1p20V_25C 3.863 and 3.767 ns, slow_1p08V_125C 3.026 and 2.895 ns, slow_1p08V_m40C (band alone) 2.647 and 2.380 ns | `make block`, OpenSTA on the routed netlist and its SPEF |
+| Highest clock rate at which setup is met | typ_1p20V_25C 405.5 MHz, slow_1p08V_125C 237.5 MHz, slow_1p08V_m40C (band alone) 190.8 MHz | `make block` |
+| Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.145 and 0.288 ns, slow_1p08V_125C 0.286 and 0.412 ns, slow_1p08V_m40C (band alone) 0.293 and 0.179 ns | `make block` |
 | Function of the synthesized netlist over 600 edges, against a shift register and a counter of both edges | no error | `tests/test_readout_function.py`, Icarus |
 | Kit DRC and LVS of the block | no violation, 934 devices match | signoff run, routed |
 | Own KLayout LVS | match with all 432 NMOS bodies of the band on VPW, and VPW joined to VSS when one band row's right-hand cup_tap is removed | `tests/test_block_lvs.py` |
@@ -490,21 +499,21 @@ with D at the stored level.
 |---|---|---|---|---|
 | CK-to-Q at typ_1p20V_25C, rising edge | Q rise 334 ps, Q fall 454 ps | Q rise 336 ps, Q fall 473 ps | Q rise 265 ps, Q fall 252 ps | `make lib`, lib/cupwell_typ_1p20V_25C.lib |
 | CK-to-Q at typ_1p20V_25C, falling edge | Q rise 395 ps, Q fall 449 ps | Q rise 425 ps, Q fall 472 ps | no falling-edge arc | `make lib` |
-| CK-to-Q at slow_1p08V_125C, rising edge | Q rise 571 ps, Q fall 791 ps | Q rise 574 ps, Q fall 831 ps | | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
+| CK-to-Q at slow_1p08V_125C, rising edge | Q rise 572 ps, Q fall 792 ps | Q rise 575 ps, Q fall 831 ps | | `make lib`, lib/cupwell_slow_1p08V_125C.lib |
 | CK-to-Q at slow_1p08V_125C, falling edge | Q rise 665 ps, Q fall 770 ps | Q rise 717 ps, Q fall 811 ps | | `make lib` |
-| CK-to-Q at slow_1p08V_m40C, rising edge | Q rise 519 ps, Q fall 2902 ps | Q rise 523 ps, Q fall 2915 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
-| CK-to-Q at slow_1p08V_m40C, falling edge | Q rise 614 ps, Q fall 2684 ps | Q rise 669 ps, Q fall 2839 ps | | `make lib` |
+| CK-to-Q at slow_1p08V_m40C, rising edge | Q rise 519 ps, Q fall 2910 ps | Q rise 523 ps, Q fall 2927 ps | the kit has no Liberty at this corner | `make lib`, lib/cupwell_slow_1p08V_m40C.lib |
+| CK-to-Q at slow_1p08V_m40C, falling edge | Q rise 615 ps, Q fall 2716 ps | Q rise 670 ps, Q fall 2842 ps | | `make lib` |
 | Setup at typ_1p20V_25C | rising edge D rise 290 ps, D fall 100 ps. Falling edge 210 ps, 60 ps | rising edge 290 ps, 110 ps. Falling edge 250 ps, 60 ps | 112 ps for either sense, at 0.0186 ns slews | `make search` |
-| Hold at typ_1p20V_25C | rising edge D rise 60 ps, D fall 10 ps. Falling edge 30 ps, -20 ps | rising edge 70 ps, 20 ps. Falling edge 10 ps, -30 ps | D rise -59 ps, D fall -34 ps | `make search` |
-| Setup at slow_1p08V_125C | rising edge 570 ps, 180 ps. Falling edge 410 ps, 100 ps | rising edge 550 ps, 200 ps. Falling edge 480 ps, 100 ps | | `make search` |
-| Hold at slow_1p08V_125C | rising edge 50 ps, 20 ps. Falling edge 90 ps, -30 ps | rising edge 60 ps, 30 ps. Falling edge 60 ps, -30 ps | | `make search` |
-| Setup at slow_1p08V_m40C | rising edge 2060 ps, 130 ps. Falling edge 1630 ps, 90 ps | rising edge 2090 ps, 150 ps. Falling edge 1970 ps, 100 ps | | `make search` |
-| Hold at slow_1p08V_m40C | rising edge 50 ps, 20 ps. Falling edge 240 ps, -30 ps | rising edge 50 ps, 20 ps. Falling edge 290 ps, -40 ps | | `make search` |
+| Hold at typ_1p20V_25C | rising edge D rise 60 ps, D fall 10 ps. Falling edge 30 ps, -20 ps | rising edge 60 ps, 10 ps. Falling edge 20 ps, -30 ps | D rise -59 ps, D fall -34 ps | `make search` |
+| Setup at slow_1p08V_125C | rising edge 560 ps, 180 ps. Falling edge 420 ps, 100 ps | rising edge 550 ps, 190 ps. Falling edge 480 ps, 100 ps | | `make search` |
+| Hold at slow_1p08V_125C | rising edge 50 ps, 20 ps. Falling edge 100 ps, -30 ps | rising edge 70 ps, 30 ps. Falling edge 60 ps, -30 ps | | `make search` |
+| Setup at slow_1p08V_m40C | rising edge 2060 ps, 120 ps. Falling edge 1630 ps, 90 ps | rising edge 2080 ps, 140 ps. Falling edge 1960 ps, 100 ps | | `make search` |
+| Hold at slow_1p08V_m40C | rising edge 40 ps, 20 ps. Falling edge 250 ps, -40 ps | rising edge 40 ps, 20 ps. Falling edge 280 ps, -40 ps | | `make search` |
 | Pin capacitance at typ_1p20V_25C | CK 6.07 fF. D 3.53 fF rising, 7.13 fF falling | CK 7.63 fF. D 3.97 fF rising, 7.46 fF falling | CLK 2.77 fF, D 1.42 fF | `make lib` |
 | Leakage at typ_1p20V_25C, CK low | Q = 0 229.1 pW, Q = 1 201.3 pW | Q = 0 216.0 pW, Q = 1 205.5 pW | 474 to 594 pW by state, with RESET_B high | `make lib` |
 | Leakage at typ_1p20V_25C, CK high | Q = 0 193.2 pW, Q = 1 160.0 pW | Q = 0 178.9 pW, Q = 1 166.1 pW | | `make lib` |
 | Mean leakage over the states | typ_1p20V_25C 195.9 pW, slow_1p08V_125C 924.7 pW, slow_1p08V_m40C 8.3 pW | 191.6 pW, 933.0 pW, 8.3 pW | 510.5 pW at typ_1p20V_25C | `make lib` |
-| Slack of the two-flop chain at a 4 ns period, launched at the rising and at the falling edge | typ_1p20V_25C 1.589 and 1.507 ns, slow_1p08V_125C 1.253 and 1.091 ns, slow_1p08V_m40C -0.603 and -0.525 ns | 1.571 and 1.477 ns, 1.227 and 1.057 ns, -0.574 and -0.560 ns | | OpenSTA in `tests/test_sta.py` |
+| Slack of the two-flop chain at a 4 ns period, launched at the rising and at the falling edge | typ_1p20V_25C 1.588 and 1.507 ns, slow_1p08V_125C 1.253 and 1.095 ns, slow_1p08V_m40C -0.605 and -0.534 ns | 1.570 and 1.476 ns, 1.226 and 1.056 ns, -0.564 and -0.601 ns | | OpenSTA in `tests/test_sta.py` |
 
 signoff run's arcs check compares two or three leakage states of each cell at each corner
 with ngspice, within a factor of 1.35, and leaves out a state that a DC operating point
