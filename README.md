@@ -318,7 +318,8 @@ the block, open `build/block/readout.png`, or load `build/block/readout.gds` in 
 | Cells on the kit rows | 14 kit logic cells, and sg13g2_fill_2 and sg13g2_fill_1 in every gap | `make block` |
 | Utilisation (logic cell width over row width) | band 91.2%, kit rows 14.7% | `make block` |
 | Worst setup slack at the 10 ns period, launched at the rising and the falling edge | typ_1p20V_25C 3.863 and 3.767 ns, slow_1p08V_125C 3.026 and 2.895 ns, slow_1p08V_m40C (band alone) 2.647 and 2.380 ns | `make block`, OpenSTA on the routed netlist and its SPEF |
-| Highest clock rate at which setup is met | typ_1p20V_25C 405.5 MHz, slow_1p08V_125C 237.5 MHz, slow_1p08V_m40C (band alone) 190.8 MHz | `make block` |
+| Highest clock rate at which setup is met, with an ideal edge at the CK pin, which the SDC assumes | typ_1p20V_25C 405.5 MHz, slow_1p08V_125C 237.5 MHz, slow_1p08V_m40C (band alone) 190.8 MHz | `make block` |
+| CK slew at the flip-flops, from the routed wire with an ideal edge at the pin | 0.021 to 0.077 ns at typ_1p20V_25C, 0.021 to 0.075 ns at slow_1p08V_125C and slow_1p08V_m40C | OpenSTA on the routed netlist and its SPEF |
 | Worst hold slack at the rising and the falling edge of CK | typ_1p20V_25C 0.145 and 0.288 ns, slow_1p08V_125C 0.286 and 0.412 ns, slow_1p08V_m40C (band alone) 0.293 and 0.179 ns | `make block` |
 | Function of the synthesized netlist over 600 edges, against a shift register and a counter of both edges | no error | `tests/test_readout_function.py`, Icarus |
 | Kit DRC and LVS of the block | no violation, 934 devices match | signoff run, routed |
@@ -330,8 +331,11 @@ cupwell's. The kit has no Liberty at slow_1p08V_m40C, so there the band is timed
 the routed netlist without the kit's instances and with the same SPEF. That leaves out the
 counter's paths through the kit's logic at the cold corner, and only the shift register is
 timed there. Each setup path runs half a period, from one edge of CK to the other, so the
-highest rate is the inverse of the period less twice the worst setup slack. The benches run
-the cold corners at 100 MHz (finding D5). A negative setup or hold slack at any corner fails
+highest rate is the inverse of the period less twice the worst setup slack. The SDC sets no
+input transition on CK and the band has no clock tree yet, so a slower CK edge at the
+flip-flops, such as one from a kit clock buffer over a long wire, lowers these rates, and the
+shift register then fails below the stated rate at slow_1p08V_m40C. The benches run the cold
+corners at 100 MHz (finding D5). A negative setup or hold slack at any corner fails
 `make`.
 
 A direct link from Q to the next D of cup_detff17_1 missed hold by 4 ps at slow_1p08V_m40C in
@@ -428,7 +432,11 @@ starts a DC operating point from each stored state.
 
 Every stored 1 of cup_detff13_1 is kept for 1 s, and every stored 0 is lost, because N1 and
 N3 hold a 0 by charge alone. This is a listed miss of cup_detff13_1 (finding D1). Its DC
-operating point also loses every stored 0. cup_detff17_1 keeps all eight states for 1 s at
+operating point also loses every stored 0. At the -40 C corners (slow_1p08V_m40C,
+sf_1p08V_m40C and fast_1p32V_m40C) a stored 0 is also lost within 1 s with D at the stored
+level, at zero and at reverse bias and with CK parked high or low, because the off current
+of MN1 or MN3 no longer outruns the leakage of the high side. cup_detff17_1 keeps every
+state there. cup_detff17_1 keeps all eight states for 1 s at
 every standby corner, and its operating point keeps each of them (rows
 detff17_hold_states_lost and detff17_hold_op_states_lost). sg13g2_dfrbpq_1 holds its state
 in static latches and is not run in the hold bench.
@@ -597,7 +605,9 @@ inverter that drives D, clock power that of the inverter that drives CK, and int
 that of the flip-flop, each read from its own supply sources and averaged over one pattern
 after one pattern of warm-up. The total is read from the shared supplies. sg13g2_dfrbpq_1,
 driven by the kit's sg13g2_inv_1, runs at 1 GHz with the same bits, so both take one bit a
-nanosecond. The D-to-Q delay is the least delay from D at the flip-flop's pin to Q over the
+nanosecond. Both kit cells run on the netlists that `signoff extract` writes from the kit's
+layouts, as the cupwell cells do. With the kit's plain SPICE netlists the kit flip-flop draws
+visibly less, so a rerun on those would not reproduce the table. The D-to-Q delay is the least delay from D at the flip-flop's pin to Q over the
 D arrival times before an edge (80 ps steps, then 20 ps steps around the least), for each
 edge and each sense of D, and the table gives the largest of these. The PDP is the total
 power at 11001100 times that delay.
