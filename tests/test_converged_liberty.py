@@ -1,13 +1,11 @@
 """Converged re-simulation of Liberty entries."""
 
-import os
-import subprocess
-import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cupwell import characterise, liberty, spice
+from tests.extracted_run import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_PF = characterise.CONSTRAINT_LOAD
@@ -111,24 +109,8 @@ def hold_body(corner, timing_type, sense, d_slew, ck_slew, value):
 
 
 def simulate(cell, corner, body, stop, step):
-    """Run one deck of an extracted cell and return its measures."""
-    netlist = spice.extracted(cell)
-    if not netlist.is_file():
-        raise ConvergenceError(f"no extracted netlist {netlist}; run make first")
-    deck = "\n".join([f"* {cell} converged re-simulation", spice.header(corner),
-                      f".include {netlist}", "vdd vdd 0 {vdd}", "vnw vnw 0 {vdd}",
-                      "vss vss 0 0", "vpw vpw 0 0",
-                      f"x1 ck d q vdd vnw vpw vss {cell}", f"cload q 0 {LOAD_PF:g}p"] + body +
-                     [f".tran {step / 2:g}n {stop:g}n 0 {step:g}n", ".end"]) + "\n"
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(spice.spiceinit())
-        Path(folder, "run.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise ConvergenceError(f"ngspice failed:\n{result.stdout[-2000:]}")
-    return spice.parse_measures(result.stdout)
+    """Run one deck of an extracted cell at a maximum step, ns, and return its measures."""
+    return run_deck(cell, corner, body, f".tran {step / 2:g}n {stop:g}n 0 {step:g}n", LOAD_PF)
 
 
 def measured(measures, name):

@@ -1,12 +1,10 @@
 """Second simulation of the typical Liberty."""
 
-import os
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
 from cupwell import characterise, liberty, spice
+from tests.extracted_run import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "cup_detff13_1"
@@ -44,20 +42,7 @@ def ramp_pwl(start_level, moves, slew_ns):
 def simulate(body, stop_ns, load_pf=0.01):
     """Run one deck of the extracted cell at the typical corner and return its measures."""
     corner = spice.Corner("typ_1p20V_25C", "tt", VDD, 25.0)
-    deck = "\n".join([f"* {CELL} second simulation", spice.header(corner),
-                      f".include {NETLIST}", "vdd vdd 0 {vdd}", "vnw vnw 0 {vdd}",
-                      "vss vss 0 0", "vpw vpw 0 0",
-                      f"x1 ck d q vdd vnw vpw vss {CELL}", f"cload q 0 {load_pf:g}p"] + body +
-                     [f".tran 1p {stop_ns}n 0 5p", ".end"]) + "\n"
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(spice.spiceinit())
-        Path(folder, "run.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise AssertionError(f"ngspice failed:\n{result.stdout[-2000:]}")
-    return spice.parse_measures(result.stdout)
+    return run_deck(CELL, corner, body, f".tran 1p {stop_ns}n 0 5p", load_pf)
 
 
 def lookup(pin, timing_type, table):
