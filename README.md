@@ -726,7 +726,7 @@ ngspice runs, one thread each, and in `signoff run` on 8 cores it took 38.1 and 
 core-seconds for cup_detff13_1 at typ_1p20V_25C and slow_1p08V_125C, and 49.8 and 43.6 for
 cup_detff17_1, each with its runs of sg13g2_dfrbpq_1, or 3.0 core-minutes in all against the
 plan's 15 for the thesis bench, the bias sweep, energy per bit and charge injection
-together. In `.ci/run` on 2 cores of this machine (a clean clone at the commit that added
-the kit cells to `make extract`, `taskset -c 0,1`), with four cells characterised and the
-thesis bench, signoff's report gave the spec check 873 s of wall time, and the whole of
-`.ci/run` took 1194 s.
+together. In `.ci/run` on 2 cores of this machine (a clean clone at the commit that shared
+one runner between the second simulation and the converged re-simulation, `taskset -c 0,1`),
+with the write rows of 160 and 48 mismatch samples at 25 fF, signoff's report gave the spec
+check 1418 s of wall time, and the whole of `.ci/run` took 1781 s.
