@@ -5,7 +5,20 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from cupwell import spice
+from cupwell import characterise, spice
+
+
+def ramp_pwl(vdd, start_level, moves, slew, digits=5):
+    """Return a PWL source whose straight ramps cross 50% at the given times, ns."""
+    half = characterise.ramp(slew) / 2
+    points = [f"0 {start_level * vdd:g}"]
+    level = start_level
+    for time, new in moves:
+        if new != level:
+            points.append(f"{time - half:.{digits}f}n {level * vdd:g}")
+            points.append(f"{time + half:.{digits}f}n {new * vdd:g}")
+            level = new
+    return "pwl(" + " ".join(points) + ")"
 
 
 def run_deck(cell, corner, body, tran, load_pf):

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cupwell import characterise, liberty, spice
-from tests.extracted_run import run_deck
+from tests.extracted_run import ramp_pwl, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_PF = characterise.CONSTRAINT_LOAD
@@ -52,19 +52,6 @@ LISTED = {
 
 class ConvergenceError(AssertionError):
     pass
-
-
-def ramp_pwl(vdd, start_level, moves, slew):
-    """Return a PWL source whose straight ramps cross 50% at the given times, ns."""
-    half = characterise.ramp(slew) / 2
-    points = [f"0 {start_level * vdd:g}"]
-    level = start_level
-    for time, new in moves:
-        if new != level:
-            points.append(f"{time - half:.5f}n {level * vdd:g}")
-            points.append(f"{time + half:.5f}n {new * vdd:g}")
-            level = new
-    return "pwl(" + " ".join(points) + ")"
 
 
 def edges(corner_name):

@@ -4,6 +4,7 @@ import unittest
 from pathlib import Path
 
 from cupwell import characterise, liberty, spice
+from tests import extracted_run
 from tests.extracted_run import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,15 +29,7 @@ CONSTRAINTS = [("setup_rising", "rise", "rise", 0.02, 0.02),
 
 def ramp_pwl(start_level, moves, slew_ns):
     """Return a PWL source text whose 50% points are at the given times, ns."""
-    half = slew_ns / 0.6 / 2
-    points = [f"0 {start_level * VDD:g}"]
-    level = start_level
-    for time, new in moves:
-        if new != level:
-            points.append(f"{time - half:.4f}n {level * VDD:g}")
-            points.append(f"{time + half:.4f}n {new * VDD:g}")
-            level = new
-    return "pwl(" + " ".join(points) + ")"
+    return extracted_run.ramp_pwl(VDD, start_level, moves, slew_ns, digits=4)
 
 
 def simulate(body, stop_ns, load_pf=0.01):
